@@ -1,0 +1,51 @@
+* reg -- Dasher-Step regulation: mean output, ripple, efficiency, lowest bottom-plate voltage
+* From an initialised state (.ic on VOUT, the flying-capacitor nodes, FB and the latches,
+* no uic), RST_N low for 3 clock cycles, then a 10 us window (0.3-10.3 us).
+* Figures (tools/dsmeas.py): vout_err_mv = |mean - vset|, ripple_mv = max - min,
+* eff_pct over whole pump cycles (phi1 rise to phi1 rise), vb_min_mv = lowest B1/B2.
+.param vset=0.45 iload=20u
+.param rng={vset > 0.5 ? vdd : 0}
+.param vc0={vset > 0.5 ? vset/2 : vset}
+.include $ROOT/cells/ds_top.spice
+.include $ROOT/benches/load.inc
+
+* supply: 10 ohm source impedance, 100 pF off-chip decoupling; VSENSE at the VIN pin
+VSUP vsrc 0 {vdd}
+RSRC vsrc vrail 10
+CDEC vrail 0 100p
+VSENSE vrail vin 0
+* reference through 10 kohm; clock and reset with 1 ns edges through 100 ohm; static range
+VREFS vrefs 0 0.3
+RREF vrefs vref 10k
+VCLKS clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+RCLK clks clk 100
+VRSTS rsts 0 pwl(0 0 275n 0 276n {vdd})
+RRST rsts rst_n 100
+VRNGS rngs 0 {rng}
+RRNG rngs range 100
+XDUT vin 0 vout vref clk rst_n range pgood ds_top
+* load: mirror sink set to iload from a 1.2 V bench rail, chain driven at 1 MHz
+VBL bl 0 1.2
+IREF bl nref {iload}
+VCHS chs 0 pulse(0 {vset} 200n 1n 1n 499n 1u)
+RCHS chs chin 100
+XLOAD vout nref chin 0 ds_load
+
+.ic v(vout)={vset} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
++ v(xdut.xpwr.t2)={vset > 0.5 ? vset/2 : vset} v(xdut.xpwr.b2)=0
+
+.control
+save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(xload.vsnk) i(xload.vchn)
+tran 0.5n 10.3u
+let vo = v(vout)
+let vi = v(vin)
+let phi1 = v(xdut.phi1)
+let b1 = v(xdut.xpwr.b1)
+let b2 = v(xdut.xpwr.b2)
+let pin = v(vin) * i(vsense)
+let pout = v(vout) * (i(xload.vsnk) + i(xload.vchn))
+set wr_singlescale
+set wr_vecnames
+wrdata reg.dat vo vi phi1 b1 b2 pin pout
+.endc
+.end
