@@ -31,11 +31,15 @@ VCHS chs 0 pulse(0 {vset} 200n 1n 1n 499n 1u)
 RCHS chs chin 100
 XLOAD vout nref chin 0 ds_load
 
-.ic v(vout)={vset} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
+* VOUT starts above vset by the droop of the 3 reset cycles (0.3 us of iload on 700 pF),
+* so the window opens near vset
+.ic v(vout)={vset + iload*0.3u/700p} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
 + v(xdut.xpwr.t2)={vset > 0.5 ? vset/2 : vset} v(xdut.xpwr.b2)=0
+* comparator: SR latch holding BELOW low, StrongARM outputs at their reset level
++ v(xdut.xcmp.below)=0 v(xdut.xcmp.qb)={vdd} v(xdut.xcmp.op)=0 v(xdut.xcmp.on)=0
 
 .control
-save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(xload.vsnk) i(xload.vchn)
+save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(v.xload.vsnk) i(v.xload.vchn)
 tran 0.5n 10.3u
 let vo = v(vout)
 let vi = v(vin)
@@ -43,7 +47,7 @@ let phi1 = v(xdut.phi1)
 let b1 = v(xdut.xpwr.b1)
 let b2 = v(xdut.xpwr.b2)
 let pin = v(vin) * i(vsense)
-let pout = v(vout) * (i(xload.vsnk) + i(xload.vchn))
+let pout = v(vout) * (i(v.xload.vsnk) + i(v.xload.vchn))
 set wr_singlescale
 set wr_vecnames
 wrdata reg.dat vo vi phi1 b1 b2 pin pout

@@ -32,7 +32,7 @@ XLOAD vout nref chin 0 ds_load
 
 
 .control
-save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(xload.vsnk) i(xload.vchn)
+save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(v.xload.vsnk) i(v.xload.vchn)
 tran 0.5n 22u
 let vo = v(vout)
 let vi = v(vin)
@@ -40,7 +40,7 @@ let phi1 = v(xdut.phi1)
 let b1 = v(xdut.xpwr.b1)
 let b2 = v(xdut.xpwr.b2)
 let pin = v(vin) * i(vsense)
-let pout = v(vout) * (i(xload.vsnk) + i(xload.vchn))
+let pout = v(vout) * (i(v.xload.vsnk) + i(v.xload.vchn))
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vo vi phi1 b1 b2 pin pout

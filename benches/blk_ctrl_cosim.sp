@@ -1,0 +1,91 @@
+* blk_ctrl_cosim: rtl/ds_ctrl.sv through ngspice d_cosim (Verilator library from make ctrl)
+*
+* The same stimulus as blk_ctrl_gate: CLK 10 MHz with 1 ns edges through 100 ohm, RST_N low
+* for 3 cycles (released at 320 ns), BELOW changing 3 ns after each CLK fall in the pattern
+*   k 0-3 1 1 0 1 (reset) | k 4-19 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 | k 20-39 0 | k 40-59 1
+* The analog inputs enter through adc_bridge (threshold vdd/2), the library ds_ctrl_cosim.so
+* (din = {below, rst_n, clk}: the instance lists [below rst_n clk], first = MSB), and the
+* output through dac_bridge into a real sg13g2_buf_1 on VIN, which drives the same load as
+* in blk_ctrl_gate (sg13g2_buf_1 plus 5 fF of estimated wire).
+* Delays: bridges 10 ps (the analog 1 ns edges already carry the timing), d_cosim 1 ps (its
+* minimum), dac edges 50 ps: the buffer's own delay stands in for the clock gate's output stage
+* (sg13g2_lgcp_1 CLK to GCLK is about 0.2 ns at typical in blk_ctrl_gate).
+* Prints gate_errors = wrong GCLK samples (mid-high of each cycle) + |rising edges - expected|,
+* and gclk_delay_ns, CLK rise to GCLK rise of the first grant (cycle 4), as blk_ctrl_gate does.
+
+.options method=gear reltol=1e-4 klu
+.csparam vdd={vdd}
+
+* supply of the buffer after the bridge
+vsup vin 0 {vdd}
+
+* clock, reset and the comparator's decision, each through 100 ohm
+vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
+rrst rsts rst_n 100
+vbel bels 0 pwl(0 0 103n 0 104n {vdd} 303n {vdd} 304n 0 403n 0 404n {vdd} 603n {vdd} 604n 0
++ 703n 0 704n {vdd} 903n {vdd} 904n 0 1103n 0 1104n {vdd} 1203n {vdd} 1204n 0 1303n 0 1304n {vdd}
++ 1603n {vdd} 1604n 0 1803n 0 1804n {vdd} 1903n {vdd} 1904n 0 2003n 0 2004n {vdd} 2103n {vdd}
++ 2104n 0 4103n 0 4104n {vdd})
+rbel bels below 100
+
+
+* ds_ctrl as a Verilator model
+.model adcb adc_bridge(in_low={0.5*vdd-0.001} in_high={0.5*vdd+0.001} rise_delay=10p fall_delay=10p)
+.model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+.model ctrl d_cosim simulation="$ROOT/build/ctrl/ds_ctrl_cosim.so" delay=1p
+ain [below rst_n clk] [d_below d_rst_n d_clk] adcb
+actrl [d_below d_rst_n d_clk] [d_gclk] ctrl
+aout [d_gclk] [gclk_a] dacb
+xbuf gclk gclk_a vin 0 sg13g2_buf_1
+
+* load: the next stage's input on a supply of its own, and estimated wire
+vld vld 0 {vdd}
+xld gclk_o gclk vld 0 sg13g2_buf_1
+cwire gclk 0 5f
+
+.control
+save v(gclk) v(clk)
+* 6120 ns: stop before cycle 60's grant (BELOW stays 1 after the pattern)
+tran 0.5n 6120n
+
+let half = 0.5*vdd
+meas tran tclk_c4 when v(clk)=$&half rise=6
+meas tran tgclk_c4 when v(gclk)=$&half rise=1
+let dly = (tgclk_c4 - tclk_c4)*1e9
+echo "gclk_delay_ns = $&dly"
+
+* rising edges of GCLK on the simulator's own time points (a glitch has several)
+let g = v(gclk) gt vdd/2
+let n = length(g)
+let gp = g[1,n-1]
+let gq = g[0,n-2]
+let rise = (gp - gq) gt 0.5
+let edges = mean(rise)*length(rise)
+set nedges = "$&edges"
+
+* GCLK in the middle of each CLK high (175 ns + k*100 ns) against the pattern
+linearize v(gclk)
+let tstep = time[1] - time[0]
+compose expv values 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+let nexp = mean(expv)*length(expv)
+let gs = v(gclk) gt vdd/2
+let bad = 0
+let k = 0
+while k < 60
+  let idx = floor((175e-9 + k*100e-9)/tstep + 0.5)
+  let s = gs[$&idx]
+  if s ne expv[k]
+    let bad = bad + 1
+  end
+  let k = k + 1
+end
+let edges = $nedges
+let errs = bad + abs(edges - nexp)
+echo "grant_pulses = $&edges"
+echo "grant_expected = $&nexp"
+echo "sample_errors = $&bad"
+echo "gate_errors = $&errs"
+.endc
+.end

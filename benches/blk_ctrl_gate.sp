@@ -1,0 +1,99 @@
+* blk_ctrl_gate: ds_ctrl gate-level netlist (Yosys -> sg13g2_stdcell) at transistor level
+*
+* CLK 10 MHz (rises at 50 ns + k*100 ns, falls at 100 ns + k*100 ns), 1 ns edges through 100 ohm.
+* RST_N low for the first 3 cycles, released at 320 ns (1 ns edge, 100 ohm).
+* BELOW changes 3 ns after each CLK fall, as the comparator's SR latch does, through 100 ohm.
+* Pattern, cycle k = 0..59 (value held from the fall of cycle k):
+*   k 0-3   1 1 0 1                            in reset: no grant
+*   k 4-19  1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1    one GCLK pulse in the next CLK high for each 1
+*   k 20-39 0 (idle window)                    k 40-59 1 (every cycle granted)
+* The synchroniser sees RST_N high at the rises at 350 and 450 ns, so the first grant the
+* gate can pass is cycle 4's (GCLK high 550-600 ns).
+* VIN: vdd through 10 ohm with 100 pF of off-chip decoupling; power is taken at the VIN pin
+* (vinp) through a 0 V sense source, averaged over whole CLK cycles:
+*   pidle_uw  cycles 22-39 (2250-4050 ns), BELOW = 0: the synchroniser and the gate's clock side
+*   pgrant_uw cycles 42-59 (4250-6050 ns), BELOW = 1: GCLK toggles every cycle into its load
+* GCLK load: the next stage's input (sg13g2_buf_1 on its own supply) plus 5 fF of wire (estimate).
+* Prints gclk_delay_ns (CLK rise to GCLK rise, first grant) and gate_errors = wrong GCLK samples (mid-high of each cycle) + |rising edges - expected|.
+
+.options method=gear reltol=1e-4 klu
+.csparam vdd={vdd}
+
+* supply at the pin
+vsup vsrc 0 {vdd}
+rsup vsrc vinp 10
+csup vinp 0 100p
+vsense vinp vin 0
+
+* clock, reset and the comparator's decision, each through 100 ohm
+vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
+rrst rsts rst_n 100
+vbel bels 0 pwl(0 0 103n 0 104n {vdd} 303n {vdd} 304n 0 403n 0 404n {vdd} 603n {vdd} 604n 0
++ 703n 0 704n {vdd} 903n {vdd} 904n 0 1103n 0 1104n {vdd} 1203n {vdd} 1204n 0 1303n 0 1304n {vdd}
++ 1603n {vdd} 1604n 0 1803n 0 1804n {vdd} 1903n {vdd} 1904n 0 2003n 0 2004n {vdd} 2103n {vdd}
++ 2104n 0 4103n 0 4104n {vdd})
+rbel bels below 100
+
+xdut vin 0 clk rst_n below gclk ds_ctrl
+
+* load: the next stage's input on a supply of its own, and estimated wire
+vld vld 0 {vdd}
+xld gclk_o gclk vld 0 sg13g2_buf_1
+cwire gclk 0 5f
+
+.control
+save v(gclk) v(clk) v(vinp) i(vsense)
+* 6120 ns: stop before cycle 60's grant (BELOW stays 1 after the pattern)
+tran 0.5n 6120n
+
+* power at the VIN pin over whole clock cycles
+let pin = v(vinp)*i(vsense)
+meas tran pin_idle avg pin from=2250n to=4050n
+meas tran pin_grant avg pin from=4250n to=6050n
+let pidle = pin_idle*1e6
+let pgrant = pin_grant*1e6
+echo "pidle_uw = $&pidle"
+echo "pgrant_uw = $&pgrant"
+
+* CLK rise to GCLK rise of the first grant (cycle 4, CLK rise at 550 ns)
+let half = 0.5*vdd
+meas tran tclk_c4 when v(clk)=$&half rise=6
+meas tran tgclk_c4 when v(gclk)=$&half rise=1
+let dly = (tgclk_c4 - tclk_c4)*1e9
+echo "gclk_delay_ns = $&dly"
+
+* rising edges of GCLK on the simulator's own time points (a glitch has several)
+let g = v(gclk) gt vdd/2
+let n = length(g)
+let gp = g[1,n-1]
+let gq = g[0,n-2]
+let rise = (gp - gq) gt 0.5
+let edges = mean(rise)*length(rise)
+set nedges = "$&edges"
+
+* GCLK in the middle of each CLK high (175 ns + k*100 ns) against the pattern
+linearize v(gclk)
+let tstep = time[1] - time[0]
+compose expv values 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+let nexp = mean(expv)*length(expv)
+let gs = v(gclk) gt vdd/2
+let bad = 0
+let k = 0
+while k < 60
+  let idx = floor((175e-9 + k*100e-9)/tstep + 0.5)
+  let s = gs[$&idx]
+  if s ne expv[k]
+    let bad = bad + 1
+  end
+  let k = k + 1
+end
+let edges = $nedges
+let errs = bad + abs(edges - nexp)
+echo "grant_pulses = $&edges"
+echo "grant_expected = $&nexp"
+echo "sample_errors = $&bad"
+echo "gate_errors = $&errs"
+.endc
+.end
