@@ -17,8 +17,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 typical:
-	for b in reg quiescent step startup main comp; do \
-	  signoff sim $(SIGNOFF_CFG) $$b --corner typical || exit 1; done
+	for b in reg quiescent step startup main; do \
+	  signoff sim $(SIGNOFF_CFG) $$b --corner typical --out build/typical/$$b || exit 1; done
 
 clean:
 	rm -rf build

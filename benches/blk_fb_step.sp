@@ -6,12 +6,15 @@
 * Prints, per tap (0, 1):
 *   t90_ns_N   : from the middle of the VOUT edge until FB reaches 90% of its step
 *   fbstep_mv_N: the FB step (from 1 ns before the edge to 40 ns after), mV
+*   fbfrac_pct_N: that step in percent of the DC ratio times the 20 mV VOUT step (goal >= 95)
 *   kick_mv_N  : FB peak-to-peak over one steady clock cycle before the step (common-mode kick)
 *   dkick_mv_N : peak-to-peak of V(FB) - V(gate of the VREF input) over that cycle (the
 *                differential part that the comparator sees)
 .param r0=58/85 r1=43/85
 .param vt0={0.30/r0} vt1={0.30/r1}
 .param ts=1.105u
+.csparam r0c={r0}
+.csparam r1c={r1}
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 10
@@ -71,6 +74,10 @@ echo "t90_ns_0 = $&t0"
 echo "t90_ns_1 = $&t1"
 echo "fbstep_mv_0 = $&s0"
 echo "fbstep_mv_1 = $&s1"
+let fr0 = s0/(20*r0c)*100
+let fr1 = s1/(20*r1c)*100
+echo "fbfrac_pct_0 = $&fr0"
+echo "fbfrac_pct_1 = $&fr1"
 echo "kick_mv_0 = $&k0"
 echo "kick_mv_1 = $&k1"
 echo "dkick_mv_0 = $&dk0"

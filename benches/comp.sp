@@ -7,9 +7,13 @@
 * the mean of V(FB)-V(INP) sampled just before the deciding CLK falling edge and just before
 * the edge before it (the last that still read "above"); resolution +/-0.25 mV.
 * An ideal comparator prints 0; a positive value means BELOW rises while FB is still above VREF.
-* range = 0: tap T0 (0.45 V range); set .param range=1 for tap T1.
-.param range=0
+* offset_vout_mv = offset_mv divided by the tap ratio: the same offset referred to VOUT, where
+* the mean output sees it (x1.47 at the 0.45 V tap, x1.98 at the 0.60 V tap; second review,
+* case 1). vset picks the tap (the comparator_offset row runs at the default, 0.45 V).
+.param vset=0.45
+.param range={vset > 0.5 ? 1 : 0}
 .param rtap={range > 0.5 ? 43/85 : 58/85}
+.csparam rtap={rtap}
 .param fbhi=0.312 fblo=0.288
 .param tr0=0.5u
 .param trmp={(fbhi-fblo)/0.5e-3*100n}
@@ -24,7 +28,8 @@ RREF vrs inp 10k
 VOS vos 0 PWL(0 {fbhi/rtap} {tr0} {fbhi/rtap} {tr0+trmp} {fblo/rtap})
 ROS vos vout 100
 COUT vout 0 700p
-VRNG range 0 {range*vdd}
+VRNG rngs 0 {range*vdd}
+RRNG rngs range 100
 
 XDIV vin 0 vout range fb ds_divider
 XDUT vin 0 clk inp fb below ds_comparator
@@ -48,5 +53,7 @@ meas tran fb0 find v(fb) at=$&tb
 meas tran ib0 find v(inp) at=$&tb
 let ofs = ((fa - ia) + (fb0 - ib0))/2*1e3
 echo "offset_mv = $&ofs"
+let ofsv = ofs/rtap
+echo "offset_vout_mv = $&ofsv"
 .endc
 .end

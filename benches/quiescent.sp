@@ -1,17 +1,21 @@
 * quiescent -- Dasher-Step quiescent input power: sink off, chain static (input held low),
 * from an initialised state, transient (never .op).
-* Figure (tools/dsmeas.py): pin_uw = mean input power at the VIN pin over the window.
+* Figures (tools/dsmeas.py): pin_uw = mean input power at the VIN pin over 0.3-10.3 us;
+* pumps = phi1 rising edges in that window.
 .param vset=0.45 iload=0
 .param rng={vset > 0.5 ? vdd : 0}
 .param vc0={vset > 0.5 ? vset/2 : vset}
 .include $ROOT/cells/ds_top.spice
 .include $ROOT/benches/load.inc
 
-* supply: 10 ohm source impedance, 100 pF off-chip decoupling; VSENSE at the VIN pin
-VSUP vsrc 0 {vdd}
-RSRC vsrc vrail 10
-CDEC vrail 0 100p
-VSENSE vrail vin 0
+* supply: 10 ohm source impedance, 100 pF off-chip decoupling at the VIN pin. The current
+* sense sits at the source, ahead of the 10 ohm (beside the decoupling capacitor it made
+* ngspice stop, docs/failures.md); the capacitor's current averages out over whole pump
+* cycles, and input power is taken at the pin voltage: pin = v(vin) * i(vsense).
+VSUP vsrc0 0 {vdd}
+VSENSE vsrc0 vsrc 0
+RSRC vsrc vin 10
+CDEC vin 0 100p
 * reference through 10 kohm; clock and reset with 1 ns edges through 100 ohm; static range
 VREFS vrefs 0 0.3
 RREF vrefs vref 10k
@@ -29,12 +33,13 @@ VCHS chs 0 0
 RCHS chs chin 100
 XLOAD vout nref chin 0 ds_load
 
-* VOUT starts above vset by the droop of the 3 reset cycles (0.3 us of iload on 700 pF),
-* so the window opens near vset
-.ic v(vout)={vset + iload*0.3u/700p} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
+* VOUT starts 15 mV below vset, under the trip of either tap, so the window (0.3-10.3 us)
+* holds one whole keep-alive pump. With only the divider and leakage on VOUT the next pump
+* is tens of us away, so the figure is an upper bound: it counts one pump in 10 us.
+.ic v(vout)={vset - 15m} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
 + v(xdut.xpwr.t2)={vset > 0.5 ? vset/2 : vset} v(xdut.xpwr.b2)=0
 * comparator: SR latch holding BELOW low, StrongARM outputs at their reset level
-+ v(xdut.xcmp.below)=0 v(xdut.xcmp.qb)={vdd} v(xdut.xcmp.op)=0 v(xdut.xcmp.on)=0
++ v(xdut.below)=0 v(xdut.xcmp.qb)={vdd} v(xdut.xcmp.op)=0 v(xdut.xcmp.on)=0
 
 .control
 save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(v.xload.vsnk) i(v.xload.vchn)

@@ -9,11 +9,14 @@
 .include $ROOT/cells/ds_top.spice
 .include $ROOT/benches/load.inc
 
-* supply: 10 ohm source impedance, 100 pF off-chip decoupling; VSENSE at the VIN pin
-VSUP vsrc 0 {vdd}
-RSRC vsrc vrail 10
-CDEC vrail 0 100p
-VSENSE vrail vin 0
+* supply: 10 ohm source impedance, 100 pF off-chip decoupling at the VIN pin. The current
+* sense sits at the source, ahead of the 10 ohm (beside the decoupling capacitor it made
+* ngspice stop, docs/failures.md); the capacitor's current averages out over whole pump
+* cycles, and input power is taken at the pin voltage: pin = v(vin) * i(vsense).
+VSUP vsrc0 0 {vdd}
+VSENSE vsrc0 vsrc 0
+RSRC vsrc vin 10
+CDEC vin 0 100p
 * reference through 10 kohm; clock and reset with 1 ns edges through 100 ohm; static range
 VREFS vrefs 0 0.3
 RREF vrefs vref 10k
@@ -36,7 +39,7 @@ XLOAD vout nref chin 0 ds_load
 .ic v(vout)={vset + iload*0.3u/700p} v(xdut.xpwr.t1)={vset} v(xdut.xpwr.b1)={vset-vc0}
 + v(xdut.xpwr.t2)={vset > 0.5 ? vset/2 : vset} v(xdut.xpwr.b2)=0
 * comparator: SR latch holding BELOW low, StrongARM outputs at their reset level
-+ v(xdut.xcmp.below)=0 v(xdut.xcmp.qb)={vdd} v(xdut.xcmp.op)=0 v(xdut.xcmp.on)=0
++ v(xdut.below)=0 v(xdut.xcmp.qb)={vdd} v(xdut.xcmp.op)=0 v(xdut.xcmp.on)=0
 
 .control
 save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(v.xload.vsnk) i(v.xload.vchn)

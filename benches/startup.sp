@@ -8,11 +8,14 @@
 .include $ROOT/cells/ds_top.spice
 .include $ROOT/benches/load.inc
 
-* supply: 10 ohm source impedance, 100 pF off-chip decoupling; VSENSE at the VIN pin
-VSUP vsrc 0 pwl(0 0 1u {vramp})
-RSRC vsrc vrail 10
-CDEC vrail 0 100p
-VSENSE vrail vin 0
+* supply: 10 ohm source impedance, 100 pF off-chip decoupling at the VIN pin. The current
+* sense sits at the source, ahead of the 10 ohm (beside the decoupling capacitor it made
+* ngspice stop, docs/failures.md); the capacitor's current averages out over whole pump
+* cycles, and input power is taken at the pin voltage: pin = v(vin) * i(vsense).
+VSUP vsrc0 0 pwl(0 0 1u {vramp})
+VSENSE vsrc0 vsrc 0
+RSRC vsrc vin 10
+CDEC vin 0 100p
 * reference through 10 kohm; clock and reset with 1 ns edges through 100 ohm; static range
 VREFS vrefs 0 0.3
 RREF vrefs vref 10k

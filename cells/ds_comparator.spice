@@ -2,50 +2,57 @@
 *
 * Ports: VIN (supply), VSS, CLK (0/VIN, 10 MHz), INP (VREF, 0.30 V), INN (FB, about 0.30 V),
 *        BELOW (0/VIN).
-* Timing: reset (all internal nodes discharged, tail off) while CLK is high; evaluates on the
-* CLK falling edge; the SR latch holds BELOW = (INN < INP) until the next falling edge.
+* Timing: reset (OP, ON discharged, tail off) while CLK is high; evaluates on the CLK falling
+* edge; the SR latch holds BELOW = (INN < INP) until the next falling edge.
 * No static current: in reset the tail is off; in evaluation the latch ends with one side at
 * VIN and the other at VSS, both stacks cut off.
 *
 * PMOS input: the 0.30 V inputs leave VSG = VIN - 0.30 >= 0.78 V on the pair at 1.08 V.
-* Offset: sigma_os target 1.3 mV at FB (second review, issue 4). Kit mismatch
-* (sg13g2_moslv_mismatch.lib): delvto sigma = A/sqrt(W*L), A = 2.2 mV*um (lv PMOS), 3.9 mV*um
-* (lv NMOS). Input pair 4 um x 2.5 um = 10 um^2 -> 0.70 mV a device, 0.98 mV for the pair;
-* the latch devices add the rest after division by the pre-amplification gain.
+* Offset (target sigma_os 1.3 mV at FB, systematic 1 mV). Kit mismatch, read from
+* sg13g2_moslv_mod_mismatch.lib: delvto = agauss(0, A/sqrt(m*W*L[um^2]), 1), one sigma,
+* A = 2.2 mV*um (lv PMOS), 3.9 mV*um (lv NMOS); plus factuo (beta) 0.33 %*um / 0.5 %*um and
+* W, L of 4 nm / 2 nm absolute (not scaled by area: 0.4 % of beta at L = 0.5 um).
+* The latch devices count after division by the pre-amplification gain G = Vtn*gm/Id of the
+* pair: the tail limits the current so the pair is in moderate inversion (G ~ 6, first cut ~2).
 *
-* Measured (blk_comp_delay, nominal): 1 mV decided in 7.2 ns at slow, 5.1 ns at typical;
-* 0.20 pJ a 1 mV decision at slow, 0.32 pJ at typical (over the 0.15 pJ budget: open).
-* Offset (comp, slow, 40 samples): sigma 1.79 mV, mean -0.99 mV.
+* Energy: the pair's channel charge is the floor. After each decision TAIL rises to VIN and
+* both input channels form with VSG = VIN - 0.30 V: about 5.5 fC per um^2 of input gate at
+* typ (probe runs: 2 x 10 um^2 -> 2 x 2.5 um^2 saved 0.10 pJ). 0.15 pJ needs the pair's
+* overdrive cut after the decision (open; see docs/notes-comp.md).
+*
+* Measured (second round, blk_comp_delay, nominal; comp, 40 samples): see docs/notes-comp.md.
 *
 * Polarity: INN lower -> MIN conducts more -> PN rises first -> ON (INN side) goes to VIN
 * -> S = ON sets BELOW.
 
 .subckt ds_comparator VIN VSS CLK INP INN BELOW
 
-* ---- clock buffer: two inverters, so the CLK pin sees one small gate and the core gets a
-* sharp edge from the 1 ns, 100 ohm external clock
-XCK1 CLKB CLK VIN VSS sg13g2_inv_1   ; CLK inverter: smallest cell, 1 input load on CLK
-XCK2 CLKI CLKB VIN VSS sg13g2_inv_1  ; drives tail gate + 4 reset gates (about 12 fF)
-
-* ---- StrongARM core -------------------------------------------------------------------
-* tail: on while CLKI is low (evaluation); sets the integration current
-MT TAIL CLKI VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; min L for a hard switch; 1 um: 2 um cost 5% more energy for no speed (1 mV at slow, 7.1 ns either way)
-* input pair: W*L = 10 um^2 each (Pelgrom, 0.70 mV a device); L = 2.5 um >= 0.5 um
-MIP PP GP TAIL VIN sg13_lv_pmos w=4u l=2.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input + (VREF); 10 um^2 for sigma_vt 0.70 mV
-MIN PN INN TAIL VIN sg13_lv_pmos w=4u l=2.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input - (FB); matched to MIP
-* cross-coupled PMOS (cascodes of the pair during integration)
-MLP OP ON PP VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 um^2; L = 1.5 um was tried and raised sigma_os from 1.8 to 3.2 mV (docs/failures-comp.md)
+* ---- StrongARM core, clocked straight from the CLK pin (second round: the two-inverter
+* buffer cost 20 fJ a cycle and is gone; the pin sees the tail gate and two reset gates, ~3 fF)
+* tail: on while CLK is low (evaluation). Long and narrow on purpose: it limits the integration
+* current to ~10 uA (typ), so the input pair runs in moderate inversion (gm/Id ~ 15-20, against
+* ~5 with a hard switch) and the pre-amplification gain Vtn*gm/Id before the NMOS latch fires
+* is ~6 instead of ~2 (probe runs, typ: sigma_os 2.8 -> 1.2 mV)
+MT TAIL CLK VIN VIN sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.5/1: ~10 uA typ; 1u/0.13u (first cut) forced strong inversion in the pair
+* input pair: W*L = 8 um^2 each (Pelgrom 2.2 mV*um -> 0.78 mV a device, 1.10 mV the pair);
+* W/L = 12.5 for gm/Id; area held to 8 um^2 because the pair's channel charge (TAIL rises to
+* VIN after every decision) is the largest part of the energy: 10 um^2 cost +0.03 pJ for no
+* offset gain (docs/failures-comp.md, second round)
+MIP PP GP TAIL VIN sg13_lv_pmos w=10u l=0.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; input + (VREF); 8 um^2, W/L 12.5
+MIN PN INN TAIL VIN sg13_lv_pmos w=10u l=0.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; input - (FB); matched to MIP
+* cross-coupled PMOS (cascodes of the pair during integration): 1 um^2 each; 1u/0.5u (0.5 um^2)
+* raised sigma_os from 1.18 to 1.44 mV (probe runs, typ)
+MLP OP ON PP VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 um^2: 2.2 mV a device before division by the gain
 MLN ON OP PN VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MLP
-* cross-coupled NMOS latch: W*L = 4 um^2 (3.9 mV*um / 2 = 1.95 mV a device before division)
-MNP OP ON VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 4 um^2 for matching (1.95 mV a device before division); L = 0.5 um: faster than 4u/1u at the same gate area
-MNN ON OP VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to MNP
-* reset switches: discharge OP, ON while CLKI is high; smallest devices (100 fF-class nodes
-* in 50 ns). PP and PN have no reset of their own: they fall through MLP/MLN to about |Vtp|,
-* both alike, so no decision is remembered (their resets, commented out, gave the same energy).
-*MRPP (not fitted) PP CLKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset PP; min size
-*MRPN (not fitted) PN CLKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset PN; min size
-MROP OP CLKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset OP; min size
-MRON ON CLKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset ON; min size
+* cross-coupled NMOS latch: 0.5 um^2 each (3.9 mV*um -> 5.5 mV a device, divided by the gain
+* of ~6 before it counts); 8u/0.5u (first cut) was 4x the output-node capacitance: slower
+* and 0.08 pJ more a decision
+MNP OP ON VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 um^2; small output nodes for energy
+MNN ON OP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to MNP
+* reset switches: discharge OP, ON while CLK is high; smallest devices (tens of fF in 50 ns).
+* PP and PN have no reset of their own: they fall through MLP/MLN to about |Vtp|, both alike.
+MROP OP CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset OP; min size
+MRON ON CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; reset ON; min size
 
 * ---- NOR SR latch: S = ON (INN side), R = OP; both low in reset -> hold -------------------
 XSR1 BELOW OP QB VIN VSS sg13g2_nor2_1   ; Q = NOR(R, QB); smallest cell, equal load on OP/ON
@@ -78,7 +85,7 @@ XRR18 r17 r18 VSS rhigh w=0.5e-6 l=8.7e-6 m=1 b=0
 XRR19 r18 r19 VSS rhigh w=0.5e-6 l=8.7e-6 m=1 b=0
 XRR20 r19 REFF VSS rhigh w=0.5e-6 l=8.7e-6 m=1 b=0
 XCREF REFF VSS cap_cmim w=58.0u l=58.0u m=1   ; 5.07 pF at 1.505 fF/um^2; bottom plate on VSS
-CSUBR REFF VSS 10f                           ; estimate: rhigh substrate, 10 units x 0.93 fF
+* (no substrate estimate on REFF: r3_cmc already carries 0.93 fF a unit, ngspice AC run)
 MNR REFF VIN GP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of the divider's mux NMOS, always on
 MPR REFF VSS GP VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; copy of the divider's mux PMOS, always on
 * estimated wire loads on the core nodes

@@ -11,13 +11,21 @@
 *        (0.45 V setpoint - 10.3 mV; design review O2)
 *   T1 = n43 (RANGE=1): FB/VOUT = 43/85 = 0.50588, trip VOUT = 0.30/0.50588 = 0.5930 V
 *        (0.60 V setpoint - 7.0 mV)
-* Compensation (design review O3, B1): a cap_cmim across each segment, C = KC/units, so every
-* segment has the same R*C (KC*R_unit = 100 pF * 28.5 kohm = 2.85 us) and the string is a pure
-* capacitive divider at every frequency: FB follows VOUT at once. Capacitance seen at the tap:
-*   T0: KC*(1/27 + 1/58) = 5.43 pF typ (4.89 pF at cap_bcs)
-*   T1: KC*(1/43 + 1/42) = 4.71 pF typ (4.24 pF at cap_bcs)   -- both >= 4 pF
+* Compensation (design review O3, B1): a cap_cmim across each segment, C = KC/units (equal
+* R*C, KC*R_unit = 100 pF * 28.5 kohm = 2.85 us), corrected for the extra capacitance to VSS at
+* each tap (second round), so that the high-frequency division equals the DC ratio:
+*   node T1: CB*15 = (CC + CX1)*43  ->  CC = KC/43 - CX1
+*   node T0: CA*27 = CB*15 + CX0*58 ->  CA = (KC + 58*CX0)/27,   CB = KC/15
+* CX0, CX1: MIM bottom plate on the tap (estimate, 2%), the tap's mux junctions, and half of
+* FB's own load (comparator gate, wire), which sits on whichever tap is selected: the other half
+* is the residual error (about 1% of the step at either tap). Without the correction FB
+* followed only 86% (T0) and 77% (T1) of a VOUT step at once (first round, blk_fb_step).
+* Capacitance seen at the tap: T0 about 5.8 pF, T1 about 4.5 pF (typ), both >= 4 pF.
 * A kick of q at FB leaves q/C there: 5 fC -> about 1 mV, common-mode with INP's own MIM in
-* ds_comparator (5.07 pF, the mean of the two taps).
+* ds_comparator (5.07 pF).
+* rhigh substrate capacitance: r3_cmc carries it (ca 90 aF/um^2, cp 25 aF/um, a1/a2 p1/p2 set
+* by the kit's rhigh subcircuit; ngspice AC run of one unit: 0.933 fF at every corner), so no
+* estimate is added for it (the first cut's CSUB* estimates counted it twice).
 * Unit size: rhigh 0.5 um wide (ratio sigma: r3_cmc smm_rsh scales with area; 85 units in
 * series average it), l = 8.7 um -> 28.5 kohm (ngspice run of one unit at tt/res_typ: 28.49 kohm;
 * ss/res_wcs 37.80 kohm; ff/res_bcs 18.74 kohm).
@@ -28,6 +36,8 @@
 .param kc=100e-12        ; segment R*C constant in units of pF*unit: >= 4 pF at either tap at cap_bcs
 .param na=27 nb=15 nc=43 ; units in segments A (T0..VOUT), B (T1..T0), C (VSS..T1)
 .param cden=1.505e-3     ; cap_cmim F/m^2 (measured, see header)
+.param cx0=0.175e-12 ; extra C at T0: CBPA 82 fF + mux junctions ~10 fF + half of FB's ~170 fF (comparator gate ~110 fF, other mux, CWFB)
+.param cx1=0.235e-12 ; extra C at T1: CBPB 133 fF + mux junctions ~15 fF + half of FB's ~170 fF; fitted to blk_fb_step (first round 86%/77%)
 
 * ---- resistor string: 85 equal units, bulk (bn) to the substrate -------------------------
 XR1 n1 VSS VSS rhigh w=0.5e-6 l=8.7e-6 m=1 b=0  ; segment C (units 1-43) starts
@@ -121,21 +131,16 @@ XRDT VOUT VOUT VSS rhigh w=0.5e-6 l=8.7e-6 m=1 b=0 ; top dummy: edge unit matchi
 
 * ---- compensation: one cap_cmim per segment, C = kc/units (equal R*C) ----------------------
 * bottom plate (MINUS, the lower metal) on the lower-voltage node of each segment
-XCA VOUT n58 cap_cmim w={sqrt(kc/na/cden)} l={sqrt(kc/na/cden)} m=1 ; 3.70 pF across 27 units
+XCA VOUT n58 cap_cmim w={sqrt((kc+(nb+nc)*cx0)/na/cden)} l={sqrt((kc+(nb+nc)*cx0)/na/cden)} m=1 ; 4.08 pF across 27 units: (KC + 58*CX0)/27
 XCB n58 n43 cap_cmim w={sqrt(kc/nb/cden)} l={sqrt(kc/nb/cden)} m=1  ; 6.67 pF across 15 units
-XCC n43 VSS cap_cmim w={sqrt(kc/nc/cden)} l={sqrt(kc/nc/cden)} m=1  ; 2.33 pF across 43 units
+XCC n43 VSS cap_cmim w={sqrt((kc/nc-cx1)/cden)} l={sqrt((kc/nc-cx1)/cden)} m=1  ; 2.09 pF across 43 units: KC/43 - CX1
 
 * ---- estimated parasitics (plain C, estimates until extraction) ---------------------------
-* rhigh to substrate: r3_cmc's ca/cp (90 aF/um^2, 25 aF/um) are not active in this model card,
-* so add them: (8.7+0.86) um x 0.5 um x 90 aF + 20 um x 25 aF = 0.93 fF a unit, half of each
-* segment's total lumped at each of its end nodes.
-CSUBT1 n43 VSS 27f   ; estimate: (43+15)/2 units x 0.93 fF
-CSUBT0 n58 VSS 20f   ; estimate: (15+27)/2 units x 0.93 fF
-CSUBV VOUT VSS 13f   ; estimate: 27/2 units x 0.93 fF
+* rhigh to substrate: in the r3_cmc model already (see header); no estimate here.
 * MIM bottom plate (Metal5) to substrate: about 2% of the MIM value (plate over field oxide
 * plus fringe), on each MINUS node.
 CBPB n43 VSS 133f    ; estimate: 2% of XCB 6.67 pF
-CBPA n58 VSS 74f     ; estimate: 2% of XCA 3.70 pF
+CBPA n58 VSS 82f     ; estimate: 2% of XCA 4.08 pF
 * wire from the taps to the mux and from the mux to the comparator input
 CWFB FB VSS 5f       ; estimate: 50 um of Metal2
 

@@ -12,7 +12,8 @@
 * Every path: NAND2 (the decode; tied to VIN where there is nothing to decode, so all paths see
 * the same first stage) -> final inverter (positive outputs), or NAND2 -> inverter -> final
 * (negative outputs G1, G2, G3B, G4B, G5B). The extra inverter drives only 3-6 fF, ~30-50 ps:
-* the paths of a phase agree to that (benches/blk_deadtime.sp prints the spread).
+* the paths of a phase agree to that (benches/blk_deadtime.sp prints the spread: <= 0.08 ns
+* phase 1, <= 0.15 ns among the late phase-2 gates, at slow).
 *
 * Final stages: edge(10-90%) ~ edge_C100(Wn) * C/100 fF, build/tables/inv_delay.txt
 * "ss VIN=1.08 Wn=1 Wp=2 C100" (rise 0.51 ns, fall 0.47 ns per 100 fF per um of Wn). Aim ~0.5 ns at
@@ -21,9 +22,11 @@
 *   G1, G2   S1/S2 PMOS 16u, d=s=b=VIN   1.44 fF/um -> 23 fF + 5 = 28 fF
 *   G3, G4   S3n/S4n NMOS 16u at VOUT    1.40 fF/um -> 22 fF + 5 = 27 fF
 *   G3B, G4B S3p/S4p PMOS 48u at VOUT    1.10 fF/um -> 53 fF + 5 = 58 fF
-*   G5       S5n NMOS 16u  27 fF          G5B  S5p PMOS 32u  35 + 5 = 40 fF
-*   G6       S6 NMOS 16u   27 fF          G7   S7 NMOS 8u (source 0, 1.69 fF/um) 14 + 5 = 19 fF
-*   G8       S8 NMOS 16u (source 0) 27 + 5 = 32 fF     G9  S9 NMOS 10u  14 + 5 = 19 fF
+*   G5       S5n NMOS 8u   19 fF          G5B  S5p PMOS 32u  35 + 5 = 40 fF
+*   G6       S6 NMOS 8u    19 fF          G7   S7 NMOS 28u (source 0, 1.69 fF/um) 47 + 5 = 52 fF
+*   G8       S8 NMOS 28u (source 0) 47 + 5 = 52 fF     G9  S9 NMOS 10u  14 + 5 = 19 fF
+* (S5n, S6 went from 16u to 8u and S7, S8 from 8u/16u to 28u for the start-up bottom-plate
+* limit, design review L1; the G5/G6 finals were kept, the G7/G8 finals scaled with their load)
 * NAND2: NMOS 0.4u + 0.4u in series, PMOS 0.4u parallel: input ~1.3 fF, so PHI1 sees 2 inputs and
 * PHI2 3 inputs + the delay stage (~8 fF with wire, driven by ds_nonoverlap's 0.6/1.2 output).
 * Junction areas: W * 0.34 um, perimeter 2 * (W + 0.34 um) (single finger); series nodes the same.
@@ -65,30 +68,31 @@ XG4Bn G4B Q1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.8
 XG4Bp G4B Q1 VIN VIN sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * ================= phase 2, early: ground switches S8, S7 =================
-* K2 = NAND2(PHI2, VIN); G8 = NOT K2, 32 fF
+* K2 = NAND2(PHI2, VIN); G8 = NOT K2, 52 fF
 XK2na K2 PHI2 K2s VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2nb K2s VIN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2pa K2 PHI2 VIN VIN sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2pb K2 VIN VIN VIN sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XG8n G8 K2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u       $ 32 fF: ~0.4 ns edges at ss; strong ground switch closes first
-XG8p G8 K2 VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-* K2B = NAND2(PHI2, NOT RANGE); G7 = NOT K2B, 19 fF
+XG8n G8 K2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u       $ 52 fF: ~0.4 ns edges at ss; strong ground switch closes first
+XG8p G8 K2 VIN VIN sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* K2B = NAND2(PHI2, NOT RANGE); G7 = NOT K2B, 52 fF
 XK2Bna K2B PHI2 K2Bs VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2Bnb K2Bs RB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2Bpa K2B PHI2 VIN VIN sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK2Bpb K2B RB VIN VIN sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XG7n G7 K2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ 19 fF: ~0.3 ns edges at ss
-XG7p G7 K2B VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XG7n G7 K2B VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u     $ 52 fF: ~0.4 ns edges at ss
+XG7p G7 K2B VIN VIN sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 
 * ================= phase 2, late: PHI2D =================
 * Edge-selective delay: PHI2 rising -> DL falls through a long NMOS into a MOS capacitor (slow);
-* PHI2 falling -> DL rises through a short PMOS (fast). PHI2D = NOT DL.
+* PHI2 falling -> DL rises through a short PMOS (fast). PHI2D = NOT DL. The starving NMOS has its
+* gate at VIN (no switching charge); the slow DL edge meets only a minimum inverter (small crowbar).
 XDLn DL PHI2 DLs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ pull-down switch, short
-XDLr DLs VIN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ starving source, gate at VIN (never switches): sets the ~0.5 ns lead of G7/G8 (L tuned in blk_deadtime)
+XDLr DLs VIN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ starving source, gate at VIN (never switches): sets the lead of G7/G8: L = 2 um gives 0.50 fast / 0.61 typ / 0.89 slow ns (3 um: 0.76 typ)
 XDLp DL PHI2 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u      $ fast: turn-off of S5/S6/S9 not delayed
 XDLc VSS DL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u         $ MOS capacitor ~3 fF, delay load that outweighs wiring
-XDDn PHI2D DL VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u    $ drives three NAND2 inputs (~4 fF)
-XDDp PHI2D DL VIN VIN sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XDDn PHI2D DL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum: slow input DL, small crowbar; drives three NAND2 inputs (~4 fF)
+XDDp PHI2D DL VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * K5 = NAND2(PHI2D, VIN); G5 = NOT K5, 27 fF
 XK5na K5 PHI2D K5s VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XK5nb K5s VIN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u

@@ -24,10 +24,10 @@
 * Path budgets (architecture: tau = R*CF <= 20 ns at slow; CF = 12.6 pF at cap_bcs):
 *   phi1, 0.60 V, ss: S1 0.17 k + (S3n 16 k || S3p 1.15 k) = 1.24 kohm -> 15.6 ns
 *   phi2, 0.60 V, ss: S5 1.55 k + S9 0.21 k + S8 0.05 k = 1.81 kohm with CF/2 -> 11.4 ns
-*   phi1, 0.45 V, ss: S1 0.17 k + S3n 0.48 k -> 8.2 ns;  phi2: S5n 0.48 k + S7 0.09 k -> 7.2 ns
-* Ground switches S7, S8 are at most a third of S5, S6, S9 at every corner (design review L1):
-*   S7 8u: 0.09 k vs S6 0.48 k; S8 16u: 0.045 k vs S9 0.21 k (ss; ratios hold at tt and ff,
-*   where all are gate-overdrive limited alike).
+*   phi1, 0.45 V, ss: S1 0.17 k + S3n 0.48 k -> 8.2 ns;  phi2: S5n 0.96 k + S7 0.03 k -> 12.5 ns
+* Ground switches S7, S8 are at most a third of S5, S6, S9 at every corner and at start-up
+* (design review L1): at start-up every switch has full VIN drive, so W7 >= 3.3*W5n, W6 and
+* W8 >= 3.3*W6: S5n, S6 8u; S7, S8 28u. In regulation the ratio is larger still.
 *
 * Junction areas: fingers of 4 um (8 um for the widest), diffusion 0.34 um long; drain
 * strips ng/2, source strips ng/2+1, so ad = W/2*0.34u, as = W*(ng/2+1)/ng*0.34u.
@@ -44,16 +44,19 @@ XS3P B1 G3B VOUT VIN sg13_lv_pmos w=48u l=0.13u ng=6 ad=8.16p as=10.9p pd=26.0u 
 * S4 B2-VOUT, phi1: as S3
 XS4N B2 G4 VOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
 XS4P B2 G4B VOUT VIN sg13_lv_pmos w=48u l=0.13u ng=6 ad=8.16p as=10.9p pd=26.0u ps=34.7u
-* S5 T1-VOUT, phi2, both ranges: NMOS half 16u (0.45 V range), PMOS half 32u
-*    (0.60 V range: 1.7 kohm at ss, VSG 0.60 V, well at VIN; path budget above)
-XS5N T1 G5 VOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
+* S5 T1-VOUT, phi2, both ranges: NMOS half 8u (0.45 V range: VGS 0.63 V, VSB 0.45 V,
+*    0.96 kohm at ss; no wider, see S7/S8), PMOS half 32u (0.60 V range: 1.7 kohm at ss,
+*    VSG 0.60 V, well at VIN; path budget above)
+XS5N T1 G5 VOUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=5.3u ps=10.7u
 XS5P T1 G5B VOUT VIN sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=18.7u ps=28.0u
-* S6 T2-VOUT, phi2, 0.45 V range only: NMOS 16u (VGS 0.63 V, VSB 0.45 V: 0.48 kohm at ss)
-XS6  T2 G6 VOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
-* S7 B1-VSS, phi2, 0.45 V range: NMOS at full VIN drive, 8u -> 0.09 kohm (<= S6/3)
-XS7  B1 G7 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=5.3u ps=10.7u
-* S8 B2-VSS, phi2, both ranges: 16u -> 0.045 kohm (<= S9/3, and carries both caps in 2/3)
-XS8  B2 G8 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
+* S6 T2-VOUT, phi2, 0.45 V range only: NMOS 8u (VGS 0.63 V, VSB 0.45 V: 0.96 kohm at ss)
+XS6  T2 G6 VOUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=5.3u ps=10.7u
+* S7 B1-VSS, phi2, 0.45 V range: NMOS at full VIN drive, 28u. At start-up (VOUT near 0) S5n
+*    and S6 have full VIN drive too, so the ratio is one of widths: the bottom plate falls to
+*    about -VIN*W5/(W5+W7) = -1.08*8/36 = -0.24 V; 28u keeps it above -0.25 V (design review L1)
+XS7  B1 G7 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=16.0u ps=24.0u
+* S8 B2-VSS, phi2, both ranges: 28u, as S7 against S6 at start-up (and <= S9/3 in regulation)
+XS8  B2 G8 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=16.0u ps=24.0u
 * S9 B1-T2, phi2, 0.60 V range: node at VOUT/2, VGS 0.78 V: 10u -> 0.21 kohm at ss
 XS9  B1 G9 T2 VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=6.0u ps=12.0u
 

@@ -107,3 +107,12 @@ def test_missing_column_fails():
 def test_cli_exits_nonzero_on_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VSET", "0.45")
     assert dsmeas.main(["dsmeas.py", "reg", str(tmp_path / "none.dat")]) == 1
+
+
+def test_quiescent_counts_power_and_pumps():
+    r = dsmeas.bench_quiescent(case("pump_train.dat"), 0.3e-6, 10.3e-6)
+    # 10 pumps of 10 pJ in 10 us
+    assert r["pin_uw"] == pytest.approx(10.0, rel=1e-3)
+    assert r["pumps"] == 10
+    r2 = dsmeas.bench_quiescent(case("pump_train.dat"), 0.25e-6, 0.95e-6)
+    assert r2["pumps"] == 0

@@ -213,8 +213,12 @@ def bench_startup(d, vset, band):
 
 
 def bench_quiescent(d, t0, t1):
+    """Mean input power over the window, and how many pumps (phi1 rising edges) it holds."""
     t = d["time"]
-    return {"pin_uw": window_mean(t, _col(d, "pin"), t0, t1) * 1e6}
+    thr = 0.5 * float(np.median(_col(d, "vi")))
+    edges = rising_edges(t, _col(d, "phi1"), thr)
+    pumps = int(np.count_nonzero((edges >= t0) & (edges <= t1)))
+    return {"pin_uw": window_mean(t, _col(d, "pin"), t0, t1) * 1e6, "pumps": pumps}
 
 
 def main(argv):
@@ -234,7 +238,7 @@ def main(argv):
         elif bench == "startup":
             res = bench_startup(d, _env_float("SIGNOFF_VSET"), 0.025)
         elif bench == "quiescent":
-            res = bench_quiescent(d, 1e-6, 3e-6)
+            res = bench_quiescent(d, 0.3e-6, 10.3e-6)
         else:
             raise MeasureError(f"unknown bench {bench}")
     except MeasureError as e:
