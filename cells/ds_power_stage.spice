@@ -14,10 +14,12 @@
 *
 * Why transmission gates on S3, S4, S5 (architecture risk 1, measured): an sg13_lv_nmos with
 * VGS = VIN - VOUT = 0.48 V and VSB = VOUT = 0.60 V at ss, 0 C has 25.7 kohm per 10 um of
-* width (build/tables/ron_nmos.txt, ss, VGS 0.48, VSB 0.60), so S3 alone would need about
-* 250 um for 1 kohm; an sg13_lv_pmos with VSG = 0.60 V and its n-well at VIN has 5.5 kohm per
-* 10 um (build/tables/ron_pmos.txt, ss, VSG 0.60, well at VIN). At 0.45 V the NMOS half is
-* strong (VGS 0.63 V, VSB 0.45 V: 0.77 kohm per 10 um at ss) and the PMOS half is left off.
+* width (build/tables/ron_nmos.txt row 272: ss VGS=0.48 VSB=0.60 RW=257299 ohm*um), so S3
+* alone would need about 250 um for 1 kohm; an sg13_lv_pmos with VSG = 0.60 V and its n-well at
+* VIN has 5.5 kohm per 10 um (ron_pmos.txt row 92: ss VSG=0.60 body=VIN RW=55526). At 0.45 V
+* the NMOS half is strong (ron_nmos.txt row 247: ss VGS=0.63 VSB=0.45 RW=7691, 0.77 kohm per
+* 10 um) and the PMOS half is left off.
+* Tables: `make tables` (sizing/ron.py), R_on*W at VDS = 20 mV, L = 0.13 um.
 * Every PMOS n-well sits at VIN: the T and B nodes never rise above VIN, so no junction
 * is forward biased at any phase edge.
 *
@@ -33,13 +35,13 @@
 * strips ng/2, source strips ng/2+1, so ad = W/2*0.34u, as = W*(ng/2+1)/ng*0.34u.
 .subckt ds_power_stage VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B
 
-* S1 T1-VIN, phi1, PMOS (VSG = VIN, 0.27 kohm per 10 um at ss): 16u -> 0.17 kohm
+* S1 T1-VIN, phi1, PMOS (VSG = VIN: ron_pmos.txt row 108, RW=2726 at ss): 16u -> 0.17 kohm
 XS1  T1 G1 VIN VIN sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
 * S2 T2-VIN, phi1, same as S1
 XS2  T2 G2 VIN VIN sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
-* S3 B1-VOUT, phi1: NMOS half 16u (0.45 V range, 0.48 kohm at ss)
+* S3 B1-VOUT, phi1: NMOS half 16u (0.45 V range, ron_nmos.txt row 247: 0.48 kohm at ss)
 XS3N B1 G3 VOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
-*    PMOS half 48u (0.60 V range, 1.15 kohm at ss, n-well at VIN)
+*    PMOS half 48u (0.60 V range, ron_pmos.txt row 92: 1.16 kohm at ss, n-well at VIN)
 XS3P B1 G3B VOUT VIN sg13_lv_pmos w=48u l=0.13u ng=6 ad=8.16p as=10.9p pd=26.0u ps=34.7u
 * S4 B2-VOUT, phi1: as S3
 XS4N B2 G4 VOUT VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=10.7u ps=16.0u
@@ -53,11 +55,13 @@ XS5P T1 G5B VOUT VIN sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=18.7u 
 XS6  T2 G6 VOUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=5.3u ps=10.7u
 * S7 B1-VSS, phi2, 0.45 V range: NMOS at full VIN drive, 28u. At start-up (VOUT near 0) S5n
 *    and S6 have full VIN drive too, so the ratio is one of widths: the bottom plate falls to
-*    about -VIN*W5/(W5+W7) = -1.08*8/36 = -0.24 V; 28u keeps it above -0.25 V (design review L1)
+*    about -VIN*W5/(W5+W7) = -1.08*8/36 = -0.24 V; 28u keeps it above -0.25 V (design review L1).
+*    In regulation: ron_nmos.txt row 172 (VGS=1.08, RW=717): 0.026 kohm at ss.
 XS7  B1 G7 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=16.0u ps=24.0u
 * S8 B2-VSS, phi2, both ranges: 28u, as S7 against S6 at start-up (and <= S9/3 in regulation)
 XS8  B2 G8 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=16.0u ps=24.0u
-* S9 B1-T2, phi2, 0.60 V range: node at VOUT/2, VGS 0.78 V: 10u -> 0.21 kohm at ss
+* S9 B1-T2, phi2, 0.60 V range: node at VOUT/2, VGS 0.78 V, VSB 0.30 V (ron_nmos.txt row 222,
+*    RW=2086): 10u -> 0.21 kohm at ss
 XS9  B1 G9 T2 VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=6.0u ps=12.0u
 
 * Flying capacitors: 14 pF each (architecture budget: gain 2/3 carries >= 48 uA at slow),
