@@ -37,9 +37,9 @@ XLD below_b below vin 0 sg13g2_inv_1
 
 .ic v(below)=0 v(xdut.qb)={vdd}
 .csparam vdd={vdd}
-.options method=gear reltol=1e-4
 .save v(clk) v(below) v(fb) v(inp)
-.tran 1n 6u
+* 0.2 ns step: also the largest internal step, short against the regeneration (docs/failures.md)
+.tran 0.2n 6u
 .control
 run
 let hv = vdd/2

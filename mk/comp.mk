@@ -2,7 +2,6 @@
 # kickback) at the three corners, through signoff with a generated private configuration.
 # The sign-off bench benches/comp.sp runs from signoff/dasher_step.toml (row comparator_offset).
 .PHONY: comp-blocks
-all: comp-blocks
 
 COMP_CFG := build/comp/blocks.toml
 

@@ -26,9 +26,115 @@ Each design failure met on the way, with its cause and fix. Block sections follo
 - **Window opened 17 mV low at 40 uA.** With VOUT initialised at vset, the 3 reset cycles (no
   pumping) drained 12 pC from COUT before the window. Fix: VOUT starts at
   vset + iload * 0.3 us / 700 pF.
-- **'Timestep too small' with the sense source beside the decoupling capacitor.** Whole-converter
-  runs stopped at a repeatable instant (e.g. 4.907 us, startup, typical, 0.60 V, trouble with node
-  "vrail"), unchanged by itl4, gmin or a smaller maximum step; removing either the 100 pF off-chip
-  decoupling or the 0 V sense source between it and the VIN pin cleared it. Fix: the sense source moved ahead of the 10 ohm source resistance, where it measures the
-  same input power over whole pump cycles (the decoupling current averages out); the failing
-  run then finished (22 us).
+- **'Timestep too small' (ngspice non-convergence).** Whole-converter and comp runs stopped at
+  a repeatable instant a few ns after a CLK falling edge (startup, typical, 0.60 V at 4.907 us;
+  comp, slow, sample 8 at 3.356 us; in the sign-off runs 2 of 280 comp samples and 4 of 6
+  start-ups, then with trapezoidal integration 3 of about 320 runs), "trouble with node" naming
+  the supply node. Cause: at the failing instant the comparator is regenerating (OP 0.30 V,
+  ON 0.40 V at slow) while the solver takes 0.5-0.6 ns steps, the default largest step of a
+  `tran 0.5n` (or `1n`) run, far longer than the latch's time constant; Newton then fails from
+  the predicted point. itl4 = 100, a larger gmin, moving the supply's current sense, or
+  trapezoidal integration only moved the failure. Fix: every whole-converter bench and comp
+  run with a 0.2 ns step, which is also the largest internal step. The three failing
+  whole-converter runs and the two failing comp samples then ran through, with the same figures
+  as before the failure (comp: -3.642 against -3.640 mV); a whole-converter run costs about 40%
+  more time. (reltol = 1e-3 also ran them but moved a comp offset by 2.2 mV: not taken.)
+
+## Sizing tables, ds_nonoverlap, ds_drivers
+
+- **Non-overlap taps cost a third of the pump's drive energy.** First cut: the delay taps pulled
+  down through a long switching NMOS (W 0.3 um, L 2-3 um) into a 9 fF MOS capacitor. Both the long
+  gate (0.6 um²) and the capacitor were charged every pump: the cell took 0.19 pJ of 0.53 pJ per
+  pump at typical (0.45 V range). Fix: a short switch in series with a starving NMOS whose gate
+  sits at VIN (never switches), and a 3 fF MOS capacitor.
+- **Crowbar current behind the slow tap nodes.** The starved nodes fall at about 1 V/ns; the
+  0.3/0.6 and 0.4/0.8 inverters after them conducted through both devices: the non-overlap cell
+  still took 0.25 pJ per pump at fast. Fix: minimum (0.15/0.3) inverters after every slow node,
+  PHI buffered through a further minimum stage (G) before the output stage (E), and a minimum
+  inverter after the drivers' PHI2 delay node: 0.16 pJ at fast.
+- **Non-overlap window shifted by the new tap.** The gate-at-VIN starving device spreads more over
+  corners (ratio slow/fast 1.74 against 1.37 for the switching long NMOS), and the minimum
+  followers shortened the delay: 1.22 ns at fast with L = 4 um, too close to the 1 ns bar. Fix:
+  L = 5 um: 1.31 ns fast, 2.32 ns slow at the switch gates.
+- **Ground-switch lead too long.** Drivers' PHI2 delay with a 3 um starving device: 0.76 ns at
+  typical. Fix: L = 2 um: 0.50 fast, 0.61 typical, 0.89 slow.
+- **`.csparam` inside `.control`.** ngspice: "no such command". It is a netlist line: put it
+  before `.control`.
+- **One `let` folding 26 values with nested max().** ngspice stopped with "tvprintf failed" (fatal),
+  losing the range-1 energy. Fix: fold the maximum one `let` per value.
+- **Energy per pump negative.** Sign of the pin ammeter's current (source from the decoupled node
+  to the pin). Fix: energy = integral of V(pin)·I(Vpin) without the minus.
+- **Corners overwrote each other.** `signoff sim` empties its run folder on every run and refuses a
+  second run of the same configuration and bench at once. Fix: `--out` per corner and bench
+  (mk/drivers.mk does so).
+
+## ds_comparator, ds_divider (comp)
+
+- **Mux gate left the comparator's kick on FB.** First cut: 1 um mux NMOS (about 10 kohm) between
+  the 5 pF tap and FB. The input pair's channel forms at each evaluation and pushes about 50 fC
+  into its gate; FB's own node (about 170 fF) jumped +130 mV while INP (on its MIM) moved 3 mV, so
+  BELOW never rose at 1 mV overdrive (blk_comp_delay, slow). Fix: 8 um mux NMOS (about 1.5 kohm),
+  and an always-on copy of the mux gate in series with the VREF input inside ds_comparator.
+- **VREF side recovered 60x faster than FB.** With only a MIM on INP (10 kohm source, 50 ns) and FB
+  on the compensated divider (2.85 us), the kick left INP 1.8 mV low at the next sample while FB
+  sat at its mean: about 1.9 mV of systematic offset. Fix: 20 rhigh units (570 kohm) in series
+  with INP before its 5.07 pF MIM, so INP has FB's Thevenin impedance (same R*C, same corner).
+- **Longer cross-coupled PMOS raised the offset.** MLP/MLN from 2u/0.5u to 2u/1.5u to cut their
+  Vt mismatch: comp at slow, 40 samples, sigma 1.79 -> 3.24 mV, row missed (-10.007 mV). Cause:
+  the slower cascodes leave more of the decision to the latch. Fix: back to 2u/0.5u.
+- **Energy per decision over budget (open).** 0.32 pJ at typical, 0.20 pJ at slow for a 1 mV
+  decision, against 0.15 pJ. Charge per cycle at typical: about 70 fC when the tail and the input
+  channels form, 140 fC of crowbar current during the slow 1 mV regeneration (3-10 ns), the rest
+  in resets. Removing the P-node resets and halving the tail changed it by under 10%. Not fixed.
+- **Compensated FB does not follow the whole step (open).** blk_fb_step: the FB step right after
+  a 20 mV VOUT step is 86% (T0) and 77% (T1) of the DC ratio; the rest follows with the divider's
+  2.85 us. The extra capacitance at the taps (MIM bottom-plate and rhigh estimates, mux and the
+  comparator's input) is larger than the 2-6% that was estimated. Not fixed.
+
+### ds_comparator, ds_divider: second round
+
+- **Pre-amplification gain of about 2 left the offset to the latch.** The first cut's tail
+  (1u/0.13u, a hard switch) drove the 4u/2.5u pair (W/L 1.6) into strong inversion (gm/Id ~5),
+  so the gain before the NMOS latch fired (about Vtn*gm/Id) was ~2 and the latch pairs set most
+  of sigma_os (2.78 mV at typical, 1.79 at slow: the lower VSG at slow helped). Fix: a current-
+  limiting tail (0.5u/1u, ~10 uA typ) and a wide pair (10u/0.8u, W/L 12.5) in moderate
+  inversion. Fast offset probe (20 samples, typ): sigma 1.12-1.18 mV.
+- **Bigger inputs, same offset, more energy.** 10u/1u (10 um^2) gave the same sigma (1.18 mV, typ,
+  20 samples) as 10u/0.8u (8 um^2) and cost 0.225 against 0.197 pJ: the pair's channel forms
+  fully after every decision (TAIL rises to VIN), about 5.5 fC per um^2 of input gate. Kept
+  8 um^2. A 1u/0.5u cross-coupled PMOS (0.5 um^2) raised sigma to 1.44 mV: kept 2u/0.5u.
+- **Self-timed tail cut-off charged everything through the keeper.** Tried: a NOR2 on OP/ON plus an
+  inverter opening a series tail PMOS after the decision, and a PMOS keeper to finish the
+  winning output. The keeper charged ON, and through MLN (gate OP = 0) PN, the pair and TAIL,
+  to VIN anyway: 0.288 pJ, no saving. Not kept; the channel-charge floor stays open.
+- **CSUB estimates counted the rhigh substrate capacitance twice.** The kit's rhigh passes
+  ca = 90 aF/um^2 and cp = 25 aF/um with the unit's area and perimeter to r3_cmc; an ngspice AC
+  run of one unit (with an AC magnitude this time) gives 0.933 fF at every corner, equal to the
+  first cut's estimate. Fix: CSUBT0, CSUBT1, CSUBV (ds_divider) and CSUBR (ds_comparator) removed.
+- **FB lagged because the compensation ignored the taps' own capacitance.** The capacitive
+  division at the taps was upset by the MIM bottom plates, the mux junctions and FB's load
+  (comparator gate) on the selected tap: 86% (T0) and 77% (T1) of a step at once. A node model
+  with 90 fF at T0, 150 fF at T1 and 170 fF of FB load reproduced the measured 0.644 and 0.463.
+  Fix: CA = (KC + 58*CX0)/27 and CC = KC/43 - CX1 with CX0 = 175 fF, CX1 = 235 fF (half of
+  FB's load on each): 99.6% and 98.9% (blk_fb_step, typ).
+- **The two-inverter clock buffer was clocked for nothing.** It cost 20 fJ a cycle (0.252 ->
+  0.232 pJ in a probe run) to drive about 3 fF of gates. Fix: the core is driven from CLK.
+
+## ds_ctrl (grant path)
+
+- **vlnggen wrote a hidden `.so`.** `ngspice vlnggen` names its library after the last argument
+  ending in `.v`; the sources are `.sv`, so the base name was empty and the output was
+  `build/ctrl/vl/.so` (and the object folder `_obj_dir`). Fix: mk/ctrl.mk builds in a fresh
+  folder, requires exactly one `*.so` there and copies it to `build/ctrl/ds_ctrl_cosim.so`.
+- **`.csparam` inside `.control` voided the run** ("no such command available"). It is a
+  netlist card: moved before `.control`.
+- **31 sample errors from a wrong grid step.** The deck assumed `linearize` used a 20 ps step;
+  it uses the `tran` step. Fix: the step is read back as `time[1] - time[0]`.
+- **30 GCLK edges against 29 expected.** The transient ran past the CLK rise at 6150 ns while
+  BELOW stayed high after the pattern, so cycle 60's grant was a correct extra pulse. Fix: the
+  run stops at 6120 ns.
+- **Figures lost after `linearize`.** `linearize` makes a new current plot, so vectors of the
+  transient plot (power, edge count) were no longer found. Fix: powers are printed before it and
+  the edge count is carried in a variable.
+- **60 s for 6.2 us of five cells.** A 0.1 ns `tran` step forced at least 62 000 points with the
+  sparse solver. Fix: 0.5 ns step and `klu` (22 s at typical, same powers within 0.5%).
