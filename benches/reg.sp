@@ -10,9 +10,9 @@
 .include $ROOT/benches/load.inc
 
 * supply: 10 ohm source impedance, 100 pF off-chip decoupling at the VIN pin. The current
-* sense sits at the source, ahead of the 10 ohm (beside the decoupling capacitor it made
-* ngspice stop, docs/failures.md); the capacitor's current averages out over whole pump
-* cycles, and input power is taken at the pin voltage: pin = v(vin) * i(vsense).
+* sense sits at the source, ahead of the 10 ohm; the decoupling capacitor's current averages
+* out over whole pump cycles, and input power is taken at the pin voltage:
+* pin = v(vin) * i(vsense).
 VSUP vsrc0 0 {vdd}
 VSENSE vsrc0 vsrc 0
 RSRC vsrc vin 10
