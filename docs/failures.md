@@ -27,18 +27,20 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   pumping) drained 12 pC from COUT before the window. Fix: VOUT starts at
   vset + iload * 0.3 us / 700 pF.
 - **'Timestep too small' (ngspice non-convergence).** Whole-converter and comp runs stopped at
-  a repeatable instant a few ns after a CLK falling edge (startup, typical, 0.60 V at 4.907 us;
-  comp, slow, sample 8 at 3.356 us; in the sign-off runs 2 of 280 comp samples and 4 of 6
-  start-ups, then with trapezoidal integration 3 of about 320 runs), "trouble with node" naming
-  the supply node. Cause: at the failing instant the comparator is regenerating (OP 0.30 V,
-  ON 0.40 V at slow) while the solver takes 0.5-0.6 ns steps, the default largest step of a
-  `tran 0.5n` (or `1n`) run, far longer than the latch's time constant; Newton then fails from
-  the predicted point. itl4 = 100, a larger gmin, moving the supply's current sense, or
-  trapezoidal integration only moved the failure. Fix: every whole-converter bench and comp
-  run with a 0.2 ns step, which is also the largest internal step. The three failing
-  whole-converter runs and the two failing comp samples then ran through, with the same figures
-  as before the failure (comp: -3.642 against -3.640 mV); a whole-converter run costs about 40%
-  more time. (reltol = 1e-3 also ran them but moved a comp offset by 2.2 mV: not taken.)
+  a repeatable instant, "trouble with node" naming the supply: a few ns after a CLK falling edge
+  while the comparator regenerated (comp, slow, sample 8 at 3.356 us), or halfway through the
+  RST_N edge into the reset synchroniser (reg, fast, 0.60 V at 275.44 ns, with every node static
+  but RST_N). In the sign-off runs 2 of 280 comp samples and 4 of 6 start-ups failed, then 3 of
+  about 320 runs with trapezoidal integration, then 8 whole-converter runs with a 0.2 ns step.
+  itl4 = 100, a larger gmin or abstol, trapezoidal integration, a 0.2 ns step, moving the
+  supply's current sense, or wider starving devices in ds_nonoverlap only moved the failure
+  from one run to another. Cause: nodes with no capacitance inside feedback loops (latches),
+  which make the loop algebraic, so Newton cannot settle however short the step. Fix: ngspice's
+  `cshunt = 1e-17` (10 aF from every node to ground, [spice] options) with `rshunt = 1e12`: all
+  six failing runs (comp slow sample 8 and typical 0.60 V sample 4, reg fast 20 uA 0.45 V,
+  reg fast 1 uA 0.60 V, reg typical 40 uA 0.60 V, startup typical 0.45 V) ran through, the comp
+  offsets equal to the failing runs' (-3.639 against -3.640 mV). The 0.2 ns step is kept as
+  margin on the comparator's regeneration (it costs about 40% more run time).
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
