@@ -34,17 +34,20 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   about 320 runs with trapezoidal integration, then 8 whole-converter runs with a 0.2 ns step.
   itl4 = 100, a larger gmin or abstol, trapezoidal integration, a 0.2 ns step, moving the
   supply's current sense, or wider starving devices in ds_nonoverlap only moved the failure
-  from one run to another. Cause: nodes with no capacitance inside feedback loops (latches),
-  which make the loop algebraic, so Newton cannot settle however short the step. Fix: ngspice's
-  `cshunt` (a capacitance from every node to ground, [spice] options) with `rshunt = 1e12`.
-  10 aF ran the six failing runs through (comp slow sample 8 and typical 0.60 V sample 4, reg
-  fast 20 uA 0.45 V, reg fast 1 uA 0.60 V, reg typical 40 uA 0.60 V, startup typical 0.45 V),
-  but the next sign-off run failed at the RST_N edge at fast, 0.45 V (reg 1 uA, step), and so
-  did 0.1 fF; 1 fF (`cshunt = 1e-15`, about a short wire on every node, which the kit cells'
-  netlists lack) ran both RST_N cases and the two comp cases through. The comp offsets moved by
-  0.1 mV with it (-3.528 against -3.640 mV; -0.838 against -0.385 mV, within the bench's
-  0.5 mV step). The 0.2 ns step is kept as margin on the comparator's regeneration (about 40%
-  more run time).
+  from one run to another. Suspected cause: nodes with little or no capacitance inside
+  feedback loops (latches), which make the loop nearly algebraic. Tried: ngspice's `cshunt` (a
+  capacitance from every node to ground, [spice] options) with `rshunt = 1e12`. 10 aF ran the
+  six failing runs through (comp slow sample 8 and typical 0.60 V sample 4, reg fast 20 uA
+  0.45 V, reg fast 1 uA 0.60 V, reg typical 40 uA 0.60 V, startup typical 0.45 V), but the next
+  sign-off run failed at the RST_N edge at fast, 0.45 V (reg 1 uA, step), and so did 0.1 fF.
+  1 fF (`cshunt = 1e-15`, committed) ran those and the comp cases through (comp offsets moved by
+  0.1 mV: -3.528 against -3.640 mV), but the following sign-off run failed in step at typical,
+  0.60 V at 4.706 us, a few ns after a CLK fall; that run passes with trapezoidal integration,
+  without rshunt, with 10 fF, with looser abstol and chgtol, or with backward Euler, which again
+  only shows that the failure moves. Status: open (signoff/pending, key convergence); a whole
+  sign-off run does not finish clean yet, so CI fails. Next: find the device or node (a run
+  with ngspice's convergence diagnostics on the short failing cases), check whether a T node of
+  the power stage rises above VIN (the PMOS n-wells sit at VIN) at the phase edges.
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
