@@ -45,9 +45,13 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   0.60 V at 4.706 us, a few ns after a CLK fall; that run passes with trapezoidal integration,
   without rshunt, with 10 fF, with looser abstol and chgtol, or with backward Euler, which again
   only shows that the failure moves. Status: open (signoff/pending, key convergence); a whole
-  sign-off run does not finish clean yet, so CI fails. Next: find the device or node (a run
-  with ngspice's convergence diagnostics on the short failing cases), check whether a T node of
-  the power stage rises above VIN (the PMOS n-wells sit at VIN) at the phase edges.
+  sign-off run does not finish clean yet, so CI fails. Checked on the step case: T1 and T2 rise
+  at most 66 mV above VIN in that run, so no PMOS n-well junction is forward biased; at the
+  failing instant the comparator's SR latch output BELOW is falling (decision "above") while CLK
+  is low, so the clock gate's latch is transparent. Every failure seen sits where a latch flips
+  (the comparator's NOR SR latch, the sg13g2_lgcp_1 latch, the sg13g2_dfrbpq_1 flops at the
+  RST_N edge). Next: find the device (ngspice's convergence diagnostics on the short failing
+  cases, the latch cells one at a time).
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
