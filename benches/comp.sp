@@ -38,7 +38,8 @@ XLD below_b below vin 0 sg13g2_inv_1
 .ic v(below)=0 v(xdut.qb)={vdd}
 .csparam vdd={vdd}
 .save v(clk) v(below) v(fb) v(inp)
-* 0.2 ns step: also the largest internal step, short against the regeneration (docs/failures.md)
+* 0.2 ns step: also the largest internal step, short against the regeneration (accuracy
+* margin; it did not cure the open non-convergence, docs/failures.md)
 .tran 0.2n 6u
 .control
 run
