@@ -39,7 +39,7 @@ XLD below_b below vin 0 sg13g2_inv_1
 .csparam vdd={vdd}
 .save v(clk) v(below) v(fb) v(inp)
 * 0.2 ns step: also the largest internal step, short against the regeneration (accuracy
-* margin; it did not cure the open non-convergence, docs/failures.md)
+* margin; the non-convergence was cured by trtol = 1 in [spice], docs/failures.md)
 .tran 0.2n 6u
 .control
 run

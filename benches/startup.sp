@@ -37,7 +37,7 @@ XLOAD vout nref chin 0 ds_load
 .control
 save v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) i(vsense) i(v.xload.vsnk) i(v.xload.vchn)
 * 0.2 ns step: also the largest internal step, short against the comparator's regeneration
-* (kept as accuracy margin; it did not cure the open non-convergence, docs/failures.md)
+* (accuracy margin; the non-convergence was cured by trtol = 1 in [spice], docs/failures.md)
 tran 0.2n 22u
 let vo = v(vout)
 let vi = v(vin)

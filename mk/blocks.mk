@@ -14,7 +14,7 @@ $(BLOCKS_CFG): mk/blocks.mk
 	  'cells = ["ds_power_stage", "ds_drivers", "ds_nonoverlap", "ds_comparator", "ds_divider", "ds_ctrl"]' \
 	  'schematic = "cells/{cell}.spice"' \
 	  '[[cell]]' 'name = "ds_ctrl"' 'schematic = "build/ctrl/ds_ctrl.spice"' \
-	  '[spice]' 'options = "method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15"' \
+	  '[spice]' 'options = "method=gear reltol=1e-4 rshunt=1e12 trtol=1 klu"' \
 	  '[[bench]]' 'name = "compdelay"' 'deck = "benches/blk_comp_delay.sp"' \
 	  '[[bench]]' 'name = "fbstep"' 'deck = "benches/blk_fb_step.sp"' \
 	  '[[bench]]' 'name = "deadtime"' 'deck = "benches/blk_deadtime.sp"' \

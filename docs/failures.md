@@ -27,31 +27,31 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   pumping) drained 12 pC from COUT before the window. Fix: VOUT starts at
   vset + iload * 0.3 us / 700 pF.
 - **'Timestep too small' (ngspice non-convergence).** Whole-converter and comp runs stopped at
-  a repeatable instant, "trouble with node" naming the supply: a few ns after a CLK falling edge
-  while the comparator regenerated (comp, slow, sample 8 at 3.356 us), or halfway through the
-  RST_N edge into the reset synchroniser (reg, fast, 0.60 V at 275.44 ns, with every node static
-  but RST_N). In the sign-off runs 2 of 280 comp samples and 4 of 6 start-ups failed, then 3 of
-  about 320 runs with trapezoidal integration, then 8 whole-converter runs with a 0.2 ns step.
-  itl4 = 100, a larger gmin or abstol, trapezoidal integration, a 0.2 ns step, moving the
-  supply's current sense, or wider starving devices in ds_nonoverlap only moved the failure
-  from one run to another. Suspected cause: nodes with little or no capacitance inside
-  feedback loops (latches), which make the loop nearly algebraic. Tried: ngspice's `cshunt` (a
-  capacitance from every node to ground, [spice] options) with `rshunt = 1e12`. 10 aF ran the
-  six failing runs through (comp slow sample 8 and typical 0.60 V sample 4, reg fast 20 uA
-  0.45 V, reg fast 1 uA 0.60 V, reg typical 40 uA 0.60 V, startup typical 0.45 V), but the next
-  sign-off run failed at the RST_N edge at fast, 0.45 V (reg 1 uA, step), and so did 0.1 fF.
-  1 fF (`cshunt = 1e-15`, committed) ran those and the comp cases through (comp offsets moved by
-  0.1 mV: -3.528 against -3.640 mV), but the following sign-off run failed in step at typical,
-  0.60 V at 4.706 us, a few ns after a CLK fall; that run passes with trapezoidal integration,
-  without rshunt, with 10 fF, with looser abstol and chgtol, or with backward Euler, which again
-  only shows that the failure moves. Status: open (signoff/pending, key convergence); a whole
-  sign-off run does not finish clean yet, so CI fails. Checked on the step case: T1 and T2 rise
-  at most 66 mV above VIN in that run, so no PMOS n-well junction is forward biased; at the
-  failing instant the comparator's SR latch output BELOW is falling (decision "above") while CLK
-  is low, so the clock gate's latch is transparent. Every failure seen sits where a latch flips
-  (the comparator's NOR SR latch, the sg13g2_lgcp_1 latch, the sg13g2_dfrbpq_1 flops at the
-  RST_N edge). Next: find the device (ngspice's convergence diagnostics on the short failing
-  cases, the latch cells one at a time).
+  a repeatable instant with "trouble with node vin": a few ns after a CLK falling edge while the
+  comparator regenerated (comp, slow, sample 8 at 3.356 us; step, typical, 0.60 V at 4.706 us),
+  or at the RST_N edge into the reset synchroniser (reg, fast, 0.60 V at 275.44 ns). One to
+  eight of the sign-off run's roughly 320 simulations failed, a different set after each change
+  of numerical settings: itl4 = 100, a larger gmin or abstol, trapezoidal integration, backward
+  Euler, a 0.2 ns step, moving the supply's current sense, wider starving devices in
+  ds_nonoverlap, `cshunt` of 10 aF to 1 fF (which only reaches the netlist's own nodes, not the
+  models' internal ones) and the KLU solver (its whole sign-off run failed once, reg, fast,
+  20 uA, 0.60 V at 3.605 us) all only moved it.
+  Cause: with `set ngdebug` the step run prints "non-convergence, node vin is nan": the Newton
+  solution had turned NaN, and vin is only the first node of the matrix that a source does not
+  fix. The step collapses from 0.13 ns to 2.5e-22 s in 13 cuts by 8, that is every retry fails.
+  ngspice 45 retries a rejected time point from the failed attempt's last iterate (CKTrhsOld is
+  not reset on non-convergence, dctran.c), and the kit's PSP103 and r3_cmc models, loaded
+  through OSDI, evaluate at that vector (osdiload.c passes CKTrhsOld as the previous solution;
+  the built-in models would instead predict from the accepted states). So one Newton attempt
+  that runs into NaN during a latch's regeneration (the Verilog-A models have no voltage
+  limiting) poisons every retry. The failing attempts were long steps (0.1-0.2 ns) across a
+  regeneration, which ngspice's truncation-error control allows with its default trtol of 7.
+  Fix: `trtol = 1` in [spice] (ngspice already sets 1 for circuits with XSPICE devices, so the
+  main bench always ran with it): the steps through a regeneration stay short enough for
+  Newton. The three runs that had failed ran through (step, typical, 0.60 V; reg, fast, 20 uA,
+  0.60 V with KLU; ...). `cshunt` is dropped again (it was no cure and put 1 fF on every node);
+  KLU stays, about 15% faster (step, typical, 0.60 V: 184 s against 216 s with the sparse
+  solver). Cost: about 30% more time points than trtol 7.
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
