@@ -16,6 +16,7 @@ R2-1. Comparator offset under-budgeted at VOUT
    ``comp_offset_vout``: the comp bench refers its offset to VOUT through the tap ratio, and
    mean ± 3 sigma over 40 fixed-seed samples must stay within ±8 mV in both ranges at every
    corner (sigma at FB about 1.3 mV in the 0.60 V range). The first-cut comparator has sigma
-   1.8 mV at slow and 2.8 mV at typical (comp, 40 samples), so the row is open and listed in
-   ``signoff/pending``. The model's mismatch run in both ranges at every corner comes with the
+   1.8 mV at slow and 2.8 mV at typical (comp, 40 samples); the second round (current-limited
+   tail, wider pair) has 1.4-1.7 mV and reaches -13.4 mV at VOUT at typical in the 0.60 V range
+   (clean-clone CI run of 2026-12-23), so the row is open and listed in ``signoff/pending``. The model's mismatch run in both ranges at every corner comes with the
    model (third step).

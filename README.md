@@ -35,31 +35,30 @@ PhD dissertation, Oklahoma State University, 2015), chapters III and IV.
 
 ## Results
 
-**Status: not signed off, and CI is not green yet.** Rare ngspice non-convergence ("timestep
-too small") voids one to eight of the sign-off run's roughly 320 simulations, a different one
-after each change of numerical settings; `docs/failures.md` records what was tried. A voided run
-makes `signoff run` fail, so `.ci/run` fails until this is solved.
+**Status: SIGNOFF OPEN, not signed off.** `.ci/run` is green: every row that the whole converter
+can print is printed, and every row not met or not built yet stands in `signoff/pending`.
+The rows still open are the project's own comparator-offset row at VOUT (issue 4's case), the
+stretch efficiency row, and the rows of parts not built yet (the model, the controller's bench
+and flow).
 
-The table below is the last whole sign-off run, `signoff run signoff/dasher_step.toml` of
-2026-12-22 22:10 UTC (schematic; trapezoidal integration, 0.5 ns step, before the 1 fF node
-capacitance), copied from its build/signoff/dasher_step/spec/table.md. Rows marked "not measured"
-either had one voided run (mean output, efficiency, start-up, comparator offset) or wait for parts
-not built yet (the model, the controller's bench and flow). Every figure is from the
+The table below is the sign-off run of the clean-clone `.ci/run` of 2026-12-23 (finished
+02:23 UTC), copied from its build/signoff/dasher_step/spec/table.md. Every figure is from the
 **schematic** (transistors with junction areas and estimated wire and bottom-plate capacitance);
-no layout is drawn yet, so the rows of the extracted core are met on the schematic only.
+no layout is drawn yet, so the rows of the extracted core (mean output, ripple, efficiency) are
+met on the schematic only. "not measured" rows wait for parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 |  | mV |  |  |  | not measured |
-| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 35.063 | mV | fast iload=4e-05 vset=0.45 | 18.139 | 35.063 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 |  | % |  |  |  | not measured |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 3.5354 | uW | typical vset=0.6 | 3.5186 | 3.5354 | met on the schematic |
-| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 28.803 | mV | fast vset=0.6 | 8.2873 | 28.803 | met on the schematic |
+| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.8293 | mV | slow iload=4e-05 vset=0.45 | 0.17351 | 9.8293 | met on the schematic |
+| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 35.064 | mV | fast iload=4e-05 vset=0.45 | 18.136 | 35.064 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 50.463 | % | fast iload=2e-05 vset=0.45 | 50.463 | 64.765 | met on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 3.5183 | uW | typical vset=0.6 | 3.5012 | 3.5183 | met on the schematic |
+| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 28.8 | mV | fast vset=0.6 | 8.2879 | 28.8 | met on the schematic |
 | Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0 | us | typical vset=0.45 | 0 | 0 | met on the schematic |
-| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 |  | us |  |  |  | not measured |
-| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 |  | mV |  |  |  | not measured |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 2.5486 | mV | typical vset=0.45 | 1.6502 | 2.5486 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 7.778 | mV | slow vset=0.45 | 1.6502 | 7.778 | met on the schematic |
+| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.9579 | us | slow vset=0.6 | 2.3597 | 3.9579 | met on the schematic |
+| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | -5.2781 | mV | slow, 3sigma of 40 samples | -5.2781 | 3.4397 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 2.5485 | mV | typical vset=0.45 | 1.6498 | 2.5485 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 7.781 | mV | slow vset=0.45 | 1.6498 | 7.781 | met on the schematic |
 | \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 |  | mV |  |  |  | not measured |
 | Controller self-checking bench around its reference model: failed checks | at most 0 |  | count |  |  |  | not measured |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
@@ -69,22 +68,14 @@ no layout is drawn yet, so the rows of the extracted core are met on the schemat
 | Controller worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 59.213 | % | typical iload=2e-05 vset=0.45 | 59.213 | 59.213 | missed on the schematic (stretch) |
-| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | -13.458 | mV | typical vset=0.6, 3sigma of 40 samples | -13.458 | 6.1855 | missed on the schematic |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 59.278 | % | typical iload=2e-05 vset=0.45 | 59.278 | 59.278 | missed on the schematic (stretch) |
+| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | -13.377 | mV | typical vset=0.6, 3sigma of 40 samples | -13.377 | 6.1831 | missed on the schematic |
 
-The sign-off run attempted last (clean clone, `.ci/run`, 2026-12-22 23:52 UTC, with the settings
-now committed: gear, 0.2 ns step, `cshunt` 1 fF) was stopped after its reg, quiescent and step
-benches, because step at typical, 0.60 V had been voided. Its figures (tools/dsmeas.py on the
-runs' waveforms): all 18 reg runs inside their rows, worst mean-output error 9.8 mV (slow, 40 uA,
-0.45 V), worst ripple 35.1 mV (fast, 40 uA, 0.45 V), least efficiency at 20 uA 49.8% (fast,
-0.45 V), 57.7% at typical, 0.45 V (stretch row 60%); quiescent 3.66 / 3.67 uW; undershoot
-11.3-17.8 mV with recovery 0 in the step runs it finished; lowest bottom plate -60 mV.
-
-Block benches of that run (`make blocks`, build/blocks/CORNER.txt), typical: non-overlap
-1.66 ns (1.54 ns fast, 2.73 ns slow), ground switches leading by 0.72 ns, comparator 5.4 ns for
-1 mV at 0.20 pJ a decision (budget 0.15 pJ: open), controller 0.70 uW idle and 1.01 uW granting
-every cycle, power stage 141 uA into 0.575 V pumping every cycle in the 0.60 V range (77 uA at
-slow).
+Block benches of the same CI run (`make blocks`, build/blocks/CORNER.txt), typical: non-overlap
+1.40-1.57 ns (1.33-1.44 ns fast, 2.23-2.48 ns slow), ground switches leading by 0.63 ns
+(0.51 fast, 0.91 slow), comparator 5.2 ns for 1 mV at 0.20 pJ a decision (0.32 pJ at fast;
+budget 0.15 pJ: open), controller 0.61 uW idle and 0.87 uW granting every cycle, power stage
+141 uA into 0.575 V pumping every cycle in the 0.60 V range (77 uA at slow).
 
 ## Sign-off
 
@@ -105,12 +96,13 @@ stands in `signoff/pending`, the list of unmet rows and parts not built yet, whi
 `.ci/run` installs what the project uses, builds everything from source (`make`), runs
 `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-CI time: not yet recorded for a green run. The last whole sign-off run took 930 s in its spec
-check (15.5 min, 8 cores); the clean-clone attempt spent 7 min installing, building (with the
-block benches) and testing before its sign-off run. The whole converter costs about 23
-core-seconds per simulated microsecond with the committed settings (`signoff sim` of reg at
-typical, 0.45 V, 20 uA: 240 core-seconds for 10.3 us, measured while CI shared the machine),
-above the architecture's budget of 15.
+CI time: 2030 s (34 min) for the clean-clone `.ci/run` above on this machine's 8 cores: install,
+`make` with the block benches and `make test` about 2 min, the sign-off run 1890 s (its
+comparator rows take 280 mismatch samples). The whole converter costs about 29 core-seconds per
+simulated microsecond with the committed settings (reg at typical, 0.45 V, 20 uA in that run:
+295 s on one thread for 10.3 us, with the other seven cores busy), above the architecture's
+budget of 15. On a 2-core machine CI would take roughly four times as long, about 2 h 15 min,
+past CI's 120 minutes; the 280 comparator mismatch runs are its largest share.
 
 ## Layout of the repository
 

@@ -48,10 +48,12 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   regeneration, which ngspice's truncation-error control allows with its default trtol of 7.
   Fix: `trtol = 1` in [spice] (ngspice already sets 1 for circuits with XSPICE devices, so the
   main bench always ran with it): the steps through a regeneration stay short enough for
-  Newton. The three runs that had failed ran through (step, typical, 0.60 V; reg, fast, 20 uA,
-  0.60 V with KLU; ...). `cshunt` is dropped again (it was no cure and put 1 fF on every node);
-  KLU stays, about 15% faster (step, typical, 0.60 V: 184 s against 216 s with the sparse
-  solver). Cost: about 30% more time points than trtol 7.
+  Newton. The two runs that had failed last ran through (step, typical, 0.60 V, with both
+  solvers; reg, fast, 20 uA, 0.60 V with KLU), and so did the whole sign-off run of the
+  clean-clone `.ci/run` of 2026-12-23 (02:23 UTC): no simulation voided. `cshunt` is dropped
+  again (it was no cure and put 1 fF on every node); KLU stays, about 15% faster (step, typical,
+  0.60 V: 184 s against 216 s with the sparse solver). Cost: about 20% more time points than
+  trtol 7 (49 764 against 41 303 in that step run). Status: fixed.
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
