@@ -39,21 +39,22 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   Cause: with `set ngdebug` the step run prints "non-convergence, node vin is nan": the Newton
   solution had turned NaN, and vin is only the first node of the matrix that a source does not
   fix. The step collapses from 0.13 ns to 2.5e-22 s in 13 cuts by 8, that is every retry fails.
-  ngspice 45 retries a rejected time point from the failed attempt's last iterate (CKTrhsOld is
-  not reset on non-convergence, dctran.c), and the kit's PSP103 and r3_cmc models, loaded
-  through OSDI, evaluate at that vector (osdiload.c passes CKTrhsOld as the previous solution;
-  the built-in models would instead predict from the accepted states). So one Newton attempt
-  that runs into NaN during a latch's regeneration (the Verilog-A models have no voltage
-  limiting) poisons every retry. The failing attempts were long steps (0.1-0.2 ns) across a
-  regeneration, which ngspice's truncation-error control allows with its default trtol of 7.
-  Fix: `trtol = 1` in [spice] (ngspice already sets 1 for circuits with XSPICE devices, so the
-  main bench always ran with it): the steps through a regeneration stay short enough for
+  Likely mechanism, from ngspice's public source (dctran.c, osdiload.c; read in the public
+  repository, not checked against the 45 build here): a rejected time point is retried from the
+  failed attempt's last iterate (CKTrhsOld is not reset on non-convergence), and the kit's
+  PSP103 and r3_cmc models, loaded through OSDI, evaluate at that vector, where the built-in
+  models would predict from the accepted states. So one Newton attempt that runs into NaN during
+  a latch's regeneration (the kit's PSP103 and r3_cmc Verilog-A have no `$limit`) would poison
+  every retry, as seen. In the step run the failing attempt was a 0.13 ns step across the
+  regeneration (all nodes saved around it), which truncation-error control allows with
+  ngspice's default trtol of 7.
+  Fix: `trtol = 1` in [spice]: the steps through a regeneration stay short enough for
   Newton. The two runs that had failed last ran through (step, typical, 0.60 V, with both
   solvers; reg, fast, 20 uA, 0.60 V with KLU), and so did the whole sign-off run of the
   clean-clone `.ci/run` of 2026-12-23 (02:23 UTC): no simulation voided. `cshunt` is dropped
   again (it was no cure and put 1 fF on every node); KLU stays, about 15% faster (step, typical,
   0.60 V: 184 s against 216 s with the sparse solver). Cost: about 20% more time points than
-  trtol 7 (49 764 against 41 303 in that step run). Status: fixed.
+  trtol 7 (49 764 against 41 295 time points in that step run, sparse solver both). Status: fixed.
 
 ## Sizing tables, ds_nonoverlap, ds_drivers
 
