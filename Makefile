@@ -1,8 +1,7 @@
 # Dasher-Step: build everything from source.
-#   make            sizing tables, controller netlist and co-simulation library, block benches
-#   make test       pytest on the measurement code
-#   make typical    the whole converter at the typical corner through signoff
-# Each block's rules live in mk/*.mk.
+#   make            sizing tables, controller netlist and co-simulation library, layouts, block benches
+#   make test       pytest on the measurement code and the bench structure
+#   make typical    every whole-converter bench at the typical corner through signoff, side by side
 SHELL       := /bin/bash
 PYTHON      ?= python3
 SIGNOFF_CFG := signoff/dasher_step.toml
@@ -16,9 +15,8 @@ include $(sort $(wildcard mk/*.mk))
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical:
-	for b in reg quiescent step startup main; do \
-	  signoff sim $(SIGNOFF_CFG) $$b --corner typical --out build/typical/$$b || exit 1; done
+typical: ctrl layout
+	signoff sim $(SIGNOFF_CFG) reg quiescent step startup main --corner typical --out build/typical
 
 clean:
 	rm -rf build

@@ -1,17 +1,6 @@
-* blk_ctrl_cosim: rtl/ds_ctrl.sv through ngspice d_cosim (Verilator library from make ctrl)
-*
-* The same stimulus as blk_ctrl_gate: CLK 10 MHz with 1 ns edges through 100 ohm, RST_N low
-* for 3 cycles (released at 320 ns), BELOW changing 3 ns after each CLK fall in the pattern
-*   k 0-3 1 1 0 1 (reset) | k 4-19 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 | k 20-39 0 | k 40-59 1
-* The analog inputs enter through adc_bridge (threshold vdd/2), the library ds_ctrl_cosim.so
-* (din = {below, rst_n, clk}: the instance lists [below rst_n clk], first = MSB), and the
-* output through dac_bridge into a real sg13g2_buf_1 on VIN, which drives the same load as
-* in blk_ctrl_gate (sg13g2_buf_1 plus 5 fF of estimated wire).
-* Delays: bridges 10 ps (the analog 1 ns edges already carry the timing), d_cosim 1 ps (its
-* minimum), dac edges 50 ps: the buffer's own delay stands in for the clock gate's output stage
-* (sg13g2_lgcp_1 CLK to GCLK is about 0.2 ns at typical in blk_ctrl_gate).
-* Prints gate_errors = wrong GCLK samples (mid-high of each cycle) + |rising edges - expected|,
-* and gclk_delay_ns, CLK rise to GCLK rise of the first grant (cycle 4), as blk_ctrl_gate does.
+* blk_ctrl_cosim: rtl/ds_ctrl.sv through d_cosim with the stimulus of blk_ctrl_gate
+* The bridges take 10 ps and d_cosim 1 ps, so the buffer after the output bridge stands in for
+* the clock gate's output stage.
 
 .options method=gear reltol=1e-4 klu
 .csparam vdd={vdd}

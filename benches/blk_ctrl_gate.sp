@@ -1,20 +1,8 @@
-* blk_ctrl_gate: ds_ctrl gate-level netlist (Yosys -> sg13g2_stdcell) at transistor level
-*
-* CLK 10 MHz (rises at 50 ns + k*100 ns, falls at 100 ns + k*100 ns), 1 ns edges through 100 ohm.
-* RST_N low for the first 3 cycles, released at 320 ns (1 ns edge, 100 ohm).
-* BELOW changes 3 ns after each CLK fall, as the comparator's SR latch does, through 100 ohm.
-* Pattern, cycle k = 0..59 (value held from the fall of cycle k):
+* blk_ctrl_gate: the gate-level ds_ctrl at transistor level, grants and power at 10 MHz
+* BELOW changes 3 ns after each CLK fall, as the SR latch does; cycle k = 0..59:
 *   k 0-3   1 1 0 1                            in reset: no grant
 *   k 4-19  1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1    one GCLK pulse in the next CLK high for each 1
-*   k 20-39 0 (idle window)                    k 40-59 1 (every cycle granted)
-* The synchroniser sees RST_N high at the rises at 350 and 450 ns, so the first grant the
-* gate can pass is cycle 4's (GCLK high 550-600 ns).
-* VIN: vdd through 10 ohm with 100 pF of off-chip decoupling; power is taken at the VIN pin
-* (vinp) through a 0 V sense source, averaged over whole CLK cycles:
-*   pidle_uw  cycles 22-39 (2250-4050 ns), BELOW = 0: the synchroniser and the gate's clock side
-*   pgrant_uw cycles 42-59 (4250-6050 ns), BELOW = 1: GCLK toggles every cycle into its load
-* GCLK load: the next stage's input (sg13g2_buf_1 on its own supply) plus 5 fF of wire (estimate).
-* Prints gclk_delay_ns (CLK rise to GCLK rise, first grant) and gate_errors = wrong GCLK samples (mid-high of each cycle) + |rising edges - expected|.
+*   k 20-39 0 (pidle_uw)                       k 40-59 1 (pgrant_uw)
 
 .options method=gear reltol=1e-4 klu
 .csparam vdd={vdd}

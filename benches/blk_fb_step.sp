@@ -1,15 +1,7 @@
-* blk_fb_step: ds_divider FB step response at both taps, and FB kickback per decision
-* Two divider + comparator pairs, one per range (RANGE=0: tap T0, RANGE=1: tap T1), each
-* comparator clocked at 10 MHz (1 ns edges through 100 ohm), VREF 0.30 V through 10 kohm.
-* VOUT sits 10 mV below the trip, then steps up by 20 mV with a 1 ns edge at 1.105 us
-* (5 ns into the reset phase) from a source of 100 ohm; BELOW drives an sg13g2_inv_1.
-* Prints, per tap (0, 1):
-*   t90_ns_N   : from the middle of the VOUT edge until FB reaches 90% of its step
-*   fbstep_mv_N: the FB step (from 1 ns before the edge to 40 ns after), mV
-*   fbfrac_pct_N: that step in percent of the DC ratio times the 20 mV VOUT step (goal >= 95)
-*   kick_mv_N  : FB peak-to-peak over one steady clock cycle before the step (common-mode kick)
-*   dkick_mv_N : peak-to-peak of V(FB) - V(gate of the VREF input) over that cycle (the
-*                differential part that the comparator sees)
+* blk_fb_step: FB's step response at both taps and its kick per decision
+* VOUT sits 10 mV below the trip, then steps up by 20 mV in 1 ns at 1.105 us, 5 ns into reset.
+* fbfrac_pct_N is FB's step in percent of the DC ratio times the VOUT step; kick_mv_N is FB's
+* peak to peak over a steady cycle, dkick_mv_N that of FB minus the VREF input's gate.
 .param r0=58/85 r1=43/85
 .param vt0={0.30/r0} vt1={0.30/r1}
 .param ts=1.105u

@@ -1,13 +1,12 @@
-* Bench load on VOUT (architecture, bench table): an NMOS current-mirror sink whose
-* reference current the bench injects into NREF, and a chain of 8 sg13g2_inv_1 supplied
-* from VOUT and driven at CHIN. Sense sources: VSNK (sink current), VCHN (chain current).
+* bench load on VOUT: a current-mirror sink set by the bench's reference current into NREF,
+* and a chain of 8 sg13g2_inv_1 supplied from VOUT and driven at CHIN
 .subckt ds_load VOUT NREF CHIN VSS
-* 1:1 mirror, W/L = 20u/1u: Vdsat about 0.1 V at 40 uA, so the sink holds its current
-* down to VOUT of about 0.2 V; L = 1u for a flat output; gate node settles in ~1 ns.
-XMD NREF NREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=12u ps=18u
-XMS SNK  NREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=12u ps=18u
-VSNK VOUT SNK 0
-VCHN VOUT VCH 0
+* sink
+XMD NREF NREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=12u ps=18u   ; Vdsat 0.1 V at 40 uA: holds its current down to 0.2 V
+XMS SNK  NREF VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.4p as=5.1p pd=12u ps=18u   ; 1:1, L = 1 um for a flat output
+VSNK VOUT SNK 0                      ; sink current
+VCHN VOUT VCH 0                      ; chain current
+* chain
 X1 C1 CHIN VCH VSS sg13g2_inv_1
 X2 C2 C1 VCH VSS sg13g2_inv_1
 X3 C3 C2 VCH VSS sg13g2_inv_1

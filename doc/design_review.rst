@@ -1,22 +1,282 @@
-Design review cases that held for the plan
-==========================================
+Design review
+=============
 
-Cases from reviews of the plan that held when checked against the design. Each has a row in
-``docs/review.md`` naming the test or run that shows it handled, and its status.
+Every finding of the reviews of the plan and of the first converter, with its failing case,
+severity, fix (or the reason for none), the test or run that covers it, and its status.
+"CI run" is ``signoff run`` on the configurations in ``signoff/`` as ``.ci/run`` makes it
+(@CIRUN@); block benches are ``make blocks`` in the same run (``benches/blocks.toml``).
+Severity: high (a binding row or the IP's function fails), medium (a figure's margin or its
+trust), low (cost, clarity).
 
-Second review (issue 4)
------------------------
+First review of the plan
+------------------------
 
-R2-1. Comparator offset under-budgeted at VOUT
-   The comparator sees FB, a fraction of VOUT (58/85 at the 0.45 V tap, 43/85 at the 0.60 V
-   tap), so an offset at FB appears at VOUT multiplied by 1.47 or 1.98. The plan budgeted a
-   single factor of 1.5, which understates the 0.60 V range by a third. None of the locked rows
-   sees it: mean_output runs without mismatch, comparator_offset judges the offset at FB, and the
-   yield row covers the 0.45 V range only. The project therefore holds its own row,
-   ``comp_offset_vout``: the comp bench refers its offset to VOUT through the tap ratio, and
-   mean ± 3 sigma over 40 fixed-seed samples must stay within ±8 mV in both ranges at every
-   corner (sigma at FB about 1.3 mV in the 0.60 V range). The first-cut comparator has sigma
-   1.8 mV at slow and 2.8 mV at typical (comp, 40 samples); the second round (current-limited
-   tail, wider pair) has 1.4-1.7 mV and reaches -13.4 mV at VOUT at typical in the 0.60 V range
-   (clean-clone CI run of 2026-12-23), so the row is open and listed in ``signoff/pending``. The model's mismatch run in both ranges at every corner comes with the
-   model (third step).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - O1
+     - 1 to 40 uA step: the dip (8-15 mV) never crosses vset - 25 mV, so a "last crossing"
+       recovery measure fails and voids the step run
+     - high
+     - recovery = last time outside vset +/- 25 mV within 3 us after the step, 0 if never
+     - ``tools/dsmeas.py`` ``step_metrics``; tests ``test_dip_that_recovers``,
+       ``test_dip_that_never_leaves_the_band``, ``test_leaves_on_the_top_edge``,
+       ``test_missing_file_fails``; bench ``step`` (CI run)
+     - closed
+   * - O2
+     - fast, 0.45 V, 1 uA: one pump interval outlasts the 10 us window; with the trip at
+       vset the mean sits +18 to +21 mV high
+     - high
+     - taps put the trip 10.3 mV (0.45 V) and 7.0 mV (0.60 V) below the setpoint
+     - ``reg`` at 1 uA, every corner, both ranges (CI run, row ``mean_output``)
+     - closed: @O2@
+   * - O3
+     - FB lagging VOUT (25-60 ns) makes the sample see part of the charge step, and a second
+       pump follows: ripple 35-53 mV
+     - high
+     - compensated divider, corrected for the capacitance at the taps
+     - ``fbstep`` block bench at both taps (@O3@); row ``ripple`` (CI run)
+     - closed
+   * - O4
+     - efficiency over a window that cuts pumps, or whose ends hold different energy on COUT,
+       moves by +/-2.4 points
+     - medium
+     - efficiency between two phi1 rising edges at which VOUT is most nearly equal, from the
+       benches' energy meters
+     - tests ``test_efficiency_whole_cycles_and_window_shift``,
+       ``test_efficiency_between_edges_at_equal_vout``
+     - closed
+   * - O5
+     - the offset bench's plain Thevenin source differs from the loop's FB source by about
+       1 mV of kickback residue
+     - medium
+     - ``comp`` drives the comparator through the real ``ds_divider`` and VREF through 10 kohm
+     - ``comp`` at slow, 40 samples (CI run, row ``comparator_offset``)
+     - closed
+   * - L1
+     - onset of phi2 pulls the bottom plates below ground (start-up, 0.60 V range: B2 about
+       -0.68 V with equal switches)
+     - high
+     - S7, S8 28 um against S5N, S6 8 um; G7/G8 rise before G5, G6, G9, G5B; p+ rings to VSS
+       round S3N, S4N, S7, S8, S9 in the drawn stage; every whole-converter bench prints
+       ``vb_min_mv``
+     - ``reg``, ``step``, ``startup`` (CI run: @L1@); row ``ground_lead`` (drivers'
+       configuration)
+     - closed
+   * - L2
+     - the pre-step reference at 1 uA covers less than one pump interval
+     - medium
+     - reference is VOUT just before the step
+     - as O1
+     - closed
+   * - L3
+     - ``uic`` starts COUT's pieces at 0 on an extracted core; without it the parked B1/T2 node
+       floats and latches settle metastable
+     - high
+     - no ``uic``; ``.ic`` on VOUT, T1, B1, T2, B2 and the latches (``benches/init.inc``);
+       RST_N low for 3 cycles; ``vout_start_mv`` printed
+     - test ``test_no_uic_in_benches``; ``reg`` (CI run)
+     - closed
+   * - L4
+     - offset budget: sigma 3 mV plus 2 mV of kickback on FB alone is 11 mV against 10
+     - high
+     - sigma and systematic budgets; VREF's network copies FB's source impedance
+     - ``comp`` at slow, 40 samples (CI run, row ``comparator_offset``: @L4@)
+     - closed
+   * - B1
+     - 4.3 fC of kick a decision on a 75 fF FB leaves -9 to -17 mV at the next sample
+     - high
+     - at least 4 pF at FB from the compensation
+     - ``fbstep`` (@B1@)
+     - @B1S@
+   * - B2
+     - offset arithmetic with the kit's Pelgrom coefficients
+     - medium
+     - input pair and latch areas from A_VT 2.2 mV um (lv PMOS) and 3.9 mV um (lv NMOS)
+     - row ``comparator_offset`` (CI run)
+     - closed
+   * - B3
+     - the mean is held above the trip by half a packet at every load
+     - medium
+     - as O2
+     - ``reg`` at 1, 20, 40 uA, every corner (CI run)
+     - closed
+   * - B4
+     - overhead understated: flops clocked every cycle, comparator at 0.2 pJ
+     - medium
+     - only the grant path is clocked every cycle; comparator energy budget 0.15 pJ
+     - ``ctrl_gate`` and ``compdelay`` block benches; rows ``quiescent``, ``efficiency``
+     - @B4@
+   * - B5
+     - no CI time budget: about 600 us of whole-converter transient and 86 comparator runs
+     - medium
+     - 1 ns step cap with energy meters (C5, C7), start-up run 14 us, faults on short rows,
+       the sum of simulation core-seconds printed in CI's log
+     - CI run: @B5@
+     - @B5S@
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - Q1
+     - the tap ratio multiplies the comparator's offset at VOUT by 1.47 (0.45 V) and 1.98
+       (0.60 V); no locked row sees it
+     - high
+     - project row ``comp_offset_vout``: +/-8 mV at VOUT, 40 samples, both ranges, every
+       corner; third comparator design (@Q1D@)
+     - ``comp`` (CI run): @Q1@
+     - @Q1S@
+
+Review of the first converter and the plan for its second and third steps
+-------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - C1
+     - COUT as ten 216 um cap_cmim squares breaks MIM.g (5,625 um2 a device) and MIM.gR
+       (174,800 um2 in all)
+     - high
+     - @C1F@
+     - drc of ``ds_power_stage`` (CI run); rows ``ripple``, ``mean_output`` at 1 uA and
+       ``efficiency`` at fast on the extracted core
+     - @C1S@
+   * - C2
+     - the model's and yield's command benches get nominal sections, so their sigmas are 0
+     - high
+     - the commands draw their own ``_mismatch`` samples and fail when every sample is equal
+     - comes with the model
+     - open (listed ``model``)
+   * - C3
+     - PGOOD never rises after a first ``above`` when its clock gate opens only on ``below``
+       or a count
+     - high
+     - the gate also opens while PGOOD is low
+     - comes with the controller's third step (``ctrl_tb``)
+     - open (listed ``ctrl_third_step``)
+   * - C4
+     - a fault planted in a drawn cell's schematic is seen only by LVS; ``agree_mv`` cannot
+       move for a block fault
+     - medium
+     - circuit faults in blocks that stay schematic, aimed at a short row; layout faults in
+       the layout script
+     - faults ``divider_mux_gate`` (row ``divider_ratio_045``) and ``g8_final_half_width``
+       (lvs of ``ds_drivers``), CI run: @C4@
+     - @C4S@
+   * - C5
+     - the first converter's sign-off run takes 16,650 core-seconds
+     - medium
+     - 1 ns step cap, start-up run 14 us, each layout checked once, faults on short rows
+     - CI run: @C5@
+     - @C5S@
+   * - C6
+     - ``blk_edges`` and ``blk_deadtime`` load copies of the switches at first-cut sizes
+     - medium
+     - both benches load ``ds_power_stage`` itself
+     - ``deadtime``, ``edges`` block benches, three corners (@C6@)
+     - closed
+   * - C7
+     - efficiency moves with the simulation step (59.28% at 0.2 ns, 59.78% at 5 ns), against
+       a 60% stretch bar
+     - medium
+     - energy meters in the benches (the simulator integrates the power with its own method)
+       and whole cycles between edges at equal VOUT: typical, 0.60 V, 20 uA gives 60.302% at
+       1 ns and 60.300% at 0.5 ns (trapezoid on the samples: 60.433% and 60.249%)
+     - @C7@
+     - closed
+
+Repairs from the review of the first converter
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - R1
+     - stale switch copies in the driver benches
+     - medium
+     - as C6
+     - as C6
+     - closed
+   * - R2
+     - the same 25 lines of supply, reference, clock, reset, range, load and ``.ic`` in five
+       benches
+     - low
+     - ``benches/converter.inc`` (sources, load, meters, transient) and ``benches/init.inc``
+       (initialised state), with parameters for what differs
+     - every whole-converter bench (CI run); test ``test_main_top_equals_ds_top_but_the_controller``
+     - closed
+   * - R3
+     - three generated configurations for the block benches
+     - low
+     - one committed ``benches/blocks.toml``, one target ``make blocks``
+     - ``make blocks`` in CI
+     - closed
+   * - R4
+     - project files speak of issues, a lead, a brief, reviews and risks
+     - low
+     - each file gives the design's own reason; only this table names review cases
+     - read of every committed file
+     - closed
+   * - R5
+     - two review tables, with rows that disagree with the figures (B5 "handled", O3
+       "77-86%")
+     - medium
+     - this table alone; ``docs/review.md`` removed; every row from the CI run named above
+     - this table
+     - closed
+   * - R6
+     - hand-over notes with stale sizes and a file that does not exist
+     - low
+     - ``docs/notes-*.md`` removed; what is true is in ``docs/failures.md`` and
+       ``docs/design-notes.md``
+     - read of both
+     - closed
+   * - R7
+     - cells and benches open with long summaries and ruled lines
+     - low
+     - restyled: group labels and a short reason beside each device
+     - read of ``cells/``, ``benches/``
+     - closed
+   * - R8
+     - CI cost and the efficiency figure (C5, C7)
+     - medium
+     - as C5 and C7
+     - as C5 and C7
+     - as C5
+   * - R9
+     - ``make typical`` runs its five benches one after another
+     - low
+     - one ``signoff sim`` call with all five benches
+     - ``make typical`` (@R9@)
+     - closed

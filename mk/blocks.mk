@@ -1,30 +1,25 @@
-# Block benches (not rows): each block's shortest deck at the three corners, through signoff
-# with a generated configuration (the sign-off configuration holds the whole-converter rows).
-#   make blocks   -> build/blocks/{typical,slow,fast}.txt (every figure printed), run by `make`
-# A bench that cannot run makes signoff sim fail, and with it this target.
-.PHONY: blocks
+# Block benches: each block's shortest deck at the three corners (benches/blocks.toml).
+#   make blocks      -> build/blocks/CORNER.txt, every figure printed
+#   make crossings   -> build/crossings/CORNER.txt, reg and the block benches at the crossings
+#                       (benches/crossings.toml; not in `all`, recorded in docs/crossings.md)
+.PHONY: blocks crossings
 all: blocks
 
-BLOCKS_CFG := build/blocks/blocks.toml
-BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump
+BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider
+CROSSINGS     := slow_cold_high fast_hot_low fast_cold_high slow_hot_low slow_fast_passives fast_slow_passives
 
-$(BLOCKS_CFG): mk/blocks.mk
-	@mkdir -p $(dir $@)
-	@printf '%s\n' 'include = "signoff/dasher_step.limits.toml"' '[library]' \
-	  'cells = ["ds_power_stage", "ds_drivers", "ds_nonoverlap", "ds_comparator", "ds_divider", "ds_ctrl"]' \
-	  'schematic = "cells/{cell}.spice"' \
-	  '[[cell]]' 'name = "ds_ctrl"' 'schematic = "build/ctrl/ds_ctrl.spice"' \
-	  '[spice]' 'options = "method=gear reltol=1e-4 rshunt=1e12 trtol=1 klu"' \
-	  '[[bench]]' 'name = "compdelay"' 'deck = "benches/blk_comp_delay.sp"' \
-	  '[[bench]]' 'name = "fbstep"' 'deck = "benches/blk_fb_step.sp"' \
-	  '[[bench]]' 'name = "deadtime"' 'deck = "benches/blk_deadtime.sp"' \
-	  '[[bench]]' 'name = "edges"' 'deck = "benches/blk_edges.sp"' \
-	  '[[bench]]' 'name = "ctrl_gate"' 'deck = "benches/blk_ctrl_gate.sp"' \
-	  '[[bench]]' 'name = "ctrl_cosim"' 'deck = "benches/blk_ctrl_cosim.sp"' \
-	  '[[bench]]' 'name = "pump"' 'deck = "benches/blk_pump.sp"' > $@
+blocks: ctrl
+	@mkdir -p build/blocks
+	signoff sim benches/blocks.toml $(BLOCK_BENCHES) --corner typical,slow,fast --out build/blocks/run \
+	  > build/blocks/all.txt 2>&1 || { cat build/blocks/all.txt; exit 1; }
+	cat build/blocks/all.txt
 
-blocks: $(BLOCKS_CFG) ctrl
-	for c in typical slow fast; do \
-	  signoff sim $(BLOCKS_CFG) $(BLOCK_BENCHES) --corner $$c --out build/blocks/$$c \
-	    > build/blocks/$$c.txt 2>&1 || { cat build/blocks/$$c.txt; exit 1; }; \
-	  cat build/blocks/$$c.txt; done
+crossings: ctrl layout
+	@mkdir -p build/crossings
+	for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml reg --corner $$c --at vset=0.45,0.6 --at iload=1e-6,4e-5 \
+	    --out build/crossings/reg_$$c > build/crossings/reg_$$c.txt 2>&1 || { cat build/crossings/reg_$$c.txt; exit 1; }; \
+	  signoff sim benches/crossings.toml compdelay fbstep deadtime edges ctrl_gate pump divider --corner $$c \
+	    --out build/crossings/blk_$$c > build/crossings/blk_$$c.txt 2>&1 || { cat build/crossings/blk_$$c.txt; exit 1; }; \
+	done
+	cat build/crossings/*.txt

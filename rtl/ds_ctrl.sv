@@ -1,18 +1,7 @@
-// ds_ctrl: Dasher-Step controller, grant path (first step of the architecture).
-//
-//   clk    system clock, 10 MHz; one pump = phi1 while clk is high
-//   rst_n  active-low reset, asynchronous assert, released on a clk rising edge
-//   below  comparator decision (fb < vref); its SR latch sets it shortly after the clk
-//          falling edge and holds it for the rest of the cycle
-//   gclk   clk AND grant, glitch-free; high for one clk-high phase per granted pump
-//
-// grant = below AND NOT reset. The clock gate's latch is transparent while clk is low, so it
-// takes `below` after the comparator has decided, and it holds while clk is high, so gclk
-// can only open or close together with clk. In synthesis the gate is the kit's integrated
-// clock gate sg13g2_lgcp_1 (Liberty: clock_gating_integrated_cell "latch_posedge").
-// Cells after synthesis: two sg13g2_dfrbpq_1 (synchroniser), one sg13g2_and2_1, one
-// sg13g2_lgcp_1, one sg13g2_tiehi. blk_ctrl_gate at typical, 10 MHz: 0.61 uW with no grant,
-// 0.89 uW with a grant every cycle (budget 2 uW).
+// ds_ctrl: grant path of the Dasher-Step controller
+// grant = below AND NOT reset. The clock gate's latch is open while clk is low, so it takes
+// `below` after the comparator has decided and holds while clk is high: gclk opens and closes
+// only with clk. In synthesis the gate is the kit's sg13g2_lgcp_1.
 
 module ds_ctrl (
     input  logic clk,

@@ -42,18 +42,35 @@ def test_leaves_on_the_top_edge():
 def test_efficiency_whole_cycles_and_window_shift():
     d = case("pump_train.dat")
     t, thr = d["time"], 0.6
-    e1, a1, b1, n1 = dsmeas.efficiency(t, d["pin"], d["pout"], d["phi1"], thr, 0.3e-6, 10.3e-6)
-    e2, a2, b2, n2 = dsmeas.efficiency(t, d["pin"], d["pout"], d["phi1"], thr, 0.8e-6, 10.8e-6)
+    e1, a1, b1, n1 = dsmeas.efficiency(t, d["ein"], d["eout"], d["phi1"], thr, 0.3e-6, 10.3e-6)
+    e2, a2, b2, n2 = dsmeas.efficiency(t, d["ein"], d["eout"], d["phi1"], thr, 0.8e-6, 10.8e-6)
     assert e1 == pytest.approx(50.0, rel=1e-3)
     assert e2 == pytest.approx(50.0, rel=1e-3)
     assert n1 == 9 and n2 == 9
     # a plain window average would count a part pump: check it differs, so the test has teeth
     # a window that is not a whole number of pump periods: a plain average over it counts a
     # part pump (54.4%), the cycle-based figure stays at 50%
-    e3, _, _, n3 = dsmeas.efficiency(t, d["pin"], d["pout"], d["phi1"], thr, 0.3e-6, 10.1e-6)
+    e3, _, _, n3 = dsmeas.efficiency(t, d["ein"], d["eout"], d["phi1"], thr, 0.3e-6, 10.1e-6)
     assert e3 == pytest.approx(50.0, rel=1e-3) and n3 == 8
     plain = dsmeas.integral(t, d["pout"], 0.3e-6, 10.1e-6) / dsmeas.integral(t, d["pin"], 0.3e-6, 10.1e-6)
     assert 100 * plain == pytest.approx(54.44, abs=0.05)
+
+
+def test_efficiency_between_edges_at_equal_vout():
+    d = case("pump_uneven.dat")
+    t = d["time"]
+    plain, _, _, n = dsmeas.efficiency(t, d["ein"], d["eout"], d["phi1"], 0.6, 0.3e-6, 10.3e-6)
+    assert n == 9 and plain == pytest.approx(51.136, abs=0.01)
+    eff, a, b, n = dsmeas.efficiency(t, d["ein"], d["eout"], d["phi1"], 0.6, 0.3e-6, 10.3e-6,
+                                     d["vo"])
+    assert eff == pytest.approx(50.0, abs=1e-6) and n == 8
+    assert np.interp(a, t, d["vo"]) == pytest.approx(np.interp(b, t, d["vo"]), abs=1e-9)
+
+
+def test_meter_outside_the_data_fails():
+    d = case("pump_train.dat")
+    with pytest.raises(dsmeas.MeasureError):
+        dsmeas.energy(d["time"], d["ein"], 0.0, 20e-6)
 
 
 def test_reg_figures():

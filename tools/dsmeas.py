@@ -7,12 +7,13 @@ the benches print as "name = number".  Every function raises MeasureError when i
 cannot give a figure (missing file, garbled line, too few points, no pump cycle in the
 window): a figure that can't be measured is never a zero.
 
-Definitions (architecture, bench table, and design review O1, O4, L2):
+Definitions:
   mean        time average of VOUT over the window (trapezoid on the simulator's steps)
   ripple      max - min of VOUT over the window
-  efficiency  integral of output power / integral of input power, both between the first
-              and the last phi1 rising edge in the window, so whole pump cycles are counted
-              and no charge stored on COUT at the window's edges is taken as input
+  efficiency  output energy / input energy (the benches' meters, in pJ), both between two phi1
+              rising edges in the window at which VOUT is most nearly equal (at least 70%
+              of the first-to-last stretch apart), so whole pump cycles are counted and no energy
+              stored on COUT at the ends is taken as output or input
   undershoot  VOUT just before the step minus the minimum in the span after it
   recovery    last time VOUT is outside vset +/- band in the span after the step, minus
               the step time; 0 when VOUT never leaves the band
@@ -103,18 +104,38 @@ def rising_edges(t, v, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def efficiency(t, pin, pout, phi1, threshold, t0, t1):
-    """Efficiency in percent over whole pump cycles inside [t0, t1]."""
+def energy(t, e, t0, t1):
+    """Energy between t0 and t1 from a meter's cumulative trace (its unit)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"span {t0}..{t1} outside the data {t[0]}..{t[-1]}")
+    return float(np.interp(t1, t, e) - np.interp(t0, t, e))
+
+
+def efficiency(t, ein, eout, phi1, threshold, t0, t1, vout=None, span=0.7):
+    """Efficiency in percent over whole pump cycles inside [t0, t1], from the benches' energy
+    meters (cumulative input and output energy, integrated by the simulator itself).
+
+    With vout, the cycles run between the two phi1 rising edges, at least span of the
+    first-to-last stretch apart, at which VOUT is most nearly equal, so the energy stored on
+    the output capacitor is the same at both ends and is not counted as output."""
     edges = rising_edges(t, phi1, threshold)
     edges = edges[(edges >= t0) & (edges <= t1)]
     if len(edges) < 2:
         raise MeasureError(f"{len(edges)} phi1 rising edge(s) in the window: no whole pump cycle")
-    a, b = float(edges[0]), float(edges[-1])
-    e_in = integral(t, pin, a, b)
-    e_out = integral(t, pout, a, b)
+    i, j = 0, len(edges) - 1
+    if vout is not None:
+        v = np.interp(edges, t, vout)
+        least = span * (edges[-1] - edges[0])
+        pairs = [(abs(v[b] - v[a]), -(edges[b] - edges[a]), a, b)
+                 for a in range(len(edges)) for b in range(a + 1, len(edges))
+                 if edges[b] - edges[a] >= least]
+        _, _, i, j = min(pairs)
+    a, b = float(edges[i]), float(edges[j])
+    e_in = energy(t, ein, a, b)
+    e_out = energy(t, eout, a, b)
     if e_in <= 0:
-        raise MeasureError(f"input energy {e_in} J is not positive")
-    return 100.0 * e_out / e_in, a, b, len(edges) - 1
+        raise MeasureError(f"input energy {e_in} is not positive")
+    return 100.0 * e_out / e_in, a, b, j - i
 
 
 def step_metrics(t, v, tstep, vset, band, span):
@@ -154,7 +175,7 @@ def settle_time(t, v, vset, band, t_from=0.0):
     return float(t_in - t_from)
 
 
-# ---- bench front ends: print "name = number" lines -----------------------------------------
+# bench front ends: print "name = number" lines
 
 def _env_float(name):
     val = os.environ.get(name)
@@ -172,8 +193,8 @@ def _col(d, name):
 def bench_reg(d, vset, t0, t1):
     t = d["time"]
     vout = _col(d, "vo")
-    pin = _col(d, "pin")
-    pout = _col(d, "pout")
+    ein = _col(d, "ein")
+    eout = _col(d, "eout")
     phi1 = _col(d, "phi1")
     vin = _col(d, "vi")
     out = {}
@@ -183,7 +204,7 @@ def bench_reg(d, vset, t0, t1):
     out["vout_start_mv"] = float(np.interp(t0, t, vout)) * 1e3
     thr = 0.5 * float(np.median(vin))
     try:
-        eff, a, b, n = efficiency(t, pin, pout, phi1, thr, t0, t1)
+        eff, a, b, n = efficiency(t, ein, eout, phi1, thr, t0, t1, vout)
         out["eff_pct"] = eff
         out["eff_cycles"] = n
         out["pump_rate_mhz"] = n / (b - a) * 1e-6
@@ -192,7 +213,7 @@ def bench_reg(d, vset, t0, t1):
         out["eff_note"] = str(e)
     bmin = min(vmin(t, _col(d, "b1"), t0, t1), vmin(t, _col(d, "b2"), t0, t1))
     out["vb_min_mv"] = bmin * 1e3
-    out["pin_uw"] = window_mean(t, pin, t0, t1) * 1e6
+    out["pin_uw"] = energy(t, ein, t0, t1) / (t1 - t0) * 1e-6
     return out
 
 
@@ -218,7 +239,7 @@ def bench_quiescent(d, t0, t1):
     thr = 0.5 * float(np.median(_col(d, "vi")))
     edges = rising_edges(t, _col(d, "phi1"), thr)
     pumps = int(np.count_nonzero((edges >= t0) & (edges <= t1)))
-    return {"pin_uw": window_mean(t, _col(d, "pin"), t0, t1) * 1e6, "pumps": pumps}
+    return {"pin_uw": energy(t, _col(d, "ein"), t0, t1) / (t1 - t0) * 1e-6, "pumps": pumps}
 
 
 def main(argv):
@@ -228,7 +249,7 @@ def main(argv):
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[2] if len(argv) > 2 else os.path.join(folder, f"{bench}.dat")
+    path = argv[2] if len(argv) > 2 else os.path.join(folder, "wave.dat")
     try:
         d = load_wrdata(path)
         if bench in ("reg", "main"):

@@ -73,7 +73,36 @@ def pump_train():
     vout = 0.45 + 0.01 * np.sin(2 * np.pi * t / 1e-6)
     write("pump_train.dat", {"time": t, "vo": vout, "pin": pin, "pout": pout,
                              "phi1": phi1, "vi": np.full_like(t, 1.2),
-                             "b1": np.full_like(t, -0.03), "b2": np.full_like(t, -0.07)})
+                             "b1": np.full_like(t, -0.03), "b2": np.full_like(t, -0.07),
+                             "ein": meter(t, pin), "eout": meter(t, pout)})
+
+
+def meter(t, p):
+    # cumulative energy in pJ, as the benches' meters write it
+    return np.concatenate(([0.0], np.cumsum(np.diff(t) * (p[1:] + p[:-1]) / 2))) * 1e12
+
+
+def pump_uneven():
+    # Pumps every 1 us as above, but the k-th pump takes 10 pJ * (1 + 0.2 (-1)^k) and, at 50%,
+    # leaves half of it on a 1 nF output capacitor that a steady 5 uW drains, so VOUT at the
+    # pump edges alternates. The 9 cycles from the first to the last edge in 0.3-10.3 us count
+    # one more light pump than heavy ones, and the energy left on the capacitor reads as
+    # 51.14%; between edges at equal VOUT (8 cycles) the figure is the true 50%.
+    edges = []
+    for k in range(12):
+        base = k * 1e-6
+        edges += [base + 0.2e-6, base + 0.2e-6 + 1e-12, base + 0.3e-6, base + 0.3e-6 + 1e-12]
+    t = np.unique(np.concatenate((np.linspace(0, 12e-6, 1201), edges)))
+    phase = np.mod(t + 1e-15, 1e-6)
+    k = np.floor((t + 1e-15) / 1e-6)
+    phi1 = np.where((phase > 0.2e-6 + 0.5e-12) & (phase < 0.3e-6 + 0.5e-12), 1.2, 0.0)
+    pin = np.where(phi1 > 0.6, 100e-6 * (1 + 0.2 * (-1) ** k), 0.0)
+    pout = np.full_like(t, 5e-6)
+    stored = 0.5 * meter(t, pin) - meter(t, pout)          # pJ into the capacitor
+    vout = np.sqrt(0.45 ** 2 + 2 * stored * 1e-12 / 1e-9)
+    write("pump_uneven.dat", {"time": t, "vo": vout, "phi1": phi1, "vi": np.full_like(t, 1.2),
+                              "ein": meter(t, pin), "eout": meter(t, pout),
+                              "b1": np.zeros_like(t), "b2": np.zeros_like(t)})
 
 
 def startup():
@@ -95,5 +124,6 @@ if __name__ == "__main__":
     step_shallow()
     step_top()
     pump_train()
+    pump_uneven()
     startup()
     garbled()

@@ -1,0 +1,18 @@
+# Layout of the drawn blocks: one gdstk script a cell, devices from the kit's PCells.
+#   make layout   -> build/layout/ds_power_stage.gds, build/layout/ds_drivers.gds
+PYTHON_EXE  ?= python3
+LAYOUT_CELLS := ds_power_stage ds_drivers
+
+.PHONY: layout
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
+all: layout
+
+# pictures of the drawn cells for docs/ (committed, made by this target)
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ds_drivers.gds docs/layout_ds_drivers.png 1200 400
+	$(PYTHON_EXE) layout/plot.py build/layout/ds_power_stage.gds docs/layout_ds_power_stage.png 900 900

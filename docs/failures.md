@@ -1,10 +1,10 @@
 # Design failures
 
-Each design failure met on the way, with its cause and fix. Block sections follow the lead's.
+Each design failure met on the way, with its cause and fix, by block.
 
 ## Power stage, top level and whole-converter benches
 
-- **NMOS VOUT-side switches near threshold (architecture risk 1).** An sg13_lv_nmos with
+- **NMOS VOUT-side switches near threshold.** An sg13_lv_nmos with
   VGS = 0.48 V and VSB = 0.60 V (S3-S5 in the 0.60 V range at ss, 1.08 V, 0 C) has 25.7 kohm per
   10 um (build/tables/ron_nmos.txt); S3 alone would need about 250 um for 1 kohm, and its gate
   charge would cost several uW at 20 uA. Fix: S3, S4, S5 are transmission gates; the PMOS half
@@ -107,7 +107,7 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   2.85 us. The extra capacitance at the taps (MIM bottom-plate and rhigh estimates, mux and the
   comparator's input) is larger than the 2-6% that was estimated. Not fixed.
 
-### ds_comparator, ds_divider: second round
+### ds_comparator, ds_divider: offset and compensation
 
 - **Pre-amplification gain of about 2 left the offset to the latch.** The first cut's tail
   (1u/0.13u, a hard switch) drove the 4u/2.5u pair (W/L 1.6) into strong inversion (gm/Id ~5),
@@ -136,6 +136,32 @@ Each design failure met on the way, with its cause and fix. Block sections follo
 - **The two-inverter clock buffer was clocked for nothing.** It cost 20 fJ a cycle (0.252 ->
   0.232 pJ in a probe run) to drive about 3 fF of gates. Fix: the core is driven from CLK.
 
+### ds_comparator: offset at VOUT
+
+- **The offset bench measured the reference network's kick.** Each evaluation kicks both input
+  gates by about 9 mV, and the kicks settle with the 2.9 us of the divider and of INP's own
+  network. The bench read FB at its gate, kick included, against INP at its outer pin ahead of
+  the 570 kohm network, which carries none: moving the flip 2 us later moved the figure from
+  -1.75 to -2.54 mV (nominal, typical, 0.60 V) while the gate-to-gate trip at the edge stayed
+  at +0.01 mV. A scratch closed-loop bench (a bang-bang integrator driving VOUT through the
+  divider, offset = mean(VOUT) * ratio - VREF over 9-15 us) put the loop's own offset at
+  -0.006 mV where the old figure read -1.75 mV. Fix: `offset_mv` is the mean over one clock
+  period, centred on each of the two deciding edges, of V(FB) - V(GP), GP being INP's gate;
+  12 samples of the new cell against the closed-loop bench differ by +0.12 mV on average
+  (sd 0.38 mV). The old figure is still printed as `offset_pin_mv`.
+- **Reset equaliser on PP/PN and a NAND SR latch: no effect.** Both left the nominal offset at
+  -1.93 mV within the bench's 0.5 mV step. Not kept.
+- **A 0.5 um tail with a 16 um2 pair was too slow.** 9.79 ns at slow for 1 mV. Fix: 0.65 um
+  (8.6 ns).
+- **A 16u/1u pair missed at fast.** mean + 3 sigma +8.02 mV at VOUT at fast, 0.60 V: at 1.32 V
+  the pair runs in stronger inversion and gives less gain before the latch. Fix: 24u/0.67u,
+  W/L 36, which cut sigma by about 29% (paired 12-sample runs).
+- **A 32u/0.5u pair decided too slowly.** Lowest offset (12-sample sigma 0.55 against 0.70 mV)
+  but 9.69 ns at slow for 1 mV. Not kept. A larger NMOS latch (3u/1u, 4u/0.5u) gave nothing.
+- **Energy a decision doubled (open).** The pair's channel charge, about 5.5 fC per um2 of gate
+  each cycle, is the floor: 0.355 pJ at typical and 0.572 pJ at fast for 32 um2 of pair,
+  against 0.197 and 0.316 pJ for 16 um2 and a budget of 0.15 pJ.
+
 ## ds_ctrl (grant path)
 
 - **vlnggen wrote a hidden `.so`.** `ngspice vlnggen` names its library after the last argument
@@ -154,3 +180,50 @@ Each design failure met on the way, with its cause and fix. Block sections follo
   the edge count is carried in a variable.
 - **60 s for 6.2 us of five cells.** A 0.1 ns `tran` step forced at least 62 000 points with the
   sparse solver. Fix: 0.5 ns step and `klu` (22 s at typical, same powers within 0.5%).
+
+## Measurements and benches
+
+- **Efficiency moved with the simulation step.** reg, typical, 0.60 V, 20 uA: 60.43% with a
+  1 ns step cap and 60.25% at 0.5 ns (fast, 0.45 V: 50.64% and 50.44%), with mean and ripple
+  within 0.01 mV. Cause: the input energy was the trapezoid of v(vin)*i(vsense) on the
+  simulator's samples, which misses part of the short current spikes at the comparator's
+  decisions and the switch edges; the input energy of the 1 ns run read 0.2% low. Choosing
+  the cycle ends at equal VOUT changed nothing (60.43% again). Fix: energy meters in
+  benches/converter.inc, a behavioural current source of 1e12 times the power into 1 F, which
+  the simulator integrates with the circuit's own method: 60.302% at 1 ns and 60.300% at 0.5 ns.
+- **Driver benches loaded stale switch copies.** blk_deadtime and blk_edges carried the first
+  cut's switch sizes (S5N and S6 16 um, S7 8 um, S8 16 um against 8, 8, 28, 28 um). Fix: both
+  load ds_power_stage. The ground-switch lead fell from 0.63 to 0.55 ns at typical (0.51 to
+  0.44 ns at fast), since S7 and S8 now load G7 and G8 with 28 um of gate.
+- **A false G9 edge at 50.5 ns.** blk_edges, fast, 0.60 V range: with the real stage, the plates'
+  coupling lifts G9 through 10% of VIN while it is held low in phase 1, and the edge search took
+  that for its rise. Fix: each gate's second edge is searched after 30 ns.
+- **Parked power taken while the stage still settled.** blk_edges read the parked power at
+  90-100 ns, when the real stage's nodes were still moving. Fix: 140-150 ns.
+- **Rows counted only as met on the schematic.** The drawn blocks' own rows (pump current,
+  ground lead) first loaded ds_nonoverlap and the other drawn block with `layout = ""`, and
+  signoff judges such a row as met on the schematic alone. Fix: the benches drive PHI1/PHI2
+  from sources shaped as ds_nonoverlap's outputs (benches/phases.inc), and each drawn block's
+  configuration lists the other drawn block with its layout.
+
+## Layout of ds_power_stage and ds_drivers
+
+- **M1.d and M3.d in the first driver gate.** The gate contact pads, a NAND2's lone PMOS drain
+  and single-tap Metal3 tracks were under the minimum metal area. Fix: 0.32 x 0.30 um pads, a
+  0.26 x 0.40 um Metal1 patch on lone drains, tracks at least 0.4 um long.
+- **M2.c1 at the delay node's vias.** The vias of DL lost their Metal2 enclosure when DL was
+  moved onto Metal1 between the rows. Fix: Metal2 patches with the enclosure.
+- **The drawn drivers doubled the ground lead.** First extraction: 1.21/1.25 ns at typical
+  (0.97/0.99 ns at fast) against 0.55 ns on the schematic, and the phase 1 to phase 2
+  non-overlap fell to 1.06-1.14 ns. Cause: DL, the delay node, carried 3.9 fF of wiring against
+  its 3 fF MOS capacitor, and Metal3 tracks at minimum pitch loaded K1 (17.5 fF), PHI2, RB, P1
+  and Q1. Fix: DL joined locally between the rows (1.26 fF) and tracks at 0.8 um pitch (K1
+  11.0 fF): 0.80/0.86 ns at typical, 0.63/0.67 ns at fast.
+- **V2.b1 in the power stage's via arrays.** Via2 arrays of more than 3 x 3 cuts need 0.29 um
+  spacing. Fix: the arrays use that pitch.
+- **TV1.d on COUT's top plate.** The TopMetal1 plate ended at its TopVia1 strip with less than
+  0.42 um of enclosure. Fix: the plate extends 0.5 um past the strip.
+- **Sense sources in the stage's supply pins failed under KLU.** With 0 V sources in series with
+  the drawn stage's VIN and VSS pins, the pump run's operating point failed and the transient
+  stopped at 8.4 ns ("timestep too small"); without KLU it ran. Fix: the bench takes the VIN pin
+  current from the 10 ohm source resistor less the decoupling capacitor's current.

@@ -1,0 +1,73 @@
+# Design notes
+
+Short notes on each block: what sets its sizes and what it was checked with. The devices'
+own reasons stand beside them in `cells/`; the figures of the sign-off run are in the README,
+the block benches' in `build/blocks/all.txt` after `make blocks`.
+
+## ds_power_stage
+
+The nine switches and two 14 pF flying capacitors follow the switch table of the
+series-parallel stage. S3, S4 and S5 are transmission gates, because an sg13_lv NMOS between a
+bottom plate and VOUT has only VIN - VOUT of drive with VOUT of body bias in the 0.60 V range
+(25.7 kohm per 10 um at ss). The PMOS halves switch only in the 0.60 V range. The ground
+switches S7 and S8 are 28 um against 8 um for S5N and S6, so that at start-up, when every
+switch has full drive, a bottom plate cannot fall below about -0.24 V.
+
+COUT is 24 cap_cmim units of 74 um (197 pF, within the kit's 5,625 um2 a device and, with the
+flying capacitors, divider and comparator, within 174,800 um2 of MIM) over 48 sg13_lv_nmos
+gate capacitors of 70 x 16 um (53,760 um2, gate on VOUT). At 0.45 V the two give 805 pF at
+typical, 846 pF at fast (cap_wcs) and 763 pF at slow (cap_bcs). The MOS part leaks 3.4 uA at
+ff, 85 C, 0.60 V, which the quiescent, 1 uA and efficiency rows carry.
+
+The layout (`layout/ds_power_stage.py`, 480 x 414.5 um) puts the switch row on the south edge
+with the gate pins in the order G1 G3 G3B G5 G5B G7 G9 G8 G6 G4B G4 G2, so the drawn drivers
+abut it. CF1 and CF2 are identical 1 x 4 arrays mirrored about the cell's axis with equal
+wiring to their switches. Every NMOS has a p+ ring on VSS and every PMOS a well tap on VIN.
+The north edge holds only COUT, which keeps switching plates away from the comparator and
+divider. Straps are sized for the peak pin currents of `benches/pump.sp` at fast (4.2 mA)
+against the kit's current density; each strap's width and current are written in the script.
+
+## ds_drivers
+
+Every gate line is a NAND2 decode (tied on where nothing decodes) and one or two inverters, so
+the paths of a phase see equal delay. The final stages are sized for about 0.5 ns edges at ss
+into their switch's gate. The late phase-2 gates start from PHI2 through an edge-selective
+delay (a starving NMOS with its gate at VIN into a 3 fF MOS capacitor), so G7 and G8 rise
+first while the turn-off of S5, S6 and S9 is hardly delayed. The layout
+(`layout/ds_drivers.py`, 39.6 x 12.0 um) is one NMOS row and one PMOS row with the nets on
+Metal3 tracks at twice the minimum pitch. The delay node is joined locally between the rows,
+since its wiring would otherwise outweigh its capacitor. The row `ground_lead` holds the lead
+at 0.25 ns or more: G7 and G8 must be fully on before the first late switch conducts.
+
+## ds_nonoverlap
+
+Two cross-coupled NOR2s, each followed by a four-stage tap whose rising edge is slowed by a
+starving NMOS with its gate at VIN. Turn-off follows GCLK at once and only turn-on waits. GCLK
+low forces the PHI1 NOR's output low, so the parked state (PHI2 high) is the only stable one.
+
+## ds_comparator
+
+A PMOS-input StrongARM latch with a current-limited tail, so the 24u/0.67u pair runs in
+moderate inversion and amplifies the input before the NMOS latch fires, and a NOR SR latch
+that holds BELOW for the cycle. The VREF input reaches its gate through 20 units of the
+divider's rhigh, 5.07 pF and a copy of the divider's mux gate, so the pair's kick leaves the
+same mean on both gates. The offset bench (`benches/comp.sp`) takes the offset as the mean over
+a clock period of the two gates' difference at the decision, the figure that a closed-loop
+bench of the comparator and divider reproduces.
+
+## ds_divider
+
+85 equal rhigh units of 1 x 19.2 um (28.5 kohm at typical) with a dummy at each end, taps at
+58/85 (0.45 V range) and 43/85 (0.60 V range). The taps put the trip 10.3 mV and 7.0 mV below
+the setpoints, half a typical charge packet, so the mean output is centred over loads and
+corners. A cap_cmim across each segment in inverse proportion to its resistance, corrected for
+the capacitance at the taps, makes FB follow VOUT at once and holds the comparator's kick. The
+unit is four times the area of the first cut's 0.5 x 8.7 um, which halves the ratio's sigma:
+rows `divider_ratio_045` and `divider_ratio_060` hold mean +/- 3 sigma of the ratio error at
+VOUT within 0.6% of the setpoint.
+
+## ds_ctrl
+
+The grant path: a two-flop reset synchroniser, grant = below AND run, and the kit's clock gate
+sg13g2_lgcp_1, whose latch is open while CLK is low. `make ctrl` maps `rtl/ds_ctrl.sv` onto
+sg13g2_stdcell with Yosys and builds the same RTL with Verilator for the `main` bench.
