@@ -1,11 +1,13 @@
 # Block benches: each block's shortest deck at the three corners (benches/blocks.toml).
-#   make blocks      -> build/blocks/CORNER.txt, every figure printed
-#   make crossings   -> build/crossings/CORNER.txt, reg and the block benches at the crossings
+#   make blocks      -> build/blocks/all.txt, every figure printed
+#   make crossings   -> build/crossings/{reg,blocks}.txt, reg and the block benches at the crossings
 #                       (benches/crossings.toml; not in `all`, recorded in docs/crossings.md)
 .PHONY: blocks crossings
 all: blocks
 
 BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider
+comma := ,
+space := $(empty) $(empty)
 CROSSINGS     := slow_cold_high fast_hot_low fast_cold_high slow_hot_low slow_fast_passives fast_slow_passives
 
 blocks: ctrl
@@ -16,10 +18,10 @@ blocks: ctrl
 
 crossings: ctrl layout
 	@mkdir -p build/crossings
-	for c in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml reg --corner $$c --at vset=0.45,0.6 --at iload=1e-6,4e-5 \
-	    --out build/crossings/reg_$$c > build/crossings/reg_$$c.txt 2>&1 || { cat build/crossings/reg_$$c.txt; exit 1; }; \
-	  signoff sim benches/crossings.toml compdelay fbstep deadtime edges ctrl_gate pump divider --corner $$c \
-	    --out build/crossings/blk_$$c > build/crossings/blk_$$c.txt 2>&1 || { cat build/crossings/blk_$$c.txt; exit 1; }; \
-	done
-	cat build/crossings/*.txt
+	signoff sim benches/crossings.toml reg --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --at vset=0.45,0.6 --at iload=1e-6,4e-5 --out build/crossings/reg > build/crossings/reg.txt 2>&1 \
+	  || { cat build/crossings/reg.txt; exit 1; }
+	signoff sim benches/crossings.toml $(filter-out ctrl_cosim,$(BLOCK_BENCHES)) \
+	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/blocks \
+	  > build/crossings/blocks.txt 2>&1 || { cat build/crossings/blocks.txt; exit 1; }
+	cat build/crossings/reg.txt build/crossings/blocks.txt

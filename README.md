@@ -4,9 +4,10 @@ Dasher-Step is a step-down switched-capacitor converter IP on IHP SG13G2 for the
 logic of a battery-less biosensor tag. From a harvested 1.08-1.32 V rail it holds 0.45 V (gain
 1/2, RANGE = 0) or 0.60 V (gain 2/3, RANGE = 1) within 25 mV at 1-40 uA, 0-85 C, with a 0.30 V
 reference and a 10 MHz clock. The power stage is the reconfigurable series-parallel stage of
-nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and a 700 pF cap_cmim output
-capacitor that takes part in every charge transfer; a clocked comparator and a pulse-skipping
-controller grant one pump per clock cycle when the output is low.
+nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
+capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
+transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
+when the output is low.
 
 ```
  VIN ──┬──────────────┬───────────────┬──────────────┐
@@ -20,8 +21,8 @@ RANGE ─┴──────────────┴──── ds_compara
 
 | block | file | what it is |
 |---|---|---|
-| ds_power_stage | `cells/ds_power_stage.spice` | S1-S9 (S3, S4, S5 transmission gates), CF1, CF2, COUT, estimated wire and bottom-plate capacitance |
-| ds_drivers | `cells/ds_drivers.spice` | RANGE decode and tapered drivers; ground switches S7/S8 close first |
+| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
+| ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE decode and tapered drivers; ground switches S7/S8 close first; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch with a NOR SR latch |
 | ds_divider | `cells/ds_divider.spice` | compensated rhigh divider, one tap a range, tap mux |
@@ -29,9 +30,12 @@ RANGE ─┴──────────────┴──── ds_compara
 | ds_top | `cells/ds_top.spice` | the only parent level |
 
 Sizes come from tables that `make tables` sweeps from the kit's models (`sizing/`, into
-`build/tables/`); each device's comment gives its reason. The design follows the adaptive
-switched-capacitor regulator of "Front End of a 900 MHz RFID for Biological Sensing" (R. Ahmed,
-PhD dissertation, Oklahoma State University, 2015), chapters III and IV.
+`build/tables/`); each device's comment gives its reason, and `docs/design-notes.md` says what
+sets each block. The design follows the adaptive switched-capacitor regulator of "Front End of
+a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma State University,
+2015), chapters III and IV.
+
+![ds_power_stage as drawn](docs/layout_ds_power_stage.png)
 
 ## Results
 
