@@ -72,6 +72,8 @@ let dly2_r0 = (min(min(min(on_g7_r0,on_g8_r0),on_g5_r0),on_g6_r0) - tgf_r0)*1e9
 let vb_r0 = min(vb1_r0,vb2_r0)*1e3
 echo "nonoverlap_p1_to_p2_r0_ns = $&noa_r0"
 echo "nonoverlap_p2_to_p1_r0_ns = $&nob_r0"
+let nomin_r0 = min(noa_r0, nob_r0)
+echo "nonoverlap_ns = $&nomin_r0"
 echo "nonoverlap_phi_fall1_r0_ns = $&nophia_r0"
 echo "nonoverlap_phi_fall2_r0_ns = $&nophib_r0"
 echo "ground_lead_r0_ns = $&lead_r0"
@@ -126,6 +128,8 @@ let dly2_r1 = (min(min(min(on_g8_r1,on_g5_r1),on_g9_r1),on_g5b_r1) - tgf_r1)*1e9
 let vb_r1 = min(vb1_r1,vb2_r1)*1e3
 echo "nonoverlap_p1_to_p2_r1_ns = $&noa_r1"
 echo "nonoverlap_p2_to_p1_r1_ns = $&nob_r1"
+let nomin_r1 = min(noa_r1, nob_r1)
+echo "nonoverlap_ns = $&nomin_r1"
 echo "nonoverlap_phi_fall1_r1_ns = $&nophia_r1"
 echo "nonoverlap_phi_fall2_r1_ns = $&nophib_r1"
 echo "ground_lead_r1_ns = $&lead_r1"

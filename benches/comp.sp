@@ -35,7 +35,8 @@ XLD below_b below vin 0 sg13g2_inv_1
 .ic v(below)=0 v(xdut.qb)={vdd}
 .csparam vdd={vdd}
 .save v(clk) v(below) v(fb) v(inp) v(xdut.gp)
-.tran 0.2n 3.6u   ; 0.2 ns also caps the internal step through the regeneration
+.param tstep=0.5n
+.tran {tstep} 3.6u   ; also the largest internal step; 40 offsets agree with 0.2 ns within 0.01 mV
 .control
 run
 let hv = vdd/2

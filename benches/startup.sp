@@ -3,8 +3,8 @@
 .param vset=0.45 iload=40u
 .param vrail=1.08 vin0=0 tup=1u tclk=1.05u trst=1u
 .param il0=0 tl1=1u il1={iload} tl2=1.001u il2={iload} vch={vset} tch=1.2u
-* 14 us: about 4 us to the window at the slow corner, then 10 us of regulation at 40 uA
-.param tstep=1n tstop=14u
+* 10 us: at most 4.3 us to the window (slow, 0.60 V), then 5.7 us or more of regulation at 40 uA
+.param tstep=1n tstop=10u
 .include $ROOT/cells/ds_top.spice
 .include $ROOT/benches/load.inc
 .include $ROOT/benches/converter.inc

@@ -7,8 +7,8 @@
 .param kc=100e-12     ; pF*units: R*C = kc*R_unit = 2.85 us; >= 4 pF at either tap at cap_bcs
 .param na=27 nb=15 nc=43  ; units in segments A (T0 to VOUT), B (T1 to T0), C (VSS to T1)
 .param cden=1.505e-3  ; cap_cmim F/m2, from a 30 um square at cap_typ
-.param cx0=0.175e-12  ; at T0: bottom plate 82 fF, mux junctions 10 fF, half of FB's 170 fF
-.param cx1=0.235e-12  ; at T1: bottom plate 133 fF, mux junctions 15 fF, half of FB's 170 fF
+.param cx0=0.26e-12   ; at T0: bottom plate 85 fF, mux 10 fF, half of FB's 170 fF, the units' substrate; fitted: FB follows 99.9% of a step
+.param cx1=0.39e-12   ; at T1: bottom plate 133 fF, mux 15 fF, half of FB's 170 fF, the units' substrate; fitted: 99.1%
 
 * resistor string, 85 units from VSS
 * 1 um x 19.2 um: 28.5 kohm; four times the area of 0.5 x 8.7 um halves the ratio's sigma
@@ -102,13 +102,13 @@ XRDB VSS VSS VSS rhigh w=1e-6 l=19.2e-6 m=1 b=0
 XRDT VOUT VOUT VSS rhigh w=1e-6 l=19.2e-6 m=1 b=0
 
 * compensation, bottom plate on the lower node
-XCA VOUT n58 cap_cmim w={sqrt((kc+(nb+nc)*cx0)/na/cden)} l={sqrt((kc+(nb+nc)*cx0)/na/cden)} m=1  ; 4.08 pF
+XCA VOUT n58 cap_cmim w={sqrt((kc+(nb+nc)*cx0)/na/cden)} l={sqrt((kc+(nb+nc)*cx0)/na/cden)} m=1  ; 4.26 pF
 XCB n58 n43 cap_cmim w={sqrt(kc/nb/cden)} l={sqrt(kc/nb/cden)} m=1  ; 6.67 pF
-XCC n43 VSS cap_cmim w={sqrt((kc/nc-cx1)/cden)} l={sqrt((kc/nc-cx1)/cden)} m=1  ; 2.09 pF
+XCC n43 VSS cap_cmim w={sqrt((kc/nc-cx1)/cden)} l={sqrt((kc/nc-cx1)/cden)} m=1  ; 1.94 pF
 
 * estimated parasitics
 CBPB n43 VSS 133f     ; MIM bottom plate, 2% of XCB
-CBPA n58 VSS 82f      ; MIM bottom plate, 2% of XCA
+CBPA n58 VSS 85f      ; MIM bottom plate, 2% of XCA
 CWFB FB VSS 5f        ; 50 um of Metal2 from the mux
 
 * tap mux

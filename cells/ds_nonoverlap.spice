@@ -16,17 +16,17 @@ XP1a M1 GCLKB VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.
 XP1b N1 F2 M1 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u       ; series pull-up
 * tap A: slow fall, fast rise
 XA1n A1 N1 A1s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      ; pull-down switch, short
-XA1r A1s VIN VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; L = 5 um: 4 um gave 1.22 ns at fast
+XA1r A1s VIN VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; with the 0.7 um capacitor, 1.3 ns at ff, 0 C, 1.32 V
 XA1p A1 N1 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u       ; fast recovery on turn-off
-XA1c VSS A1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           ; MOS capacitor ~3 fF: a delay load that outweighs wiring
+XA1c VSS A1 VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u           ; MOS capacitor ~4 fF: outweighs wiring; 0.5 um gave 0.91 ns at ff, 0 C, 1.32 V
 * tap B
 XB1n B1 A1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum: slow input edge, small crowbar current
 XB1p B1 A1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    ; Wp = 2 Wn
 * tap C: as A
 XC1n C1 B1 C1s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      ; pull-down switch, short
-XC1r C1s VIN VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; L = 5 um: 4 um gave 1.22 ns at fast
+XC1r C1s VIN VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; with the 0.7 um capacitor, 1.3 ns at ff, 0 C, 1.32 V
 XC1p C1 B1 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC1c VSS C1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           ; MOS capacitor ~3 fF: a delay load that outweighs wiring
+XC1c VSS C1 VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u           ; MOS capacitor ~4 fF: outweighs wiring; 0.5 um gave 0.91 ns at ff, 0 C, 1.32 V
 * tap D: feedback to the phi2 NOR
 XD1n F1 C1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum: slow input, small crowbar
 XD1p F1 C1 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -42,15 +42,15 @@ XN2b N2 F1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 XP2a M2 GCLK VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XP2b N2 F1 M2 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XA2n A2 N2 A2s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      ; pull-down switch, short
-XA2r A2s VIN VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; L = 5 um: 4 um gave 1.22 ns at fast
+XA2r A2s VIN VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; with the 0.7 um capacitor, 1.3 ns at ff, 0 C, 1.32 V
 XA2p A2 N2 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XA2c VSS A2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           ; MOS capacitor ~3 fF: a delay load that outweighs wiring
+XA2c VSS A2 VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u           ; MOS capacitor ~4 fF: outweighs wiring; 0.5 um gave 0.91 ns at ff, 0 C, 1.32 V
 XB2n B2 A2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum: slow input edge, small crowbar current
 XB2p B2 A2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    ; Wp = 2 Wn
 XC2n C2 B2 C2s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      ; pull-down switch, short
-XC2r C2s VIN VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; L = 5 um: 4 um gave 1.22 ns at fast
+XC2r C2s VIN VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       ; starving source, a few uA; with the 0.7 um capacitor, 1.3 ns at ff, 0 C, 1.32 V
 XC2p C2 B2 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC2c VSS C2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           ; MOS capacitor ~3 fF: a delay load that outweighs wiring
+XC2c VSS C2 VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u           ; MOS capacitor ~4 fF: outweighs wiring; 0.5 um gave 0.91 ns at ff, 0 C, 1.32 V
 XD2n F2 C2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum: slow input, small crowbar
 XD2p F2 C2 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XG2n H2 F2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; sharp edge into E, no crowbar in E

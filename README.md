@@ -39,78 +39,71 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: SIGNOFF OPEN, not signed off.** `.ci/run` is green: every row that the whole converter
-can print is printed, and every row not met or not built yet stands in `signoff/pending`.
-The rows still open are the project's own comparator-offset row at VOUT (issue 4's case), the
-stretch efficiency row, and the rows of parts not built yet (the model, the controller's bench
-and flow).
+**Status: SIGNOFF OPEN, not signed off.** @STATUS@
 
-The table below is the sign-off run of the clean-clone `.ci/run` of 2026-12-23 (finished
-02:23 UTC), copied from its build/signoff/dasher_step/spec/table.md. Every figure is from the
-**schematic** (transistors with junction areas and estimated wire and bottom-plate capacitance);
-no layout is drawn yet, so the rows of the extracted core (mean output, ripple, efficiency) are
-met on the schematic only. "not measured" rows wait for parts not built yet.
+The table below is the sign-off run of @RUN@, copied from its
+`build/signoff/dasher_step/spec/table.md`. ds_power_stage and ds_drivers are drawn, so every
+whole-converter figure (mean output, ripple, efficiency, quiescent, load step, start-up, main)
+simulates their **extracted** netlists (capacitance only) with the other blocks as
+**schematic** transistors with junction areas and estimated wire loads; signoff's status says
+"met on the schematic" for such a mixed run. The comparator and divider rows are
+schematic-only, as those blocks stay schematic. "not measured" rows wait for parts not built
+yet (the model, the controller's bench and flow) and stand in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.8293 | mV | slow iload=4e-05 vset=0.45 | 0.17351 | 9.8293 | met on the schematic |
-| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 35.064 | mV | fast iload=4e-05 vset=0.45 | 18.136 | 35.064 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 50.463 | % | fast iload=2e-05 vset=0.45 | 50.463 | 64.765 | met on the schematic |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 3.5183 | uW | typical vset=0.6 | 3.5012 | 3.5183 | met on the schematic |
-| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 28.8 | mV | fast vset=0.6 | 8.2879 | 28.8 | met on the schematic |
-| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0 | us | typical vset=0.45 | 0 | 0 | met on the schematic |
-| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.9579 | us | slow vset=0.6 | 2.3597 | 3.9579 | met on the schematic |
-| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | -5.2781 | mV | slow, 3sigma of 40 samples | -5.2781 | 3.4397 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 2.5485 | mV | typical vset=0.45 | 1.6498 | 2.5485 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 7.781 | mV | slow vset=0.45 | 1.6498 | 7.781 | met on the schematic |
-| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 |  | mV |  |  |  | not measured |
-| Controller self-checking bench around its reference model: failed checks | at most 0 |  | count |  |  |  | not measured |
-| Controller reset test in Icarus: outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 |  | count |  |  |  | not measured |
-| Controller worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 59.278 | % | typical iload=2e-05 vset=0.45 | 59.278 | 59.278 | missed on the schematic (stretch) |
-| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | -13.377 | mV | typical vset=0.6, 3sigma of 40 samples | -13.377 | 6.1831 | missed on the schematic |
+@TABLE@
 
-Block benches of the same CI run (`make blocks`, build/blocks/CORNER.txt), typical: non-overlap
-1.40-1.57 ns (1.33-1.44 ns fast, 2.23-2.48 ns slow), ground switches leading by 0.63 ns
-(0.51 fast, 0.91 slow), comparator 5.2 ns for 1 mV at 0.20 pJ a decision (0.32 pJ at fast;
-budget 0.15 pJ: open), controller 0.61 uW idle and 0.87 uW granting every cycle, power stage
-141 uA into 0.575 V pumping every cycle in the 0.60 V range (77 uA at slow).
+The drawn blocks' own configurations in the same run: `signoff/ds_power_stage.toml` @PS@ and
+`signoff/ds_drivers.toml` @DRV@.
+
+Block benches of the same run (`make blocks`, `build/blocks/all.txt`): @BLOCKS@
+
+Efficiency comes from energy meters in the benches (`benches/converter.inc`): a behavioural
+current source of 1e12 times the power into 1 F, which the simulator integrates with the
+circuit's own method, so the figure does not move with the time step (typical, 0.60 V, 20 uA:
+60.302% with a 1 ns step cap and 60.300% at 0.5 ns, schematic power stage; the trapezoid of the
+sampled power gave 60.433% and 60.249%). The crossings outside the three corners are recorded
+in `docs/crossings.md`.
 
 ## Sign-off
 
 `signoff` is a tool the project needs: it is installed on this kind of machine
 (`/usr/local/bin/signoff`, `signoff help`), and the project neither contains nor changes it.
-It runs every bench of `signoff/dasher_step.toml` at the locked corners and holds each figure to
-the locked limits (`signoff/dasher_step.limits.toml`, an equal copy of the lock). Its last line is
-the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, the list of unmet rows and parts not built yet, which CI prints.
+It runs every bench of each configuration in `signoff/` at the locked corners and holds each
+figure to the locked limits (`signoff/dasher_step.limits.toml`, an equal copy of the lock).
+Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, the list of unmet rows and parts not built
+yet, which CI prints.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/dasher_step.toml` | models | the locked rows, the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, and the fault `divider_mux_gate` |
+| `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; row `pump_current` (at least 48 uA at slow in the 0.60 V range) |
+| `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
+
+Each drawn block's configuration also lists the other drawn block with its layout, since its
+row's bench loads it and signoff counts a row whose bench loads an undrawn cell as met on the
+schematic only; both layouts are therefore checked twice (about 30 s each).
 
 ## Commands
 
-- Whole converter at the typical corner (every whole-converter bench through signoff):
-  `make && make typical`
-- The tests (pytest on the measurement code, the bench structure checks):
-  `make test`
+- Build everything (sizing tables, controller, layouts, block benches): `make`
+- The tests (pytest on the measurement code and the bench structure): `make test`
+- Every whole-converter bench at the typical corner, side by side: `make typical`
+  (@TYPICAL@)
+- The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
+- The crossings, outside CI: `make crossings` (`docs/crossings.md`)
 
 `.ci/run` installs what the project uses, builds everything from source (`make`), runs
-`make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
+and the CPU time of the runs.
 
-CI time: 2030 s (34 min) for the clean-clone `.ci/run` above on this machine's 8 cores: install,
-`make` with the block benches and `make test` about 2 min, the sign-off run 1890 s (its
-comparator rows take 280 mismatch samples). The whole converter costs about 29 core-seconds per
-simulated microsecond with the committed settings (reg at typical, 0.45 V, 20 uA in that run:
-295 s on one thread for 10.3 us, with the other seven cores busy), above the architecture's
-budget of 15. On a 2-core machine CI would take roughly four times as long, about 2 h 15 min,
-past CI's 120 minutes; the 280 comparator mismatch runs are its largest share.
+CI time: @CITIME@
 
 ## Layout of the repository
 
-- `cells/` blocks (hand-written SPICE), `rtl/` the controller, `benches/` ngspice decks
-  (sign-off benches and `blk_*` block benches), `sizing/` the sizing-table scripts,
-  `tools/dsmeas.py` the waveform measurements (with `tests/`), `signoff/` the sign-off
-  configuration, `mk/` make rules, `docs/` review table, failures and block notes.
+- `cells/` blocks (hand-written SPICE), `layout/` the gdstk scripts of the drawn blocks,
+  `rtl/` the controller, `benches/` ngspice decks (sign-off benches, `blk_*` block benches,
+  the includes they share, and the block and crossing configurations), `sizing/` the
+  sizing-table scripts, `tools/dsmeas.py` the waveform measurements (with `tests/`),
+  `signoff/` the sign-off configurations, `mk/` make rules, `doc/design_review.rst` the review
+  table, `docs/` design notes, failures, crossings and pictures.
