@@ -4,7 +4,7 @@ Design review
 Every finding of the reviews of the plan and of the first converter, with its failing case,
 severity, fix (or the reason for none), the test or run that covers it, and its status.
 "CI run" is ``signoff run`` on the configurations in ``signoff/`` as ``.ci/run`` makes it
-(@CIRUN@); block benches are ``make blocks`` in the same run (``benches/blocks.toml``).
+(clean-clone run of commit 321e600, 2026-12-23, exit 0, figures of the drawn core); block benches are ``make blocks`` in the same run (``benches/blocks.toml``).
 Severity: high (a binding row or the IP's function fails), medium (a figure's margin or its
 trust), low (cost, clarity).
 
@@ -36,13 +36,13 @@ First review of the plan
      - high
      - taps put the trip 10.3 mV (0.45 V) and 7.0 mV (0.60 V) below the setpoint
      - ``reg`` at 1 uA, every corner, both ranges (CI run, row ``mean_output``)
-     - closed: @O2@
+     - closed: worst mean error 10.1 mV (slow, 40 uA, 0.45 V); 1 uA at fast within 4.4 mV
    * - O3
      - FB lagging VOUT (25-60 ns) makes the sample see part of the charge step, and a second
        pump follows: ripple 35-53 mV
      - high
      - compensated divider, corrected for the capacitance at the taps
-     - ``fbstep`` block bench at both taps (@O3@); row ``ripple`` (CI run)
+     - ``fbstep`` block bench at both taps (FB follows 99.9% and 99.0% of a step at once at typical, 95.5% or more at every crossing); row ``ripple`` (CI run)
      - closed
    * - O4
      - efficiency over a window that cuts pumps, or whose ends hold different energy on COUT,
@@ -67,7 +67,7 @@ First review of the plan
      - S7, S8 28 um against S5N, S6 8 um; G7/G8 rise before G5, G6, G9, G5B; p+ rings to VSS
        round S3N, S4N, S7, S8, S9 in the drawn stage; every whole-converter bench prints
        ``vb_min_mv``
-     - ``reg``, ``step``, ``startup`` (CI run: @L1@); row ``ground_lead`` (drivers'
+     - ``reg``, ``step``, ``startup`` (CI run: lowest bottom plate -122 mV (start-up), -60 mV in regulation, -65 mV pumping every cycle at fast); row ``ground_lead`` (drivers'
        configuration)
      - closed
    * - L2
@@ -88,14 +88,14 @@ First review of the plan
      - offset budget: sigma 3 mV plus 2 mV of kickback on FB alone is 11 mV against 10
      - high
      - sigma and systematic budgets; VREF's network copies FB's source impedance
-     - ``comp`` at slow, 40 samples (CI run, row ``comparator_offset``: @L4@)
+     - ``comp`` at slow, 40 samples (CI run, row ``comparator_offset``: -2.79 to +2.16 mV)
      - closed
    * - B1
      - 4.3 fC of kick a decision on a 75 fF FB leaves -9 to -17 mV at the next sample
      - high
      - at least 4 pF at FB from the compensation
-     - ``fbstep`` (@B1@)
-     - @B1S@
+     - ``fbstep`` (14-22 mV peak to peak of common kick on FB a decision, 4-11 mV between the gates)
+     - open (listed ``divider_kickback``): what is left at the decision is in the ``comp`` figure, and the offset rows are met
    * - B2
      - offset arithmetic with the kit's Pelgrom coefficients
      - medium
@@ -113,14 +113,14 @@ First review of the plan
      - medium
      - only the grant path is clocked every cycle; comparator energy budget 0.15 pJ
      - ``ctrl_gate`` and ``compdelay`` block benches; rows ``quiescent``, ``efficiency``
-     - @B4@
+     - partly: comparator 0.355 pJ a decision (0.572 pJ at fast) against 0.15 pJ, listed ``comparator_energy``; quiescent 6.23 uW of 8; efficiency 43.7% at fast; the per-block split is not printed (``power_split``)
    * - B5
      - no CI time budget: about 600 us of whole-converter transient and 86 comparator runs
      - medium
      - 1 ns step cap with energy meters (C5, C7), start-up run 14 us, faults on short rows,
        the sum of simulation core-seconds printed in CI's log
-     - CI run: @B5@
-     - @B5S@
+     - CI run: 12,632 CPU seconds and 1713 s on 8 cores, printed at the end of CI's log
+     - closed: about 24 core-seconds per simulated us, above the plan's 15, but the whole CI fits 120 minutes on 2 cores (about 105 minutes)
 
 Second review of the plan
 -------------------------
@@ -140,9 +140,9 @@ Second review of the plan
        (0.60 V); no locked row sees it
      - high
      - project row ``comp_offset_vout``: +/-8 mV at VOUT, 40 samples, both ranges, every
-       corner; third comparator design (@Q1D@)
-     - ``comp`` (CI run): @Q1@
-     - @Q1S@
+       corner; third comparator design (24u/0.67u input pair, larger latch devices; the bench takes the period mean of both gates at the decision, which a closed-loop bench reproduces within 0.12 mV, where the pin reading was biased by -2 mV by the reference network's unsettled kick)
+     - ``comp`` (CI run): worst 6.70 mV at fast, 0.60 V (third attempt; the first two reached -13.4 mV)
+     - closed
 
 Review of the first converter and the plan for its second and third steps
 -------------------------------------------------------------------------
@@ -161,10 +161,10 @@ Review of the first converter and the plan for its second and third steps
      - COUT as ten 216 um cap_cmim squares breaks MIM.g (5,625 um2 a device) and MIM.gR
        (174,800 um2 in all)
      - high
-     - @C1F@
+     - COUT as 24 cap_cmim units of 74 um (197 pF; the IP's MIM in all about 162,000 um2) over 48 sg13_lv_nmos gate capacitors of 70 x 16 um (53,760 um2, gate on VOUT): 805 pF at typical, 846 pF at fast, 763 pF at slow; leakage 3.4 uA at ff, 85 C, 0.60 V
      - drc of ``ds_power_stage`` (CI run); rows ``ripple``, ``mean_output`` at 1 uA and
        ``efficiency`` at fast on the extracted core
-     - @C1S@
+     - closed: DRC zero; ripple 29.2 mV at fast, efficiency 43.7% at fast, mean at 1 uA within 4.4 mV at fast
    * - C2
      - the model's and yield's command benches get nominal sections, so their sigmas are 0
      - high
@@ -185,19 +185,19 @@ Review of the first converter and the plan for its second and third steps
      - circuit faults in blocks that stay schematic, aimed at a short row; layout faults in
        the layout script
      - faults ``divider_mux_gate`` (row ``divider_ratio_045``) and ``g8_final_half_width``
-       (lvs of ``ds_drivers``), CI run: @C4@
-     - @C4S@
+       (lvs of ``ds_drivers``), CI run: both caught
+     - closed for these two; the model's fault and the logic fault come with their parts (listed ``faults``)
    * - C5
      - the first converter's sign-off run takes 16,650 core-seconds
      - medium
      - 1 ns step cap, start-up run 14 us, each layout checked once, faults on short rows
-     - CI run: @C5@
-     - @C5S@
+     - CI run: 12,632 CPU seconds in all (11,537 for the converter's rows), 1713 s
+     - closed: within about 12,000 CPU seconds; comparator bench at 0.5 ns (40 offsets within 0.01 mV of 0.2 ns), start-up run 10 us; each drawn layout is checked twice, about 30 s each, since each drawn block's row loads the other
    * - C6
      - ``blk_edges`` and ``blk_deadtime`` load copies of the switches at first-cut sizes
      - medium
      - both benches load ``ds_power_stage`` itself
-     - ``deadtime``, ``edges`` block benches, three corners (@C6@)
+     - ``deadtime``, ``edges`` block benches, three corners (ground lead 0.80/0.87 ns at typical on the drawn drivers, 0.55/0.54 ns on the schematic against 0.63/0.62 ns with the stale copies)
      - closed
    * - C7
      - efficiency moves with the simulation step (59.28% at 0.2 ns, 59.78% at 5 ns), against
@@ -206,7 +206,7 @@ Review of the first converter and the plan for its second and third steps
      - energy meters in the benches (the simulator integrates the power with its own method)
        and whole cycles between edges at equal VOUT: typical, 0.60 V, 20 uA gives 60.302% at
        1 ns and 60.300% at 0.5 ns (trapezoid on the samples: 60.433% and 60.249%)
-     - @C7@
+     - ``reg`` side by side at 1 ns and 0.5 ns, typical, 0.60 V, 20 uA, schematic stage
      - closed
 
 Repairs from the review of the first converter
@@ -278,5 +278,33 @@ Repairs from the review of the first converter
      - ``make typical`` runs its five benches one after another
      - low
      - one ``signoff sim`` call with all five benches
-     - ``make typical`` (@R9@)
+     - ``make typical`` (8 min 57 s on 8 cores)
      - closed
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - X1
+     - ff, 0 C, 1.32 V: 0.91 ns between the phases at the drawn switch gates, under 1 ns
+     - medium
+     - 6 um starving devices and 0.7 um tap capacitors in ds_nonoverlap
+     - row ``nonoverlap`` (1-5 ns at 0 C and 85 C, every corner): 1.32-3.11 ns (CI run);
+       ``docs/crossings.md``
+     - closed
+   * - X2
+     - ss, 85 C, 1.08 V: the comparator decides 1 mV in 9.62 ns, within its 10 ns budget by
+       0.38 ns
+     - low
+     - none: the loop has 50 ns from the sample to the charge step
+     - ``compdelay`` at the crossings (``docs/crossings.md``)
+     - accepted

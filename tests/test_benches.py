@@ -1,5 +1,5 @@
 """Structure of the benches: the main bench's co-simulated top equals ds_top but for the
-controller, and no whole-converter bench starts with uic (design review L3)."""
+controller, and no whole-converter bench starts with uic."""
 import os
 import re
 

@@ -56,11 +56,8 @@ def step_top():
                            "b2": np.zeros_like(t)})
 
 
-def pump_train():
-    # A synthetic pump train: phi1 pulses every 1 us (100 ns high); input power 10 uW in
-    # each phi1 pulse (100 uW for 100 ns, 10 pJ a pump), output power a steady 5 uW
-    # (5 pJ a pump): efficiency 50% over whole cycles, wherever the window falls.
-    # a 10 ns grid plus the pulse edges (1 ps ramps), so the file stays small
+def pump_grid():
+    # a 10 ns grid plus the pulse edges (1 ps ramps); phi1 high for 100 ns from 0.2 us in every 1 us
     edges = []
     for k in range(12):
         base = k * 1e-6
@@ -68,6 +65,14 @@ def pump_train():
     t = np.unique(np.concatenate((np.linspace(0, 12e-6, 1201), edges)))
     phase = np.mod(t + 1e-15, 1e-6)
     phi1 = np.where((phase > 0.2e-6 + 0.5e-12) & (phase < 0.3e-6 + 0.5e-12), 1.2, 0.0)
+    return t, phi1
+
+
+def pump_train():
+    # A synthetic pump train: phi1 pulses every 1 us (100 ns high); input power 10 uW in
+    # each phi1 pulse (100 uW for 100 ns, 10 pJ a pump), output power a steady 5 uW
+    # (5 pJ a pump): efficiency 50% over whole cycles, wherever the window falls.
+    t, phi1 = pump_grid()
     pin = np.where(phi1 > 0.6, 100e-6, 0.0)
     pout = np.full_like(t, 5e-6)
     vout = 0.45 + 0.01 * np.sin(2 * np.pi * t / 1e-6)
@@ -88,14 +93,8 @@ def pump_uneven():
     # pump edges alternates. The 9 cycles from the first to the last edge in 0.3-10.3 us count
     # one more light pump than heavy ones, and the energy left on the capacitor reads as
     # 51.14%; between edges at equal VOUT (8 cycles) the figure is the true 50%.
-    edges = []
-    for k in range(12):
-        base = k * 1e-6
-        edges += [base + 0.2e-6, base + 0.2e-6 + 1e-12, base + 0.3e-6, base + 0.3e-6 + 1e-12]
-    t = np.unique(np.concatenate((np.linspace(0, 12e-6, 1201), edges)))
-    phase = np.mod(t + 1e-15, 1e-6)
+    t, phi1 = pump_grid()
     k = np.floor((t + 1e-15) / 1e-6)
-    phi1 = np.where((phase > 0.2e-6 + 0.5e-12) & (phase < 0.3e-6 + 0.5e-12), 1.2, 0.0)
     pin = np.where(phi1 > 0.6, 100e-6 * (1 + 0.2 * (-1) ** k), 0.0)
     pout = np.full_like(t, 5e-6)
     stored = 0.5 * meter(t, pin) - meter(t, pout)          # pJ into the capacitor

@@ -39,9 +39,13 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: SIGNOFF OPEN, not signed off.** @STATUS@
+**Status: SIGNOFF OPEN, not signed off.** `.ci/run` is green: every row that can be printed is printed and met,
+and what stands open is in `signoff/pending`: the rows of the third step (the model's agreement,
+the controller's bench, reset test and OpenROAD run) and the parts not built yet. The stretch
+efficiency row is missed (53.3% at typical against 60%), and the stretch yield row waits for
+the model.
 
-The table below is the sign-off run of @RUN@, copied from its
+The table below is the sign-off run of the clean-clone `.ci/run` of commit 321e600 (2026-12-23, finished 10:45 UTC, exit 0), copied from its
 `build/signoff/dasher_step/spec/table.md`. ds_power_stage and ds_drivers are drawn, so every
 whole-converter figure (mean output, ripple, efficiency, quiescent, load step, start-up, main)
 simulates their **extracted** netlists (capacitance only) with the other blocks as
@@ -50,12 +54,42 @@ simulates their **extracted** netlists (capacitance only) with the other blocks 
 schematic-only, as those blocks stay schematic. "not measured" rows wait for parts not built
 yet (the model, the controller's bench and flow) and stand in `signoff/pending`.
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 10.121 | mV | slow iload=4e-05 vset=0.45 | 0.87217 | 10.121 | met on the schematic |
+| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 29.225 | mV | fast iload=4e-05 vset=0.45 | 15.632 | 29.225 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 43.664 | % | fast iload=2e-05 vset=0.45 | 43.664 | 61.056 | met on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 6.233 | uW | typical vset=0.6 | 5.0383 | 6.233 | met on the schematic |
+| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 33.487 | mV | fast vset=0.45 | 10.689 | 33.487 | met on the schematic |
+| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0 | us | typical vset=0.45 | 0 | 0 | met on the schematic |
+| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 4.2573 | us | slow vset=0.6 | 2.3573 | 4.2573 | met on the schematic |
+| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | -2.7867 | mV | slow, 3sigma of 40 samples | -2.7867 | 2.1644 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 3.6831 | mV | typical vset=0.45 | 2.4659 | 3.6831 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.3124 | mV | slow vset=0.45 | 0.89544 | 8.3124 | met on the schematic |
+| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 |  | mV |  |  |  | not measured |
+| Controller self-checking bench around its reference model: failed checks | at most 0 |  | count |  |  |  | not measured |
+| Controller reset test in Icarus: outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
+| Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 |  | count |  |  |  | not measured |
+| Controller worst setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 53.303 | % | typical iload=2e-05 vset=0.45 | 53.303 | 53.303 | missed on the schematic (stretch) |
+| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 6.6973 | mV | fast vset=0.6, 3sigma of 40 samples | -5.2728 | 6.6973 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.7589 | mV | fast vset=0.45, 3sigma of 40 samples | -1.2155 | 1.7589 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 3.329 | mV | fast vset=0.6, 3sigma of 40 samples | -2.5568 | 3.329 | met on the schematic |
+| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.3236 | ns | fast temp=0 | 1.3236 | 3.109 | met on the schematic |
 
-The drawn blocks' own configurations in the same run: `signoff/ds_power_stage.toml` @PS@ and
-`signoff/ds_drivers.toml` @DRV@.
+The drawn blocks' own configurations in the same run: `signoff/ds_power_stage.toml` ends in SIGNOFF PASS (DRC zero, LVS match, `pump_current` 77.5 uA at slow against 48 uA) and
+`signoff/ds_drivers.toml` ends in SIGNOFF PASS (DRC zero, LVS match, `ground_lead` 0.64-1.29 ns against 0.25 ns, the layout fault caught by LVS); the fault `divider_mux_gate` is caught by `divider_ratio_045` in `signoff/dasher_step.toml`.
 
-Block benches of the same run (`make blocks`, `build/blocks/all.txt`): @BLOCKS@
+Block benches of the same run (`make blocks`, `build/blocks/all.txt`): comparator 6.49 ns for 1 mV at 0.355 pJ a decision (8.64 ns at
+slow, 0.572 pJ at fast; budget 0.15 pJ: open), FB follows 99.9% / 99.0% of a VOUT step at once
+(0.45 V / 0.60 V tap), non-overlap at the switch gates 1.79-2.01 ns (2.75-3.16 slow, 1.82-1.95
+fast), ground switches leading by 0.80/0.87 ns (0.64/0.69 fast, 1.19/1.30 slow), drive energy
+0.52/0.67 pJ a pump on the drawn drivers, controller 0.61 uW idle and 0.87 uW granting every
+cycle, power stage 142 uA into VOUT held at 0.575 V pumping every cycle (77.5 uA at slow).
 
 Efficiency comes from energy meters in the benches (`benches/converter.inc`): a behavioural
 current source of 1e12 times the power into 1 F, which the simulator integrates with the
@@ -89,7 +123,7 @@ schematic only; both layouts are therefore checked twice (about 30 s each).
 - Build everything (sizing tables, controller, layouts, block benches): `make`
 - The tests (pytest on the measurement code and the bench structure): `make test`
 - Every whole-converter bench at the typical corner, side by side: `make typical`
-  (@TYPICAL@)
+  (8 min 57 s on 8 cores, 50 core-minutes, 2026-12-23)
 - The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
 - The crossings, outside CI: `make crossings` (`docs/crossings.md`)
 
@@ -97,7 +131,14 @@ schematic only; both layouts are therefore checked twice (about 30 s each).
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: @CITIME@
+CI time: 1713 s (28.5 min) for the clean-clone `.ci/run` above on this machine's 8 cores:
+install and `make` (with the layouts and the block benches at three corners) about 3 min, the
+sign-off of `signoff/dasher_step.toml` 1470 s, the two drawn blocks' configurations about
+1 min each. CI prints the CPU time of each step: 853 s for `make`, 11,537 s for
+`signoff/dasher_step.toml`, 176 s and 66 s for the drawn blocks, 12,632 s in all, which is about
+105 minutes on a 2-core machine. One whole-converter run costs about 24 core-seconds per
+simulated microsecond (reg, typical, 0.45 V, 20 uA on the drawn core: 243 s of CPU for 10.3 us
+with one other run beside it).
 
 ## Layout of the repository
 

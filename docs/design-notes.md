@@ -42,8 +42,11 @@ at 0.25 ns or more: G7 and G8 must be fully on before the first late switch cond
 ## ds_nonoverlap
 
 Two cross-coupled NOR2s, each followed by a four-stage tap whose rising edge is slowed by a
-starving NMOS with its gate at VIN. Turn-off follows GCLK at once and only turn-on waits. GCLK
-low forces the PHI1 NOR's output low, so the parked state (PHI2 high) is the only stable one.
+starving NMOS (0.15 x 6 um, gate at VIN) into a 0.7 x 0.5 um MOS capacitor. Turn-off follows
+GCLK at once and only turn-on waits. GCLK low forces the PHI1 NOR's output low, so the parked
+state (PHI2 high) is the only stable one. The first taps (5 um, 0.5 um capacitor) left 0.91 ns
+between the phases at the drawn switch gates at ff, 0 C, 1.32 V, a crossing outside the
+sign-off corners; the row `nonoverlap` now holds 1-5 ns at 0 C and 85 C at every corner.
 
 ## ds_comparator
 
@@ -61,7 +64,9 @@ bench of the comparator and divider reproduces.
 58/85 (0.45 V range) and 43/85 (0.60 V range). The taps put the trip 10.3 mV and 7.0 mV below
 the setpoints, half a typical charge packet, so the mean output is centred over loads and
 corners. A cap_cmim across each segment in inverse proportion to its resistance, corrected for
-the capacitance at the taps, makes FB follow VOUT at once and holds the comparator's kick. The
+the capacitance at the taps (bottom plates, mux, FB's load and the units' own substrate
+capacitance, trimmed on `fbstep`), makes FB follow VOUT at once and holds the comparator's
+kick. The
 unit is four times the area of the first cut's 0.5 x 8.7 um, which halves the ratio's sigma:
 rows `divider_ratio_045` and `divider_ratio_060` hold mean +/- 3 sigma of the ratio error at
 VOUT within 0.6% of the setpoint.

@@ -227,3 +227,23 @@ Each design failure met on the way, with its cause and fix, by block.
   the drawn stage's VIN and VSS pins, the pump run's operating point failed and the transient
   stopped at 8.4 ns ("timestep too small"); without KLU it ran. Fix: the bench takes the VIN pin
   current from the 10 ohm source resistor less the decoupling capacitor's current.
+
+## Corners and crossings
+
+- **Divider ratio sigma over budget.** ds_divider alone, 40 samples, typical: 3 sigma of the
+  ratio error was 2.6 mV at VOUT at the 0.45 V tap and 5.5 mV at the 0.60 V tap (sigma 0.85
+  and 1.82 mV), against 0.6% of the setpoint (2.7 and 3.6 mV). Cause: rhigh's sheet
+  mismatch scales with area, and 0.5 x 8.7 um units were small. Fix: 1 x 19.2 um units (same
+  28.5 kohm, four times the area): sigma 0.40 and 0.83 mV; the comparator's reference network
+  uses the same unit, so it tracks the divider over corners.
+- **The wider units made FB lag.** Their substrate capacitance (about 3.7 fF a unit, four
+  times the old) is not in the compensation, and FB followed 97.0% (0.45 V tap) and 94.6%
+  (0.60 V tap) of a VOUT step at once (fbstep, typical). Fix: cx0 and cx1 take it in
+  (0.26 and 0.39 pF, trimmed on fbstep): 99.9% and 99.0%.
+- **Non-overlap under 1 ns at ff, 0 C, 1.32 V.** The crossing run of the drawn drivers gave
+  0.91 ns between the last phase-1 gate off and the first phase-2 gate on (1.4 ns at the fast
+  corner, 85 C): cold raises the mobility of the starving devices, and the drawn drivers'
+  phase-1 turn-off paths are slower than their phase-2 turn-on. A 6 um starving device alone
+  gave 0.93 ns; doubling the tap capacitors gave 1.92 ns but 4.37 ns at ss, 85 C, 1.08 V. Fix:
+  6 um starving devices and 0.7 x 0.5 um capacitors: 1.32 ns at ff, 0 C and 3.11 ns at ss,
+  85 C; kept as the row `nonoverlap` (1-5 ns at 0 C and 85 C at every corner).
