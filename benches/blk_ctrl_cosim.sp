@@ -25,17 +25,19 @@ rbel bels below 100
 .model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .model ctrl d_cosim simulation="$ROOT/build/ctrl/ds_ctrl_cosim.so" delay=1p
 ain [below rst_n clk] [d_below d_rst_n d_clk] adcb
-actrl [d_below d_rst_n d_clk] [d_gclk] ctrl
-aout [d_gclk] [gclk_a] dacb
+actrl [d_below d_rst_n d_clk] [d_pgood d_gclk] ctrl
+aout [d_pgood d_gclk] [pgood_a gclk_a] dacb
 xbuf gclk gclk_a vin 0 sg13g2_buf_1
+xpbuf pgood pgood_a vin 0 sg13g2_buf_1
 
 * load: the next stage's input on a supply of its own, and estimated wire
 vld vld 0 {vdd}
 xld gclk_o gclk vld 0 sg13g2_buf_1
 cwire gclk 0 5f
+cpg pgood 0 20f
 
 .control
-save v(gclk) v(clk)
+save v(gclk) v(clk) v(pgood)
 * 6120 ns: stop before cycle 60's grant (BELOW stays 1 after the pattern)
 tran 0.5n 6120n
 
@@ -53,6 +55,12 @@ let gq = g[0,n-2]
 let rise = (gp - gq) gt 0.5
 let edges = mean(rise)*length(rise)
 set nedges = "$&edges"
+
+* PGOOD low before k = 5's CLK rise (650 ns), high from it to the end
+meas tran pg_before find v(pgood) at=640n
+meas tran pg_after_min min v(pgood) from=700n to=6120n
+let pg_errs = (pg_before gt half) + (pg_after_min lt half)
+echo "pgood_errors = $&pg_errs"
 
 * GCLK in the middle of each CLK high (175 ns + k*100 ns) against the pattern
 linearize v(gclk)
@@ -76,5 +84,6 @@ echo "grant_pulses = $&edges"
 echo "grant_expected = $&nexp"
 echo "sample_errors = $&bad"
 echo "gate_errors = $&errs"
+
 .endc
 .end

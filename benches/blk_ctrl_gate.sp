@@ -24,15 +24,16 @@ vbel bels 0 pwl(0 0 103n 0 104n {vdd} 303n {vdd} 304n 0 403n 0 404n {vdd} 603n {
 + 2104n 0 4103n 0 4104n {vdd})
 rbel bels below 100
 
-xdut vin 0 clk rst_n below gclk ds_ctrl
+xdut vin 0 clk rst_n below gclk pgood ds_ctrl
 
 * load: the next stage's input on a supply of its own, and estimated wire
 vld vld 0 {vdd}
 xld gclk_o gclk vld 0 sg13g2_buf_1
 cwire gclk 0 5f
+cpg pgood 0 20f
 
 .control
-save v(gclk) v(clk) v(vinp) i(vsense)
+save v(gclk) v(clk) v(pgood) v(vinp) i(vsense)
 * 6120 ns: stop before cycle 60's grant (BELOW stays 1 after the pattern)
 tran 0.5n 6120n
 
@@ -61,6 +62,12 @@ let rise = (gp - gq) gt 0.5
 let edges = mean(rise)*length(rise)
 set nedges = "$&edges"
 
+* PGOOD low before k = 5's CLK rise (650 ns), high from it to the end
+meas tran pg_before find v(pgood) at=640n
+meas tran pg_after_min min v(pgood) from=700n to=6120n
+let pg_errs = (pg_before gt half) + (pg_after_min lt half)
+echo "pgood_errors = $&pg_errs"
+
 * GCLK in the middle of each CLK high (175 ns + k*100 ns) against the pattern
 linearize v(gclk)
 let tstep = time[1] - time[0]
@@ -83,5 +90,6 @@ echo "grant_pulses = $&edges"
 echo "grant_expected = $&nexp"
 echo "sample_errors = $&bad"
 echo "gate_errors = $&errs"
+
 .endc
 .end

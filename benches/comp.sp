@@ -38,9 +38,15 @@ XLD below_b below vin 0 sg13g2_inv_1
 .param tstep=0.5n
 .tran {tstep} 3.6u   ; also the largest internal step; 40 offsets agree with 0.2 ns within 0.01 mV
 .control
-run
+* stop 60 ns after the flip: every window below ends before it
 let hv = vdd/2
+stop when v(below) > $&hv
+run
 meas tran t_flip when v(below)=hv rise=1
+let tend = t_flip + 60e-9
+delete all
+stop when time > $&tend
+resume
 let k = floor((t_flip - 50.5e-9)/100e-9)
 let ta = 50e-9 + k*100e-9 - 0.5e-9
 let tb = ta - 100e-9

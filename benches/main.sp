@@ -13,18 +13,17 @@
 * ds_top with the controller replaced by the co-simulated RTL; tests/test_benches.py holds
 * every other line equal to ds_top's
 .subckt ds_top_cosim VIN VSS VOUT VREF CLK RST_N RANGE PGOOD
-* controller: din = {below, rst_n, clk}, dout = gclk, a real buffer drives GCLK
+* controller: din = {below, rst_n, clk}, dout = {pgood, gclk}, real buffers drive the outputs
 ACTIN [BELOW RST_N CLK] [D_BELOW D_RST_N D_CLK] ds_adcb
-ACTRL [D_BELOW D_RST_N D_CLK] [D_GCLK] ds_ctrl_vl
-ACOUT [D_GCLK] [GCLK_A] ds_dacb
+ACTRL [D_BELOW D_RST_N D_CLK] [D_PGOOD D_GCLK] ds_ctrl_vl
+ACOUT [D_PGOOD D_GCLK] [PGOOD_A GCLK_A] ds_dacb
 XGBUF GCLK GCLK_A VIN VSS sg13g2_buf_1
+XPBUF PGOOD PGOOD_A VIN VSS sg13g2_buf_1
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
 XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
 XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_power_stage
 XDIV  VIN VSS VOUT RANGE FB ds_divider
 XCMP  VIN VSS CLK VREF FB BELOW ds_comparator
-* PGOOD comes with the controller's flag logic; held low until then
-XPG   PGOOD VIN VSS sg13g2_tielo
 
 * wire estimates for the nets that no drawn cell holds
 CWP1 PHI1 VSS 30f                    ; 200 um of Metal2 across the driver row
@@ -32,6 +31,7 @@ CWP2 PHI2 VSS 30f                    ; as PHI1
 CWGC GCLK VSS 20f                    ; 150 um of Metal2
 CWBL BELOW VSS 20f                   ; 150 um of Metal2
 CWFB FB VSS 15f                      ; 100 um from the divider to the comparator
+CWPG PGOOD VSS 20f                   ; 150 um of Metal2 to the pin
 * gate lines from the drivers' edge to the abutting switch row, 30 um of Metal2 each
 CWG1 G1 VSS 5f
 CWG2 G2 VSS 5f

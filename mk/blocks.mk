@@ -1,9 +1,9 @@
-# Block benches: each block's shortest deck at the three corners (benches/blocks.toml).
+# Block benches: each block's shortest deck at the three corners (benches/blocks.toml), for
+# design work; not in `all`, since the model's bench prints the block figures at every corner.
 #   make blocks      -> build/blocks/all.txt, every figure printed
 #   make crossings   -> build/crossings/{reg,blocks}.txt, reg and the block benches at the crossings
 #                       (benches/crossings.toml; not in `all`, recorded in docs/crossings.md)
 .PHONY: blocks crossings
-all: blocks
 
 BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider
 comma := ,

@@ -1,6 +1,7 @@
 # Yosys (yosys -c): map ds_ctrl onto sg13g2_stdcell and write the gate netlist as JSON;
 # yosys_spice.py turns it into the SPICE subcircuit. Environment: LIB (Liberty), SRC (RTL),
-# OUT (JSON path). SYNTHESIS selects the kit clock gate sg13g2_lgcp_1 in ds_clkgate.
+# OUT (JSON path), NETLIST (optional Verilog path, for gate-level simulation). SYNTHESIS
+# selects the kit clock gate sg13g2_lgcp_1 in ds_clkgate.
 yosys -import
 set lib $::env(LIB)
 
@@ -17,3 +18,4 @@ opt_clean -purge
 check -assert
 stat -liberty $lib
 write_json $::env(OUT)
+if {[info exists ::env(NETLIST)]} { write_verilog -noattr -noexpr $::env(NETLIST) }

@@ -16,7 +16,7 @@ def test_main_top_equals_ds_top_but_the_controller():
     top = subckt_lines(open(os.path.join(ROOT, "cells", "ds_top.spice")).read(), "ds_top")
     main = subckt_lines(open(os.path.join(ROOT, "benches", "main.sp")).read(), "ds_top_cosim")
     top_rest = [l for l in top if not l.startswith("XCTRL")]
-    main_rest = [l for l in main if not re.match(r"^(A|XGBUF)", l)]
+    main_rest = [l for l in main if not re.match(r"^(A|XGBUF|XPBUF)", l)]
     assert top_rest == main_rest
     assert any(l.startswith("XCTRL") for l in top)
     assert any("d_cosim" in l or "ds_ctrl_vl" in l for l in main)

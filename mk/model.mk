@@ -1,0 +1,14 @@
+# The model: its tests run with `make test`; its two command benches run in sign-off.
+#   make yield-all   the yield's 2000 draws in both ranges at every corner (build/yield/), for the
+#                    datasheet; too long for CI, which runs the slow corner's 0.45 V range
+#   make plots       the datasheet's curves (docs/*.png) from the last `signoff run` of
+#                    signoff/dasher_step.toml (build/signoff/dasher_step/)
+.PHONY: yield-all plots
+yield-all: ctrl layout
+	@mkdir -p build/yield
+	signoff sim $(SIGNOFF_CFG) yield --corner typical,slow,fast --at vset=0.45,0.6 \
+	  --out build/yield > build/yield/yield.txt 2>&1 || { cat build/yield/yield.txt; exit 1; }
+	cat build/yield/yield.txt
+
+plots:
+	$(PYTHON) tools/plots.py build/signoff/dasher_step docs

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""The model's command bench: block runs at the sign-off's corner and range, the parameter
+table they give, and the model's figures.
+
+    python3 model/bench.py agree    block runs, the model at 20 uA, the whole converter at 20 uA
+                                    on transistors, agree_mv = |model - transistors| mean output
+    python3 model/bench.py yield    block runs and 2000 mismatch draws of the model at 1, 20 and
+                                    40 uA: yield_pct within 25 mV of the setpoint at every load
+    python3 model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
+
+Every run that a figure uses is made here, in $SIGNOFF_DIR/runs. Mismatch samples load the
+header's _mismatch sections with seeds of their own, since a command bench's header holds the
+nominal sections.
+"""
+import math
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+
+import dsmeas  # noqa: E402
+import dsmodel  # noqa: E402
+import spice  # noqa: E402
+import table  # noqa: E402
+
+ROOT = spice.ROOT
+DECKS = os.path.join(HERE, "decks")
+BENCHES = os.path.join(ROOT, "benches")
+
+COMP_SAMPLES = 10       # comparator offsets, about 5 s each
+DIVIDER_SAMPLES = 40    # divider ratios, an operating point each
+YIELD_DRAWS = 2000
+YIELD_LOADS = (1e-6, 20e-6, 40e-6)
+WINDOW = 0.025
+SEED0 = 1001            # first mismatch seed; sample k uses SEED0 + k
+
+
+def block_runs(vset, vin):
+    """Every block figure the model needs, as a flat table."""
+    t = {"vin": vin, "vset": vset}
+    rtap = 43 / 85 if vset > 0.5 else 58 / 85
+
+    stage = spice.run("stage", os.path.join(DECKS, "stage.sp"), {"vset": vset},
+                      ["cnode_pf", "pump_lo_pc", "pump_hi_pc", "ph1_frac", "t1_ns", "t2_ns",
+                       "qin_lo_pc", "qin_hi_pc", "edrv_pj", "ileak_ua", "istat_stage_ua",
+                       "istat_drv_ua"])
+    t.update({f"stage.{k}": v for k, v in stage.items()})
+
+    div = spice.run("divider", os.path.join(DECKS, "divider.sp"), {"vset": vset},
+                    ["ratio", "idiv_ua"])
+    ratios = [spice.run(f"divider_s{k}", os.path.join(DECKS, "divider.sp"), {"vset": vset},
+                        ["ratio"], seed=SEED0 + k)["ratio"] for k in range(DIVIDER_SAMPLES)]
+    _, ratio_sigma = dsmodel.spread(ratios, "divider ratio")
+    t["divider.ratio"] = div["ratio"]
+    t["divider.ratio_sigma"] = ratio_sigma
+    t["divider.idiv_ua"] = div["idiv_ua"]
+    t["divider.ratio_err_vout_mv"] = (div["ratio"] / rtap - 1.0) * vset * 1e3
+
+    comp_deck = os.path.join(BENCHES, "comp.sp")
+    comp = spice.run("comp", comp_deck, {"vset": vset}, ["offset_mv"])
+    offsets = [spice.run(f"comp_s{k}", comp_deck, {"vset": vset}, ["offset_mv"],
+                         seed=SEED0 + k)["offset_mv"] for k in range(COMP_SAMPLES)]
+    _, offset_sigma = dsmodel.spread(offsets, "comparator offset")
+    t["comp.offset_mv"] = comp["offset_mv"]
+    t["comp.offset_sigma_mv"] = offset_sigma
+    t["comp.offset_worst_mv"] = dsmodel.worst_offset(offsets)
+
+    delay = spice.run("comp_delay", os.path.join(BENCHES, "blk_comp_delay.sp"), {},
+                      ["delay_ns", "energy_pj"])
+    t["comp.energy_pj"] = delay["energy_pj"]
+    t["comp.delay_ns"] = delay["delay_ns"]
+
+    # integration bandwidth: half the inverse of the decision time
+    fn = 1.0 / (2.0 * delay["delay_ns"] * 1e-9)
+    noise = spice.run("noise", os.path.join(DECKS, "noise.sp"),
+                      {"vset": vset, "vt": dsmodel.VREF / div["ratio"], "fn": f"{fn:.6g}"},
+                      ["unbalance_mv", "vn_vout_uv", "runit_ohm", "runit_density"])
+    if noise["unbalance_mv"] > 1.0:
+        raise spice.RunError(f"noise: the latch is not at its balanced point "
+                             f"({noise['unbalance_mv']:.3g} mV between its nodes)")
+    temp = float(spice.env("SIGNOFF_TEMP"))
+    thermal = math.sqrt(4 * 1.380649e-23 * (temp + 273.15) * noise["runit_ohm"])
+    t["noise.rhigh_ratio"] = noise["runit_density"] / thermal
+    if not 0.7 < t["noise.rhigh_ratio"] < 1.5:
+        raise spice.RunError(f"noise: an rhigh unit gives {noise['runit_density']:.3g} V/rtHz "
+                             f"against 4kTR's {thermal:.3g}: the resistors' noise is not modelled")
+    t["comp.noise_uv"] = noise["vn_vout_uv"]
+
+    ctrl = spice.run("ctrl", os.path.join(DECKS, "ctrl.sp"), {},
+                     ["pidle_uw", "palt_uw", "pbelow_uw", "pgood_high"])
+    if ctrl["pgood_high"] != 1.0:
+        raise spice.RunError("ctrl: PGOOD fell during the power run")
+    t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "palt_uw", "pbelow_uw")})
+    return t
+
+
+def converter_mean(vset, iload):
+    """Mean output of the whole converter on transistors over whole pump cycles."""
+    run = spice.run("converter", os.path.join(BENCHES, "reg.sp"),
+                    {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u"}, [])
+    d = dsmeas.load_wrdata(os.path.join(spice.env("SIGNOFF_DIR"), "runs", "converter",
+                                        "wave.dat"))
+    del run
+    t, vout = d["time"], d["vo"]
+    thr = 0.5 * float(d["vi"].mean())
+    edges = dsmeas.rising_edges(t, d["phi1"], thr)
+    edges = edges[edges >= 0.4e-6]
+    if len(edges) < 3:
+        raise dsmeas.MeasureError(f"{len(edges)} pumps after 0.4 us: fewer than two whole cycles")
+    return dsmeas.window_mean(t, vout, edges[0], edges[-1]), len(edges) - 1
+
+
+def show(figures):
+    for k, v in figures.items():
+        if not math.isfinite(v):
+            raise dsmodel.ModelError(f"{k} is not finite")
+        print(f"{k} = {v:.6g}")
+
+
+def block_figures(conv, t):
+    return {
+        "rout_ohm": conv.rout,
+        "voc_mv": conv.voc * 1e3,
+        "cnode_pf": t["stage.cnode_pf"],
+        "drive_energy_pj": t["stage.edrv_pj"],
+        "offset_mv": t["comp.offset_mv"],
+        "offset_sigma_mv": t["comp.offset_sigma_mv"],
+        "offset_worst_mv": t["comp.offset_worst_mv"],
+        "comp_energy_pj": t["comp.energy_pj"],
+        "comp_noise_uv": t["comp.noise_uv"],
+        "ratio_err_vout_mv": t["divider.ratio_err_vout_mv"],
+        "ratio_sigma_ppm": t["divider.ratio_sigma"] / t["divider.ratio"] * 1e6,
+        "divider_ua": t["divider.idiv_ua"],
+        "vout_leak_ua": t["stage.ileak_ua"],
+        "ctrl_idle_uw": t["ctrl.pidle_uw"],
+        "ctrl_pump_pj": (conv.e_grant + 2 * conv.e_count) * 1e12,
+    }
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else ""
+    try:
+        if mode == "table":
+            conv = dsmodel.Converter(table.read(argv[2]))
+            iload = float(argv[3]) * 1e-6 if len(argv) > 3 else 20e-6
+            res = conv.simulate(iload)
+            show({"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
+                  "eff_pct": res["eff"][0] * 100, "rout_ohm": conv.rout})
+            return 0
+        if mode not in ("agree", "yield"):
+            print(__doc__, file=sys.stderr)
+            return 2
+        vset = float(spice.env("SIGNOFF_VSET"))
+        vin = float(spice.env("SIGNOFF_VDD"))
+        t = block_runs(vset, vin)
+        table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t,
+                    f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}")
+        conv = dsmodel.Converter(t)
+        figures = block_figures(conv, t)
+        if mode == "agree":
+            res = conv.simulate(20e-6)
+            model_mean = float(res["mean"][0])
+            tr_mean, cycles = converter_mean(vset, 20e-6)
+            figures.update({
+                "model_mean_mv": model_mean * 1e3,
+                "model_ripple_mv": float(res["ripple"][0]) * 1e3,
+                "model_eff_pct": float(res["eff"][0]) * 100,
+                "transistor_mean_mv": tr_mean * 1e3,
+                "transistor_cycles": cycles,
+                "agree_mv": abs(model_mean - tr_mean) * 1e3,
+            })
+        else:
+            pct, worst = dsmodel.regulation_yield(conv, YIELD_LOADS, WINDOW, YIELD_DRAWS, SEED0)
+            figures.update({"yield_pct": pct, "worst_error_mv": float(
+                worst[abs(worst).argmax()]) * 1e3, "draws": YIELD_DRAWS})
+        show(figures)
+    except (spice.RunError, dsmodel.ModelError, dsmeas.MeasureError, table.TableError) as e:
+        print(f"model {mode}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

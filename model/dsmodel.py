@@ -1,0 +1,207 @@
+"""Dasher-Step behavioural model: the converter cycle by cycle, from block figures.
+
+Each 100 ns cycle starts at the CLK falling edge, where the comparator samples FB = r * VOUT.
+It decides `below` when
+
+    r * v + n < VREF + Vos                                  (r tap ratio, Vos offset, n noise)
+
+and a decision of `below` grants one pump in the CLK-high phase that follows. A pump starts
+from the parked state and delivers the charge packet
+
+    q(v) = q_lo + b * (v - v_lo),   b = (q_hi - q_lo) / (v_hi - v_lo) < 0
+
+measured with VOUT held at v_lo and v_hi (incomplete settling through the switches is in the
+measured packet). VOUT rises by half the packet while it flows, so the packet at a start value v
+is Q = q(v) / (1 - b / (2 C)), of which the share k1 arrives in phase 1 at the charge centroid
+t1 after the GCLK rise and the rest in phase 2 at t2. C is the capacitance at VOUT with the
+stage parked (COUT, the flying capacitors' parked share, the switches). Between the steps VOUT
+falls at (I_load + I_leak + I_div) / C.
+
+The input energy of a cycle is the comparator's energy a decision, the controller's idle power
+and its energy a clocked cycle of each gate, the static power at VIN, and for a pump the
+stage's input charge times VIN and the drivers' energy. The output energy is I_load times
+VOUT integrated over time. The packet's output impedance at 10 MHz is R_out = -1 / (f * b).
+"""
+import numpy as np
+
+FCLK = 10e6
+T = 1.0 / FCLK
+VREF = 0.30
+
+REQUIRED = [
+    "vin", "vset",
+    "stage.cnode_pf", "stage.pump_lo_pc", "stage.pump_hi_pc", "stage.ph1_frac",
+    "stage.t1_ns", "stage.t2_ns", "stage.qin_lo_pc", "stage.qin_hi_pc", "stage.edrv_pj",
+    "stage.ileak_ua", "stage.istat_stage_ua", "stage.istat_drv_ua",
+    "divider.ratio", "divider.ratio_sigma", "divider.idiv_ua",
+    "comp.offset_mv", "comp.offset_sigma_mv", "comp.energy_pj", "comp.noise_uv",
+    "ctrl.pidle_uw", "ctrl.palt_uw", "ctrl.pbelow_uw",
+]
+
+
+class ModelError(Exception):
+    """The model cannot give a figure from the parameters it was given."""
+
+
+class Converter:
+    """The converter's parameters at one corner and range, in SI units."""
+
+    def __init__(self, table):
+        missing = [k for k in REQUIRED if k not in table]
+        if missing:
+            raise ModelError(f"parameter table lacks {', '.join(missing)}")
+        g = table.get
+        self.vin = g("vin")
+        self.vset = g("vset")
+        self.v_lo, self.v_hi = self.vset - 0.01, self.vset + 0.01
+        self.c = g("stage.cnode_pf") * 1e-12
+        self.q_lo = g("stage.pump_lo_pc") * 1e-12
+        self.q_hi = g("stage.pump_hi_pc") * 1e-12
+        self.b = (self.q_hi - self.q_lo) / (self.v_hi - self.v_lo)
+        self.k1 = g("stage.ph1_frac")
+        self.t1 = g("stage.t1_ns") * 1e-9
+        self.t2 = g("stage.t2_ns") * 1e-9
+        self.qin_lo = g("stage.qin_lo_pc") * 1e-12
+        self.qin_hi = g("stage.qin_hi_pc") * 1e-12
+        self.e_drv = g("stage.edrv_pj") * 1e-12
+        self.i_out_static = (g("stage.ileak_ua") + g("divider.idiv_ua")) * 1e-6
+        self.p_static = self.vin * (g("stage.istat_stage_ua") + g("stage.istat_drv_ua")) * 1e-6
+        self.ratio = g("divider.ratio")
+        self.ratio_sigma = g("divider.ratio_sigma")
+        self.offset = g("comp.offset_mv") * 1e-3
+        self.offset_sigma = g("comp.offset_sigma_mv") * 1e-3
+        self.e_cmp = g("comp.energy_pj") * 1e-12
+        # comparator noise, referred to FB from its figure at VOUT
+        self.noise = g("comp.noise_uv") * 1e-6 * self.ratio
+        # controller: every cycle of the alternating run clocks the flag's gate, half of them
+        # the grant's; every cycle of the run of belows clocks both
+        p_idle, p_alt, p_below = (g(k) * 1e-6 for k in ("ctrl.pidle_uw", "ctrl.palt_uw",
+                                                         "ctrl.pbelow_uw"))
+        self.p_ctrl = p_idle
+        self.e_grant = max(0.0, 2.0 * (p_below - p_alt) * T)
+        self.e_count = max(0.0, (p_below - p_idle) * T - self.e_grant)
+        self._check()
+
+    def _check(self):
+        if not self.b < 0:
+            raise ModelError(f"the packet does not fall with VOUT (slope {self.b:.3g} C/V)")
+        if not 0 < self.k1 < 1:
+            raise ModelError(f"phase-1 share {self.k1} outside 0..1")
+        if not 0 < self.t2 - T / 2 < T / 2 + self.t1:
+            raise ModelError(f"phase-2 charge at {self.t2 * 1e9:.1f} ns after the GCLK rise does "
+                             "not land between the next sample and the next pump")
+        if not self.c > 0:
+            raise ModelError("no capacitance at VOUT")
+
+    @property
+    def rout(self):
+        """Output impedance of the pumping stage at 10 MHz, ohm."""
+        return -1.0 / (FCLK * self.b)
+
+    @property
+    def voc(self):
+        """VOUT at which a pump delivers no charge."""
+        return self.v_lo - self.q_lo / self.b
+
+    def packet(self, v):
+        return (self.q_lo + self.b * (v - self.v_lo)) / (1.0 - self.b / (2.0 * self.c))
+
+    def q_in(self, v):
+        return self.qin_lo + (self.qin_hi - self.qin_lo) * (v - self.v_lo) / (self.v_hi - self.v_lo)
+
+    def simulate(self, iload, cycles=4000, warm=400, offset=None, ratio=None, noise=False,
+                 seed=1):
+        """Mean output, ripple, efficiency and pump rate at a load current.
+
+        offset and ratio may be arrays (one entry a draw); the figures are then arrays too."""
+        offset = np.atleast_1d(self.offset if offset is None else offset).astype(float)
+        ratio = np.atleast_1d(self.ratio if ratio is None else ratio).astype(float)
+        n = max(len(offset), len(ratio))
+        offset = np.broadcast_to(offset, (n,))
+        ratio = np.broadcast_to(ratio, (n,))
+        rng = np.random.default_rng(seed)
+        c, s = self.c, -(iload + self.i_out_static) / self.c
+        ta, tb = self.t2 - T / 2, T / 2 + self.t1
+
+        vtrip = (VREF + offset) / ratio
+        v = vtrip + 0.5 * self.packet(vtrip) / c
+        q2_due = np.zeros(n)
+        was_below = np.zeros(n, dtype=bool)
+        area = np.zeros(n)
+        e_in = np.zeros(n)
+        pumps = np.zeros(n)
+        vmax = np.full(n, -np.inf)
+        vmin = np.full(n, np.inf)
+        for k in range(warm + cycles):
+            fb = ratio * v
+            if noise:
+                fb = fb + self.noise * rng.standard_normal(n)
+            below = fb < VREF + offset
+            v_a = v + s * ta                          # just before phase 2 of the last pump
+            after_a = v_a + q2_due / c
+            v_start = v + s * T / 2 + q2_due / c      # VOUT at this cycle's GCLK rise
+            q = np.where(below, self.packet(v_start), 0.0)
+            v_b = v + s * tb + q2_due / c             # just before phase 1 of this pump
+            after_b = v_b + self.k1 * q / c
+            v_next = v + s * T + q2_due / c + self.k1 * q / c
+            if k >= warm:
+                area += v * T + s * T * T / 2 + q2_due / c * (T - ta) + self.k1 * q / c * (T - tb)
+                vmax = np.maximum.reduce([vmax, v, after_a, after_b])
+                vmin = np.minimum.reduce([vmin, v_a, v_b, v_next])
+                clocked = below | was_below
+                e_in += (self.e_cmp + (self.p_ctrl + self.p_static) * T
+                         + self.e_count * clocked
+                         + np.where(below, self.e_grant + self.vin * self.q_in(v_start)
+                                    + self.e_drv, 0.0))
+                pumps += below
+            q2_due = (1.0 - self.k1) * q
+            was_below = below
+            v = v_next
+        span = cycles * T
+        mean = area / span
+        if np.any(pumps == 0):
+            raise ModelError(f"no pump in {cycles} cycles at {iload * 1e6:g} uA")
+        eff = iload * area / e_in
+        return {"mean": mean, "ripple": vmax - vmin, "eff": eff, "pump_rate": pumps / span}
+
+
+def draws(conv, count, seed):
+    """Offsets and ratios of count mismatch draws (normal, about the nominal values)."""
+    rng = np.random.default_rng(seed)
+    offset = conv.offset + conv.offset_sigma * rng.standard_normal(count)
+    ratio = conv.ratio + conv.ratio_sigma * rng.standard_normal(count)
+    return offset, ratio
+
+
+def regulation_yield(conv, loads, window, count, seed):
+    """Share of draws whose mean output lies within vset +/- window at every load."""
+    offset, ratio = draws(conv, count, seed)
+    good = np.ones(count, dtype=bool)
+    worst = np.zeros(count)
+    for i, iload in enumerate(loads):
+        res = conv.simulate(iload, offset=offset, ratio=ratio, noise=True, seed=seed + 1 + i)
+        err = res["mean"] - conv.vset
+        good &= np.abs(err) <= window
+        worst = np.where(np.abs(err) > np.abs(worst), err, worst)
+    return 100.0 * good.mean(), worst
+
+
+def worst_offset(values, k=3.0):
+    """mean - k sigma or mean + k sigma of the samples, whichever lies further from zero."""
+    v = np.asarray(values, dtype=float)
+    if v.size < 2:
+        raise ModelError("a spread needs two samples or more")
+    m, sd = float(v.mean()), float(v.std(ddof=1))
+    lo, hi = m - k * sd, m + k * sd
+    return lo if abs(lo) > abs(hi) else hi
+
+
+def spread(values, what):
+    """Mean and sample sigma; fails when every sample gives the same figure (the header's
+    nominal sections, loaded where mismatch sections were meant)."""
+    v = np.asarray(values, dtype=float)
+    if v.size < 2:
+        raise ModelError(f"{what}: fewer than two samples")
+    if np.ptp(v) == 0.0:
+        raise ModelError(f"{what}: all {v.size} samples give {v[0]:.6g}: the runs drew no mismatch")
+    return float(v.mean()), float(v.std(ddof=1))

@@ -1,0 +1,76 @@
+"""The model and its parameter tables: output impedance from a synthetic table, the worst
+offset, unreadable tables, and the guard against mismatch runs that drew no mismatch."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import dsmodel  # noqa: E402
+import spice  # noqa: E402
+import table  # noqa: E402
+
+
+def conv():
+    return dsmodel.Converter(table.read(os.path.join(CASES, "model_table.txt")))
+
+
+def test_output_impedance_from_table():
+    c = conv()
+    assert c.rout == pytest.approx(1000.0, rel=1e-9)
+    assert c.voc == pytest.approx(0.44 + 16 / 100, rel=1e-9)
+
+
+def test_mean_output_sits_above_the_trip():
+    c = conv()
+    res = c.simulate(20e-6)
+    vtrip = dsmodel.VREF / c.ratio
+    step = c.packet(vtrip) / c.c
+    assert vtrip < res["mean"][0] < vtrip + step
+    assert 0 < res["eff"][0] < 1
+
+
+def test_worst_offset_in_either_order():
+    values = [-2.0, 0.5, 1.0, -1.5, 0.2, -0.7]
+    worst = dsmodel.worst_offset(values)
+    assert worst == dsmodel.worst_offset(values[::-1])
+    m, sd = np.mean(values), np.std(values, ddof=1)
+    assert worst == pytest.approx(m - 3 * sd)
+    assert worst < 0
+    flipped = [-v for v in values]
+    assert dsmodel.worst_offset(flipped) == pytest.approx(m * -1 + 3 * sd)
+
+
+def test_missing_table_fails():
+    with pytest.raises(table.TableError):
+        table.read(os.path.join(CASES, "no_such_table.txt"))
+
+
+def test_garbled_table_fails():
+    with pytest.raises(table.TableError):
+        table.read(os.path.join(CASES, "model_table_garbled.txt"))
+
+
+def test_incomplete_table_fails():
+    t = table.read(os.path.join(CASES, "model_table.txt"))
+    del t["stage.pump_hi_pc"]
+    with pytest.raises(dsmodel.ModelError):
+        dsmodel.Converter(t)
+
+
+def test_equal_samples_guard_fires():
+    with pytest.raises(dsmodel.ModelError, match="drew no mismatch"):
+        dsmodel.spread([0.25] * 10, "comparator offset")
+    mean, sd = dsmodel.spread([0.25, 0.3, 0.2], "comparator offset")
+    assert sd > 0
+
+
+def test_mismatch_header_needs_statistical_sections(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", os.path.join(CASES, "header_nominal.spice"))
+    with pytest.raises(spice.RunError, match="_mismatch"):
+        spice.header_text(seed=3)
+    assert "seed=1" in spice.header_text()

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""The datasheet's curves from one `signoff run` of signoff/dasher_step.toml.
+
+usage: plots.py RUN_FOLDER OUT_FOLDER      (RUN_FOLDER: build/signoff/dasher_step)
+
+Reads RUN/spec/values.csv (the rows' figures), the start-up and load-step waveforms that the
+runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat) and the model's parameter
+tables (RUN/spec/model/*/params.txt), and writes mean_output.png, efficiency.png, startup.png
+and step.png. A missing or unreadable input stops the script.
+"""
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import dsmeas  # noqa: E402
+import dsmodel  # noqa: E402
+import table  # noqa: E402
+
+CORNERS = ("typical", "slow", "fast")
+RANGES = (0.45, 0.6)
+COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+
+def fail(msg):
+    sys.exit(f"plots.py: {msg}")
+
+
+def read_values(path):
+    """row -> list of (corner, {param: value}, value)."""
+    if not os.path.isfile(path):
+        fail(f"no {path}")
+    rows = {}
+    with open(path) as f:
+        for rec in csv.DictReader(f):
+            words = rec["where"].replace(",", " ").split()
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            rows.setdefault(rec["row"], []).append(
+                (words[0], {k: float(v) for k, v in params.items()}, float(rec["value"])))
+    return rows
+
+
+def wave(run, bench, corner, vset):
+    path = os.path.join(run, "spec", bench, f"{corner}_vset_{vset:g}", "wave.dat")
+    try:
+        return dsmeas.load_wrdata(path)
+    except dsmeas.MeasureError as e:
+        fail(str(e))
+
+
+def mean_output(rows, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for ax, vset in zip(axes, RANGES):
+        for corner in CORNERS:
+            pts = sorted((p["iload"] * 1e6, v) for c, p, v in rows["mean_output"]
+                         if c == corner and p["vset"] == vset)
+            if not pts:
+                fail(f"no mean_output at {corner}, {vset} V")
+            ax.plot(*zip(*pts), "o-", color=COLOURS[corner], label=corner)
+        ax.axhline(25, color="k", ls="--", lw=0.8)
+        ax.set_title(f"{vset:.2f} V range")
+        ax.set_xlabel("load (uA)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("|mean output - setpoint| (mV)")
+    axes[0].legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "mean_output.png"), dpi=90)
+
+
+def efficiency(run, rows, out):
+    loads = np.array([1, 2, 5, 10, 15, 20, 25, 30, 35, 40]) * 1e-6
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for ax, vset in zip(axes, RANGES):
+        for corner in CORNERS:
+            path = os.path.join(run, "spec", "model", f"{corner}_vset_{vset:g}", "params.txt")
+            try:
+                conv = dsmodel.Converter(table.read(path))
+            except (table.TableError, dsmodel.ModelError) as e:
+                fail(str(e))
+            eff = [100 * conv.simulate(i)["eff"][0] for i in loads]
+            ax.plot(loads * 1e6, eff, "-", color=COLOURS[corner], label=f"{corner}, model")
+            pts = [(p["iload"] * 1e6, v) for c, p, v in rows["efficiency"]
+                   if c == corner and p["vset"] == vset]
+            if not pts:
+                fail(f"no efficiency at {corner}, {vset} V")
+            ax.plot(*zip(*pts), "o", color=COLOURS[corner])
+        ax.axhline(40, color="k", ls="--", lw=0.8)
+        ax.set_title(f"{vset:.2f} V range (dots: extracted core)")
+        ax.set_xlabel("load (uA)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("efficiency (%)")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "efficiency.png"), dpi=90)
+
+
+def waveforms(run, bench, title, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for ax, vset in zip(axes, RANGES):
+        for corner in CORNERS:
+            d = wave(run, bench, corner, vset)
+            ax.plot(d["time"] * 1e6, d["vo"], color=COLOURS[corner], lw=0.8, label=corner)
+        for edge in (vset - 0.025, vset + 0.025):
+            ax.axhline(edge, color="k", ls="--", lw=0.8)
+        ax.set_title(f"{title}, {vset:.2f} V range")
+        ax.set_xlabel("time (us)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, f"{bench}.png"), dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3:
+        fail(__doc__)
+    run, out = argv[1], argv[2]
+    rows = read_values(os.path.join(run, "spec", "values.csv"))
+    for needed in ("mean_output", "efficiency"):
+        if needed not in rows:
+            fail(f"values.csv has no row {needed}")
+    mean_output(rows, out)
+    efficiency(run, rows, out)
+    waveforms(run, "startup", "start-up at 40 uA", out)
+    waveforms(run, "step", "load step 1 to 40 uA", out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
