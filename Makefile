@@ -1,6 +1,6 @@
 # Dasher-Step: build everything from source.
-#   make            sizing tables, controller netlist and co-simulation library, layouts, block benches
-#   make test       pytest on the measurement code and the bench structure
+#   make            sizing tables, controller netlist and co-simulation library, layouts
+#   make test       pytest on the measurement code, the model and the bench structure
 #   make typical    every whole-converter bench at the typical corner through signoff, side by side
 SHELL       := /bin/bash
 PYTHON      ?= python3

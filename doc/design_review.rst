@@ -4,7 +4,7 @@ Design review
 Every finding of the reviews of the plan and of the first converter, with its failing case,
 severity, fix (or the reason for none), the test or run that covers it, and its status.
 "CI run" is ``signoff run`` on the configurations in ``signoff/`` as ``.ci/run`` makes it
-(clean-clone run of commit 321e600, 2026-12-23, exit 0, figures of the drawn core); block benches are ``make blocks`` in the same run (``benches/blocks.toml``).
+(clean-clone run of commit 8c101f9, 2026-12-23, exit 0, figures of the drawn core); block benches are ``make blocks`` (``benches/blocks.toml``), run in the CI of commit 321e600 unless named.
 Severity: high (a binding row or the IP's function fails), medium (a figure's margin or its
 trust), low (cost, clarity).
 
@@ -112,8 +112,10 @@ First review of the plan
      - overhead understated: flops clocked every cycle, comparator at 0.2 pJ
      - medium
      - only the grant path is clocked every cycle; comparator energy budget 0.15 pJ
-     - ``ctrl_gate`` and ``compdelay`` block benches; rows ``quiescent``, ``efficiency``
-     - partly: comparator 0.355 pJ a decision (0.572 pJ at fast) against 0.15 pJ, listed ``comparator_energy``; quiescent 6.23 uW of 8; efficiency 43.7% at fast; the per-block split is not printed (``power_split``)
+     - rows ``quiescent``, ``efficiency``; the ``model`` bench prints the split at every corner
+       and range (comparator, controller idle and a pump, drivers a pump, divider, VOUT leakage)
+     - partly: comparator 0.355 pJ a decision (0.214-0.572 pJ over the corners) against
+       0.15 pJ, listed ``comparator_energy``; quiescent 6.51 uW of 8; efficiency 41.2% at fast
    * - B5
      - no CI time budget: about 600 us of whole-converter transient and 86 comparator runs
      - medium
@@ -169,30 +171,38 @@ Review of the first converter and the plan for its second and third steps
      - the model's and yield's command benches get nominal sections, so their sigmas are 0
      - high
      - the commands draw their own ``_mismatch`` samples and fail when every sample is equal
-     - comes with the model
-     - open (listed ``model``)
+     - ``model/bench.py`` (10 comparator and 40 divider samples, seeds from 1001); test
+       ``test_equal_samples_guard_fires``, ``test_mismatch_header_needs_statistical_sections``;
+       CI run: every model run drew a spread (offset sigma 0.44-0.59 mV, ratio sigma 845-996 ppm over the six corners and ranges); yield 100% at slow, 0.45 V
+     - closed
    * - C3
      - PGOOD never rises after a first ``above`` when its clock gate opens only on ``below``
        or a count
      - high
      - the gate also opens while PGOOD is low
-     - comes with the controller's third step (``ctrl_tb``)
-     - open (listed ``ctrl_third_step``)
+     - ``ctrl_tb`` directed sequence "release, then a first above"; with the ``!pgood`` term
+       removed the bench counted 6501 failures (mutation run outside CI); CI run: ``failures`` 0, ``unknown_outputs`` 0
+     - closed
    * - C4
      - a fault planted in a drawn cell's schematic is seen only by LVS; ``agree_mv`` cannot
        move for a block fault
      - medium
      - circuit faults in blocks that stay schematic, aimed at a short row; layout faults in
        the layout script
-     - faults ``divider_mux_gate`` (row ``divider_ratio_045``) and ``g8_final_half_width``
-       (lvs of ``ds_drivers``), CI run: both caught
-     - closed for these two; the model's fault and the logic fault come with their parts (listed ``faults``)
+     - faults ``divider_mux_gate`` (row ``divider_ratio_045``), ``divider_tap_unit`` (the
+       0.60 V tap one unit high, row ``divider_ratio_060``), ``ctrl_pgood_count`` (PGOOD
+       falls at the 31st ``below``, row ``ctrl_bench``) and ``g8_final_half_width`` (lvs of
+       ``ds_drivers``); CI run: all four caught. Under ``divider_tap_unit`` the model's mean output at typical, 0.60 V, 20 uA moves from 597.9 to 585.0 mV (``model/bench.py table`` on the CI run's parameter table with the faulty divider's ratio 0.5177, outside CI); the model's own bench stops under that fault, since ``benches/comp.sp`` ramps VOUT about the designed tap and FB never crosses VREF
+     - closed
    * - C5
      - the first converter's sign-off run takes 16,650 core-seconds
      - medium
-     - 1 ns step cap, start-up run 14 us, each layout checked once, faults on short rows
-     - CI run: 12,632 CPU seconds in all (11,537 for the converter's rows), 1713 s
-     - closed: within about 12,000 CPU seconds; comparator bench at 0.5 ns (40 offsets within 0.01 mV of 0.2 ns), start-up run 10 us; each drawn layout is checked twice, about 30 s each, since each drawn block's row loads the other
+     - 1 ns step cap, each layout checked once, faults on short rows, the comparator bench
+       stops 60 ns after its flip (three samples gave the same offsets to 0.0001 mV), block
+       benches out of ``make``, the model's converter run 3.3 us
+     - CI run: 26,407 CPU seconds in all, 3506 s on 8 cores; whole-converter benches 20,544 core-seconds of it (reg 12,126, start-up 5,172, step 2,396, quiescent 850), the model's six runs about 1,400, the comparator's 280 runs 1,592 (from 2,412)
+     - open: PGOOD's logic made every transistor-level converter run about 2.7 times as
+       long (T1); listed ``ci_time``
    * - C6
      - ``blk_edges`` and ``blk_deadtime`` load copies of the switches at first-cut sizes
      - medium
@@ -308,3 +318,56 @@ Crossings
      - none: the loop has 50 ns from the sample to the charge step
      - ``compdelay`` at the crossings (``docs/crossings.md``)
      - accepted
+
+Third step
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - T1
+     - PGOOD's counter and flag raise ds_ctrl from about 100 to 438 transistors; reg at fast,
+       0.45 V, 20 uA takes 562 s of CPU against 210 s for the same steps
+     - medium
+     - none in the design: the flag needs six state bits and the library has no cheaper
+       flip-flop; the CPU is recovered where the benches allow (C5)
+     - CI run: 26,407 CPU seconds (C5)
+     - open (listed ``ci_time``)
+   * - T2
+     - the flag's cells leak at ff, 85 C: efficiency at fast, 20 uA falls from 43.7% to 41.2%
+       (0.45 V) and 41.5% (0.60 V)
+     - medium
+     - none: 1.2 points of margin remain on the 40% row
+     - row ``efficiency``, CI run: 41.16% (fast, 0.45 V) and 41.52% (fast, 0.60 V)
+     - accepted
+   * - T3
+     - the comparator's ``.noise`` returns no data under KLU, and with CLK low its operating
+       point is latched
+     - medium
+     - the noise deck takes the default solver, sets FB equal to VREF, starts at equal latch
+       nodes and holds CLK at mid-rail; the figure is called an estimate wherever it appears
+     - ``model/decks/noise.sp``: the bench fails when the latch nodes differ by more than
+       1 mV or an rhigh unit's noise is not within 0.7-1.5 of 4kTR
+     - closed; the estimate reads 0.9 mV at VOUT at typical, likely high (linearised gain of
+       a latch at its balanced point)
+   * - T4
+     - the OpenROAD run's KLayout DRC finds 15 items, all chip-level density and coverage rules
+     - low
+     - those rules apply to a finished chip after fill; the controller sits inside ds_top, so
+       the count runs the kit's deck without them
+     - ``ctrl_flow`` (row ``ctrl_routed``)
+     - accepted
+   * - T5
+     - the model's efficiency reads below the transistors' (typical, 0.45 V, 20 uA)
+     - low
+     - none yet: efficiency is not an agreement row; the datasheet labels the model's curve
+     - ``model`` bench (``model_eff_pct``) against row ``efficiency``: 46.6 against 50.9% at typical, 0.45 V; 36.0 against 41.2% at fast, 0.45 V
+     - open
+

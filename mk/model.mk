@@ -7,7 +7,7 @@
 yield-all: ctrl layout
 	@mkdir -p build/yield
 	signoff sim $(SIGNOFF_CFG) yield --corner typical,slow,fast --at vset=0.45,0.6 \
-	  --out build/yield > build/yield/yield.txt 2>&1 || { cat build/yield/yield.txt; exit 1; }
+	  --out build/yield/run > build/yield/yield.txt 2>&1 || { cat build/yield/yield.txt; exit 1; }
 	cat build/yield/yield.txt
 
 plots:

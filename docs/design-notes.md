@@ -76,3 +76,37 @@ VOUT within 0.6% of the setpoint.
 The grant path: a two-flop reset synchroniser, grant = below AND run, and the kit's clock gate
 sg13g2_lgcp_1, whose latch is open while CLK is low. `make ctrl` maps `rtl/ds_ctrl.sv` onto
 sg13g2_stdcell with Yosys and builds the same RTL with Verilator for the `main` bench.
+
+PGOOD rises at the first `above` decision after reset and falls at the 32nd `below` in a row.
+Its five-bit run counter and the flag sit behind a second sg13g2_lgcp_1, enabled by `below`, a
+non-zero count or PGOOD low, so with PGOOD high an idle cycle clocks only the grant gate. The
+flag's flops reset on RST_N directly; their gate stays shut until `run` rises, so the release
+never meets a clock edge. Nothing in the flag's logic reaches the grant. In the model's
+controller run at typical the gate-level block takes 0.97 uW idle and 0.58 pJ for a pump (the
+grant, the count and the clearing cycle after it).
+
+`tests/ctrl/` holds the self-checking bench (`ctrl_tb.sv` around the reference model
+`ctrl_model.sv`: reset, a first `above`, a first `below`, 31 and 32 `below` in a row, reset in
+the middle of a count and of a grant, then 4000 random cycles from seed 20251) and the Icarus
+reset test (`ctrl_reset_tb.sv`: every input unknown, reset with the clock running, outputs
+counted unknown on the RTL and on the Yosys gate netlist with the kit's cell models).
+`flow/ctrl/` takes the RTL through the kit's stock OpenROAD flow (94 x 94 um die, CORNERS =
+slow fast, 5% derate, 10 MHz) and reads the slacks with OpenSTA, one corner loaded at a time.
+Its violation count adds the router's DRC report, the antenna violations after routing and
+the kit's KLayout DRC deck run on the final GDS without the chip-level density and coverage
+rules, which apply to a finished chip after fill (15 items in the first run, all of those
+rules).
+
+## Model
+
+`model/dsmodel.py` steps the converter cycle by cycle from block figures (its docstring gives
+the equations). `model/bench.py` makes the block runs at the sign-off's corner and range, each
+from the sign-off's header and netlist: the stage's packets from the parked state at VOUT held
+10 mV either side of the setpoint (`model/decks/stage.sp`, drivers and non-overlap generator
+included), the capacitance at VOUT, the divider's ratio with 40 mismatch samples, the
+comparator's offset with 10 samples (`benches/comp.sp`), its energy and decision time
+(`benches/blk_comp_delay.sp`), its noise (`model/decks/noise.sp`) and the controller's power
+(`model/decks/ctrl.sp`). The samples load the header's `_mismatch` sections with seeds from
+1001, since a command bench's header holds the nominal ones; the bench stops when every sample
+gives the same figure. The agreement run is `benches/reg.sp` at 20 uA for 3.3 us, with its mean
+taken over whole pump cycles from 0.4 us.

@@ -247,3 +247,27 @@ Each design failure met on the way, with its cause and fix, by block.
   gave 0.93 ns; doubling the tap capacitors gave 1.92 ns but 4.37 ns at ss, 85 C, 1.08 V. Fix:
   6 um starving devices and 0.7 x 0.5 um capacitors: 1.32 ns at ff, 0 C and 3.11 ns at ss,
   85 C; kept as the row `nonoverlap` (1-5 ns at 0 C and 85 C at every corner).
+
+## Controller's third step and the model
+
+- **The flag's logic costs simulation time and some efficiency.** PGOOD's run counter and flag
+  add six flip-flops, a second sg13g2_lgcp_1 and 20 logic cells: ds_ctrl grows from about 100
+  to 438 transistors, more than the rest of the converter's transistors together. Every
+  transistor-level converter run pays for them at each step (reg at fast, 0.45 V, 20 uA: 562 s
+  against 210 s of CPU for about the same 35,000 steps). The cells' leakage at ff, 85 C also
+  lowers the efficiency at fast, 20 uA from 43.7% to 41.2% (0.45 V) and to 41.5% (0.60 V),
+  against the 40% row. No fix: the flag needs the six state bits, and no cheaper flip-flop is
+  in the library; the CI time stands in `signoff/pending` as `ci_time`.
+- **The first floorplan of the OpenROAD run stopped at PDN-0185.** A 43 x 42 um core could not
+  hold the platform's TopMetal strap pair (offset 13.6 um, 40 um across). Fix: a 57.6 x
+  56.7 um core in a 94 x 94 um die, with the ring's 17.5 um margin.
+- **`.noise` of the comparator gave nothing, then the wrong state.** With KLU the noise analysis
+  returns no data and no error. With the default solver, the operating point of the latch with
+  CLK low landed in a latched state (1.2 V between its nodes), whose input-referred noise is
+  meaningless. Fix: the noise deck selects the default solver, sets VOUT so that FB equals VREF,
+  starts the operating point at equal latch nodes (0.004 mV apart after it), and holds CLK at
+  mid-rail, where the tail conducts and the reset devices still hold the latch.
+- **The model's stage run read the output's step as a packet.** The first stage deck stepped the
+  held VOUT inside the window of the measured pump, so 16.7 pC of COUT's charge counted as the
+  packet's (1.3 against 15.8 pC). Fix: VOUT steps in the parked phase of the pump before the
+  measured one.
