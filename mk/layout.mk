@@ -6,9 +6,12 @@ LAYOUT_CELLS := ds_power_stage ds_drivers
 .PHONY: layout
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
+# Each script gets a temporary folder of its own: the kit's PyCell library writes and deletes
+# fixed file names in it, so two scripts under make -j sharing /tmp remove each other's files.
 build/layout/%.gds: layout/%.py
-	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
+	@mkdir -p $(dir $@) build/layout/tmp-$*
+	TMPDIR=$(CURDIR)/build/layout/tmp-$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(PYTHON_EXE) $< $@
 all: layout
 
 # pictures of the drawn cells for docs/ (committed, made by this target)

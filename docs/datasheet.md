@@ -87,8 +87,10 @@ parameter tables.
 ![Efficiency against load](efficiency.png)
 
 The efficiency lines are the model's, from the block runs at each corner; the dots are the
-extracted core at 20 uA. The model counts the same overheads as the meters of the transistor
-runs but, at typical, reads 4.3 points (0.45 V) and 3.2 points (0.60 V) below them.
+extracted core at 20 uA. The model counts the stage's input charge, the drivers, the
+comparator, the controller, the static input current, and the divider and leakage currents
+drawn from VOUT. At typical it reads 4.3 points (0.45 V) and 3.2 points (0.60 V) below the
+extracted core, a gap not yet explained.
 
 ![Start-up at 40 uA](startup.png)
 

@@ -271,3 +271,8 @@ Each design failure met on the way, with its cause and fix, by block.
   held VOUT inside the window of the measured pump, so 16.7 pC of COUT's charge counted as the
   packet's (1.3 against 15.8 pC). Fix: VOUT steps in the parked phase of the pump before the
   measured one.
+- **The two layout scripts raced in `/tmp` under `make -j4`.** The kit's PyCell library writes
+  `via_stack_code_pre.py` into the temporary folder and deletes it after the import, so one
+  script deleted the other's file and stopped with FileNotFoundError (clean-clone CI of bef819b,
+  10 s into `make`; earlier runs passed by their timing). Fix: each script runs with a
+  temporary folder of its own under `build/layout/`.
