@@ -197,7 +197,8 @@ Review of the first converter and the plan for its second and third steps
    * - C5
      - the first converter's sign-off run takes 16,650 core-seconds
      - medium
-     - 1 ns step cap, each layout checked once, faults on short rows, the comparator bench
+     - 1 ns step cap, faults on short rows (each drawn layout is still checked twice, once in
+       its own configuration and once in the other drawn block's), the comparator bench
        stops 60 ns after its flip (three samples gave the same offsets to 0.0001 mV), block
        benches out of ``make``, the model's converter run 3.3 us
      - CI run: 26,407 CPU seconds in all, 3506 s on 8 cores; whole-converter benches 20,544 core-seconds of it (reg 12,126, start-up 5,172, step 2,396, quiescent 850), the model's six runs about 1,400, the comparator's 280 runs 1,592 (from 2,412)

@@ -98,11 +98,10 @@ def block_runs(vset, vin):
 
 def converter_mean(vset, iload):
     """Mean output of the whole converter on transistors over whole pump cycles."""
-    run = spice.run("converter", os.path.join(BENCHES, "reg.sp"),
-                    {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u"}, [])
+    spice.run("converter", os.path.join(BENCHES, "reg.sp"),
+              {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u"}, [])
     d = dsmeas.load_wrdata(os.path.join(spice.env("SIGNOFF_DIR"), "runs", "converter",
                                         "wave.dat"))
-    del run
     t, vout = d["time"], d["vo"]
     thr = 0.5 * float(d["vi"].mean())
     edges = dsmeas.rising_edges(t, d["phi1"], thr)

@@ -1,6 +1,7 @@
 * noise: the comparator at the start of its integration, input-referred to VOUT, and one rhigh unit
-* CLK at mid-rail turns the tail on while the reset devices still hold the latch, at its balanced
-* point. The noise is referred to VOUT through the divider, whose compensation keeps the ratio flat.
+* CLK at mid-rail turns the tail on with the reset devices partly on; the latch starts at its
+* balanced point (the bench fails if its nodes differ by more than 1 mV). The noise is referred
+* to VOUT through the divider, whose compensation keeps the ratio flat.
 * .noise needs the default solver: with KLU it returns no data.
 .option sparse
 .param range={vset > 0.5 ? 1 : 0}

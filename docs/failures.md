@@ -266,7 +266,7 @@ Each design failure met on the way, with its cause and fix, by block.
   CLK low landed in a latched state (1.2 V between its nodes), whose input-referred noise is
   meaningless. Fix: the noise deck selects the default solver, sets VOUT so that FB equals VREF,
   starts the operating point at equal latch nodes (0.004 mV apart after it), and holds CLK at
-  mid-rail, where the tail conducts and the reset devices still hold the latch.
+  mid-rail, where the tail conducts and the reset devices are partly on.
 - **The model's stage run read the output's step as a packet.** The first stage deck stepped the
   held VOUT inside the window of the measured pump, so 16.7 pC of COUT's charge counted as the
   packet's (1.3 against 15.8 pC). Fix: VOUT steps in the parked phase of the pump before the
