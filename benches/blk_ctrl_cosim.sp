@@ -16,7 +16,7 @@ rrst rsts rst_n 100
 vbel bels 0 pwl(0 0 103n 0 104n {vdd} 303n {vdd} 304n 0 403n 0 404n {vdd} 603n {vdd} 604n 0
 + 703n 0 704n {vdd} 903n {vdd} 904n 0 1103n 0 1104n {vdd} 1203n {vdd} 1204n 0 1303n 0 1304n {vdd}
 + 1603n {vdd} 1604n 0 1803n 0 1804n {vdd} 1903n {vdd} 1904n 0 2003n 0 2004n {vdd} 2103n {vdd}
-+ 2104n 0 4103n 0 4104n {vdd})
++ 2104n 0 4003n 0 4004n {vdd})
 rbel bels below 100
 
 
@@ -25,27 +25,35 @@ rbel bels below 100
 .model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 .model ctrl d_cosim simulation="$ROOT/build/ctrl/ds_ctrl_cosim.so" delay=1p
 ain [below rst_n clk] [d_below d_rst_n d_clk] adcb
-actrl [d_below d_rst_n d_clk] [d_pgood d_gclk] ctrl
-aout [d_pgood d_gclk] [pgood_a gclk_a] dacb
+actrl [d_below d_rst_n d_clk] [d_cmpclk d_pgood d_gclk] ctrl
+aout [d_cmpclk d_pgood d_gclk] [cmpclk_a pgood_a gclk_a] dacb
 xbuf gclk gclk_a vin 0 sg13g2_buf_1
 xpbuf pgood pgood_a vin 0 sg13g2_buf_1
+xcbuf cmpclk cmpclk_a vin 0 sg13g2_buf_1
 
 * load: the next stage's input on a supply of its own, and estimated wire
 vld vld 0 {vdd}
 xld gclk_o gclk vld 0 sg13g2_buf_1
 cwire gclk 0 5f
 cpg pgood 0 20f
+ccwire cmpclk 0 20f
+* the comparator's clock input: tail gate 0.65 x 1 um and the two reset devices
+ccmp cmpclk 0 15f
 
 .control
-save v(gclk) v(clk) v(pgood)
+save v(gclk) v(clk) v(pgood) v(cmpclk)
 * 6120 ns: stop before cycle 60's grant (BELOW stays 1 after the pattern)
 tran 0.5n 6120n
 
+* CLK rise to GCLK rise of the first grant (cycle 4, CLK rise at 550 ns), and to CMPCLK's rise
 let half = 0.5*vdd
 meas tran tclk_c4 when v(clk)=$&half rise=6
 meas tran tgclk_c4 when v(gclk)=$&half rise=1
+meas tran tcmp_c4 when v(cmpclk)=$&half rise=6
 let dly = (tgclk_c4 - tclk_c4)*1e9
+let cdly = (tcmp_c4 - tclk_c4)*1e9
 echo "gclk_delay_ns = $&dly"
+echo "cmpclk_delay_ns = $&cdly"
 
 * rising edges of GCLK on the simulator's own time points (a glitch has several)
 let g = v(gclk) gt vdd/2
@@ -56,16 +64,29 @@ let rise = (gp - gq) gt 0.5
 let edges = mean(rise)*length(rise)
 set nedges = "$&edges"
 
-* PGOOD low before k = 5's CLK rise (650 ns), high from it to the end
+* PGOOD low before k = 5's CLK rise (650 ns), high from it to k = 46's (4750 ns), where the
+* 8th below in a row is decided, and low from then to the end
 meas tran pg_before find v(pgood) at=640n
-meas tran pg_after_min min v(pgood) from=700n to=6120n
-let pg_errs = (pg_before gt half) + (pg_after_min lt half)
+meas tran pg_high_min min v(pgood) from=700n to=4740n
+meas tran pg_low_max max v(pgood) from=4800n to=6120n
+let pg_errs = (pg_before gt half) + (pg_high_min lt half) + (pg_low_max gt half)
 echo "pgood_errors = $&pg_errs"
 
+* CMPCLK edges on the simulator's own time points, as for GCLK below: one fall in each
+* sampled low phase (51 up to 6090 ns) and never a short pulse
+let cg = v(cmpclk) gt vdd/2
+let cn = length(cg)
+let cgp = cg[1,cn-1]
+let cgq = cg[0,cn-2]
+let cfall = (cgq - cgp) gt 0.5
+let tcut = time[1,cn-1] lt 6090e-9
+let cfalls = mean(cfall*tcut)*length(cfall)
+set ncfalls = "$&cfalls"
+
 * GCLK in the middle of each CLK high (175 ns + k*100 ns) against the pattern
-linearize v(gclk)
+linearize v(gclk) v(cmpclk)
 let tstep = time[1] - time[0]
-compose expv values 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose expv values 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 let nexp = mean(expv)*length(expv)
 let gs = v(gclk) gt vdd/2
 let bad = 0
@@ -84,6 +105,26 @@ echo "grant_pulses = $&edges"
 echo "grant_expected = $&nexp"
 echo "sample_errors = $&bad"
 echo "gate_errors = $&errs"
+
+* CMPCLK in the middle of each CLK low (125 ns + k*100 ns): high only in the skipped phases
+compose skipv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+let nsampled = length(skipv) - mean(skipv)*length(skipv)
+let cs = v(cmpclk) gt vdd/2
+let cbad = 0
+let k = 0
+while k < 60
+  let idx = floor((125e-9 + k*100e-9)/tstep + 0.5)
+  let s = cs[$&idx]
+  if s ne skipv[k]
+    let cbad = cbad + 1
+  end
+  let k = k + 1
+end
+let cfalls = $ncfalls
+let cerrs = cbad + abs(cfalls - nsampled)
+echo "cmpclk_falls = $&cfalls"
+echo "cmpclk_falls_expected = $&nsampled"
+echo "cmpclk_errors = $&cerrs"
 
 .endc
 .end

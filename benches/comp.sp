@@ -4,10 +4,17 @@
 .param rtap={range > 0.5 ? 43/85 : 58/85}
 .csparam rtap={rtap}
 
-* FB from +8 mV to -8 mV about VREF at 0.5 mV a cycle, after 0.3 us at the start value
-.param fbhi=0.308 fblo=0.292
-.param thold=0.3u
+* FB about VREF: +32 to +8 mV in the first 0.3 us, +8 to -8 mV at 0.5 mV a cycle, then 1, 4
+* and 8 mV a cycle on to -16, -64 and -128 mV. A run near zero offset costs what the fine ramp
+* alone did. A mux on an untapped node of the string trips near -50 mV, since the pair's kick
+* then lands on FB without a tap capacitor to take it.
+.param fbtop=0.332 fbhi=0.308 fblo=0.292 fbl1=0.284 fbl2=0.236 fbbot=0.172
+.param tfast=0.3u
 .param tramp={(fbhi-fblo)/0.5e-3*100n}
+.param tl1={(fblo-fbl1)/1e-3*100n}
+.param tl2={(fbl1-fbl2)/4e-3*100n}
+.param tl3={(fbl2-fbbot)/8e-3*100n}
+.param tlast={tfast+tramp+tl1+tl2+tl3}
 
 * supply and clock
 VSUP vsup 0 {vdd}
@@ -21,7 +28,8 @@ VREFS vrs 0 0.30
 RREF vrs inp 10k
 
 * output node and range pin
-VOS vos 0 PWL(0 {fbhi/rtap} {thold} {fbhi/rtap} {thold+tramp} {fblo/rtap})
+VOS vos 0 PWL(0 {fbtop/rtap} {tfast} {fbhi/rtap} {tfast+tramp} {fblo/rtap}
++ {tfast+tramp+tl1} {fbl1/rtap} {tfast+tramp+tl1+tl2} {fbl2/rtap} {tlast} {fbbot/rtap})
 ROS vos vout 100
 COUT vout 0 700p
 VRNG rngs 0 {range*vdd}
@@ -36,7 +44,7 @@ XLD below_b below vin 0 sg13g2_inv_1
 .csparam vdd={vdd}
 .save v(clk) v(below) v(fb) v(inp) v(xdut.gp)
 .param tstep=0.5n
-.tran {tstep} 3.6u   ; also the largest internal step; 40 offsets agree with 0.2 ns within 0.01 mV
+.tran {tstep} {tlast+0.1u}   ; also the largest internal step; 40 offsets agree with 0.2 ns within 0.01 mV
 .control
 * stop 60 ns after the flip: every window below ends before it
 let hv = vdd/2

@@ -2,10 +2,11 @@
 * transient with the waveforms for tools/dsmeas.py. The bench sets vset, vrail (supply level),
 * vin0 and tup (VIN at 0 and when the ramp ends), tclk (first clock edge), trst (RST_N release),
 * the sink's reference il0, il1 at tl1, il2 at tl2, the chain's swing vch from tch, and
-* tstep, tstop.
+* tstep, tstop, and ctrl_gates (1: the gate-level controller, 0: the RTL one through d_cosim).
 .param rng={vset > 0.5 ? vrail : 0}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.csparam ctrl_gates={ctrl_gates}
 
 * supply
 VSUP vsrc0 0 pwl(0 {vin0} {tup} {vrail})
@@ -40,7 +41,7 @@ CEOUT eout 0 1
 .ic v(ein)=0 v(eout)=0
 
 .control
-save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2)
+save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
 tran $&tstep $&tstop
 let vo = v(vout)
 let vi = v(vin)
@@ -49,7 +50,9 @@ let b1 = v(xdut.xpwr.b1)
 let b2 = v(xdut.xpwr.b2)
 let ein = v(ein)
 let eout = v(eout)
+let cmpclk = v(xdut.cmpclk)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat vo vi phi1 b1 b2 ein eout
+wrdata wave.dat vo vi phi1 b1 b2 ein eout cmpclk
+echo "ctrl_gates = $&ctrl_gates"
 .endc

@@ -6,6 +6,8 @@
 * VOUT starts 15 mV low, under the trip of either tap, so the window holds one keep-alive pump;
 * the next is tens of us away, so the figure is an upper bound
 .param idroop=0 voff=-15m
+* the controller's supply current counts: gate level
+.param ctrl_gates=1
 .include $ROOT/cells/ds_top.spice
 .include $ROOT/benches/load.inc
 .include $ROOT/benches/converter.inc

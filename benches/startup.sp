@@ -5,8 +5,11 @@
 .param il0=0 tl1=1u il1={iload} tl2=1.001u il2={iload} vch={vset} tch=1.2u
 * 10 us: at most 4.3 us to the window (slow, 0.60 V), then 5.7 us or more of regulation at 40 uA
 .param tstep=1n tstop=10u
-.include $ROOT/cells/ds_top.spice
+* only VOUT is judged: the RTL controller through d_cosim
+.param ctrl_gates=0
+.model ds_ctrl_vl d_cosim simulation="$ROOT/build/ctrl/ds_ctrl_cosim.so" delay=1p
+.include $ROOT/benches/top_cosim.inc
 .include $ROOT/benches/load.inc
 .include $ROOT/benches/converter.inc
-XDUT vin 0 vout vref clk rst_n range pgood ds_top
+XDUT vin 0 vout vref clk rst_n range pgood ds_top_cosim
 .end

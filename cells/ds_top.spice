@@ -1,17 +1,18 @@
 * ds_top: Dasher-Step, the whole converter
 .subckt ds_top VIN VSS VOUT VREF CLK RST_N RANGE PGOOD
-XCTRL VIN VSS CLK RST_N BELOW GCLK PGOOD ds_ctrl
+XCTRL VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK ds_ctrl
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
 XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
 XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_power_stage
 XDIV  VIN VSS VOUT RANGE FB ds_divider
-XCMP  VIN VSS CLK VREF FB BELOW ds_comparator
+XCMP  VIN VSS CMPCLK VREF FB BELOW ds_comparator
 
 * wire estimates for the nets that no drawn cell holds
 CWP1 PHI1 VSS 30f                    ; 200 um of Metal2 across the driver row
 CWP2 PHI2 VSS 30f                    ; as PHI1
 CWGC GCLK VSS 20f                    ; 150 um of Metal2
 CWBL BELOW VSS 20f                   ; 150 um of Metal2
+CWCC CMPCLK VSS 20f                  ; 150 um of Metal2 to the comparator
 CWFB FB VSS 15f                      ; 100 um from the divider to the comparator
 CWPG PGOOD VSS 20f                   ; 150 um of Metal2 to the pin
 * gate lines from the drivers' edge to the abutting switch row, 30 um of Metal2 each

@@ -1,7 +1,8 @@
 # ds_ctrl: gate-level SPICE netlist (Yosys -> sg13g2_stdcell) and the Verilator library for
 # ngspice d_cosim. Outputs in build/ctrl/ (built, not committed):
-#   ds_ctrl.spice      .subckt ds_ctrl VIN VSS CLK RST_N BELOW GCLK PGOOD
-#   ds_ctrl_cosim.so   d_cosim library of ds_ctrl_cosim (din = {below, rst_n, clk}, dout = {pgood, gclk})
+#   ds_ctrl.spice      .subckt ds_ctrl VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK
+#   ds_ctrl_cosim.so   d_cosim library of ds_ctrl_cosim (din = {below, rst_n, clk},
+#                      dout = {cmpclk, pgood, gclk})
 CTRL_DIR   := build/ctrl
 CTRL_SRC   := rtl/ds_ctrl.sv
 CTRL_KIT   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -22,7 +23,7 @@ $(CTRL_DIR)/ds_ctrl.json: $(CTRL_SRC) rtl/ds_ctrl_synth.tcl
 	mv $@.tmp $@
 
 $(CTRL_DIR)/ds_ctrl.spice: $(CTRL_DIR)/ds_ctrl.json rtl/yosys_spice.py
-	$(PYTHON) rtl/yosys_spice.py $< $(CTRL_SPICE) ds_ctrl "VIN VSS CLK RST_N BELOW GCLK PGOOD" $@.tmp
+	$(PYTHON) rtl/yosys_spice.py $< $(CTRL_SPICE) ds_ctrl "VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK" $@.tmp
 	mv $@.tmp $@
 
 # vlnggen names its output after the last *.v argument (none here: the sources are .sv), so it

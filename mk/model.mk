@@ -2,7 +2,8 @@
 #   make yield-all   the yield's 2000 draws in both ranges at every corner (build/yield/), for the
 #                    datasheet; too long for CI, which runs the slow corner's 0.45 V range
 #   make plots       the datasheet's curves (docs/*.png) from the last `signoff run` of
-#                    signoff/dasher_step.toml (build/signoff/dasher_step/)
+#                    signoff/dasher_step.toml (build/signoff/dasher_step/) and the last
+#                    `make eff-curve` (build/eff/run/)
 .PHONY: yield-all plots
 yield-all: ctrl layout
 	@mkdir -p build/yield
@@ -11,4 +12,4 @@ yield-all: ctrl layout
 	cat build/yield/yield.txt
 
 plots:
-	$(PYTHON) tools/plots.py build/signoff/dasher_step docs
+	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run docs

@@ -6,6 +6,8 @@ table they give, and the model's figures.
                                     on transistors, agree_mv = |model - transistors| mean output
     python3 model/bench.py yield    block runs and 2000 mismatch draws of the model at 1, 20 and
                                     40 uA: yield_pct within 25 mV of the setpoint at every load
+    python3 model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
+                                    converter's on transistors (reg, gate-level controller)
     python3 model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
 
 Every run that a figure uses is made here, in $SIGNOFF_DIR/runs. Mismatch samples load the
@@ -89,17 +91,23 @@ def block_runs(vset, vin):
     t["comp.noise_uv"] = noise["vn_vout_uv"]
 
     ctrl = spice.run("ctrl", os.path.join(DECKS, "ctrl.sp"), {},
-                     ["pidle_uw", "palt_uw", "pbelow_uw", "pgood_high"])
+                     ["pidle_uw", "pcount_uw", "palt_uw", "pbelow_uw", "pgood_high"])
     if ctrl["pgood_high"] != 1.0:
         raise spice.RunError("ctrl: PGOOD fell during the power run")
-    t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "palt_uw", "pbelow_uw")})
+    t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "pcount_uw", "palt_uw", "pbelow_uw")})
+
+    load = spice.run("load", os.path.join(DECKS, "load.sp"), {"vset": vset},
+                     ["isink_20", "ichain_ua"])
+    t["load.sink_gain"] = load["isink_20"] / 20.0
+    t["load.ichain_ua"] = load["ichain_ua"]
     return t
 
 
 def converter_mean(vset, iload):
     """Mean output of the whole converter on transistors over whole pump cycles."""
+    # the RTL controller through d_cosim: the mean output does not depend on its supply current
     spice.run("converter", os.path.join(BENCHES, "reg.sp"),
-              {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u"}, [])
+              {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u", "ctrl_gates": 0}, [])
     d = dsmeas.load_wrdata(os.path.join(spice.env("SIGNOFF_DIR"), "runs", "converter",
                                         "wave.dat"))
     t, vout = d["time"], d["vo"]
@@ -109,6 +117,16 @@ def converter_mean(vset, iload):
     if len(edges) < 3:
         raise dsmeas.MeasureError(f"{len(edges)} pumps after 0.4 us: fewer than two whole cycles")
     return dsmeas.window_mean(t, vout, edges[0], edges[-1]), len(edges) - 1
+
+
+def converter_efficiency(vset, iload):
+    """Efficiency and decision rate of the whole converter on transistors, the reg bench with
+    the gate-level controller, whose supply current counts."""
+    spice.run("converter_eff", os.path.join(BENCHES, "reg.sp"),
+              {"vset": vset, "iload": iload, "ctrl_gates": 1}, [])
+    d = dsmeas.load_wrdata(os.path.join(spice.env("SIGNOFF_DIR"), "runs", "converter_eff",
+                                        "wave.dat"))
+    return dsmeas.bench_reg(d, vset, 0.3e-6, 10.3e-6)
 
 
 def show(figures):
@@ -134,7 +152,9 @@ def block_figures(conv, t):
         "divider_ua": t["divider.idiv_ua"],
         "vout_leak_ua": t["stage.ileak_ua"],
         "ctrl_idle_uw": t["ctrl.pidle_uw"],
-        "ctrl_pump_pj": (conv.e_grant + 2 * conv.e_count) * 1e12,
+        "ctrl_count_uw": t["ctrl.pcount_uw"],
+        "ctrl_pump_pj": conv.e_grant * 1e12,
+        "sink_gain": t["load.sink_gain"],
     }
 
 
@@ -148,7 +168,7 @@ def main(argv):
             show({"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
                   "eff_pct": res["eff"][0] * 100, "rout_ohm": conv.rout})
             return 0
-        if mode not in ("agree", "yield"):
+        if mode not in ("agree", "yield", "eff"):
             print(__doc__, file=sys.stderr)
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
@@ -166,9 +186,26 @@ def main(argv):
                 "model_mean_mv": model_mean * 1e3,
                 "model_ripple_mv": float(res["ripple"][0]) * 1e3,
                 "model_eff_pct": float(res["eff"][0]) * 100,
+                "model_decisions_per_us": float(res["sample_rate"][0]) * 1e-6,
                 "transistor_mean_mv": tr_mean * 1e3,
                 "transistor_cycles": cycles,
                 "agree_mv": abs(model_mean - tr_mean) * 1e3,
+            })
+        elif mode == "eff":
+            res = conv.simulate(20e-6)
+            tr = converter_efficiency(vset, 20e-6)
+            if "eff_pct" not in tr:
+                raise dsmeas.MeasureError("the 20 uA run holds no whole pump cycle")
+            figures.update({
+                "model_eff_pct": float(res["eff"][0]) * 100,
+                "transistor_eff_pct": tr["eff_pct"],
+                "eff_diff_pts": float(res["eff"][0]) * 100 - tr["eff_pct"],
+                "model_decisions_per_us": float(res["sample_rate"][0]) * 1e-6,
+                "transistor_decisions_per_us": tr["decisions_per_us"],
+                "model_pump_rate_mhz": float(res["pump_rate"][0]) * 1e-6,
+                "transistor_pump_rate_mhz": tr["pump_rate_mhz"],
+                "model_mean_mv": float(res["mean"][0]) * 1e3,
+                "transistor_mean_mv": tr["vout_mean_v"] * 1e3,
             })
         else:
             pct, worst = dsmodel.regulation_yield(conv, YIELD_LOADS, WINDOW, YIELD_DRAWS, SEED0)

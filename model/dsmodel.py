@@ -5,7 +5,10 @@ It decides `below` when
 
     r * v + n < VREF + Vos                                  (r tap ratio, Vos offset, n noise)
 
-and a decision of `below` grants one pump in the CLK-high phase that follows. A pump starts
+and a decision of `below` grants one pump in the CLK-high phase that follows. The controller
+samples every cycle until it has seen ABOVE_RUN decisions of `above` in a row; from then on it
+skips SKIPS cycles before each sample (the comparator stays in reset and its latch holds
+`above`), until a sample decides `below`. A pump starts
 from the parked state and delivers the charge packet
 
     q(v) = q_lo + b * (v - v_lo),   b = (q_hi - q_lo) / (v_hi - v_lo) < 0
@@ -17,16 +20,19 @@ t1 after the GCLK rise and the rest in phase 2 at t2. C is the capacitance at VO
 stage parked (COUT, the flying capacitors' parked share, the switches). Between the steps VOUT
 falls at (I_load + I_leak + I_div) / C.
 
-The input energy of a cycle is the comparator's energy a decision, the controller's idle power
-and its energy a clocked cycle of each gate, the static power at VIN, and for a pump the
-stage's input charge times VIN and the drivers' energy. The output energy is I_load times
-VOUT integrated over time. The packet's output impedance at 10 MHz is R_out = -1 / (f * b).
+The input energy of a cycle is the comparator's energy a decision when the cycle is sampled,
+the controller's power while it samples every cycle or while it skips, the static power at VIN,
+and for a pump the controller's grant, the stage's input charge times VIN and the drivers'
+energy. The load is what the bench's sink draws at its reference (a copy gain near 1) plus its
+inverter chain; the output energy is that current times VOUT integrated over time. The packet's output impedance at 10 MHz is R_out = -1 / (f * b).
 """
 import numpy as np
 
 FCLK = 10e6
 T = 1.0 / FCLK
 VREF = 0.30
+ABOVE_RUN = 8     # rtl/ds_ctrl.sv: decisions of `above` in a row before the first skip
+SKIPS = 3         # cycles skipped before each sample
 
 REQUIRED = [
     "vin", "vset",
@@ -35,7 +41,8 @@ REQUIRED = [
     "stage.ileak_ua", "stage.istat_stage_ua", "stage.istat_drv_ua",
     "divider.ratio", "divider.ratio_sigma", "divider.idiv_ua",
     "comp.offset_mv", "comp.offset_sigma_mv", "comp.energy_pj", "comp.noise_uv",
-    "ctrl.pidle_uw", "ctrl.palt_uw", "ctrl.pbelow_uw",
+    "ctrl.pidle_uw", "ctrl.pcount_uw", "ctrl.pbelow_uw",
+    "load.sink_gain", "load.ichain_ua",
 ]
 
 
@@ -73,13 +80,15 @@ class Converter:
         self.e_cmp = g("comp.energy_pj") * 1e-12
         # comparator noise, referred to FB from its figure at VOUT
         self.noise = g("comp.noise_uv") * 1e-6 * self.ratio
-        # controller: every cycle of the alternating run clocks the flag's gate, half of them
-        # the grant's; every cycle of the run of belows clocks both
-        p_idle, p_alt, p_below = (g(k) * 1e-6 for k in ("ctrl.pidle_uw", "ctrl.palt_uw",
-                                                         "ctrl.pbelow_uw"))
-        self.p_ctrl = p_idle
-        self.e_grant = max(0.0, 2.0 * (p_below - p_alt) * T)
-        self.e_count = max(0.0, (p_below - p_idle) * T - self.e_grant)
+        # controller: power while it samples every cycle and while it skips; a grant's extra
+        # energy from the run of `below`
+        p_idle, p_count, p_below = (g(k) * 1e-6 for k in ("ctrl.pidle_uw", "ctrl.pcount_uw",
+                                                           "ctrl.pbelow_uw"))
+        self.p_skip = p_idle
+        self.p_sample = p_count
+        self.e_grant = max(0.0, (p_below - p_count) * T)
+        self.sink_gain = g("load.sink_gain")
+        self.i_chain = g("load.ichain_ua") * 1e-6
         self._check()
 
     def _check(self):
@@ -120,23 +129,27 @@ class Converter:
         offset = np.broadcast_to(offset, (n,))
         ratio = np.broadcast_to(ratio, (n,))
         rng = np.random.default_rng(seed)
-        c, s = self.c, -(iload + self.i_out_static) / self.c
+        i_out = iload * self.sink_gain + self.i_chain
+        c, s = self.c, -(i_out + self.i_out_static) / self.c
         ta, tb = self.t2 - T / 2, T / 2 + self.t1
 
         vtrip = (VREF + offset) / ratio
         v = vtrip + 0.5 * self.packet(vtrip) / c
         q2_due = np.zeros(n)
-        was_below = np.zeros(n, dtype=bool)
+        run = np.zeros(n, dtype=int)                  # decisions of `above` in a row so far
         area = np.zeros(n)
         e_in = np.zeros(n)
         pumps = np.zeros(n)
+        samples = np.zeros(n)
         vmax = np.full(n, -np.inf)
         vmin = np.full(n, np.inf)
         for k in range(warm + cycles):
+            counting = run < ABOVE_RUN
+            sampled = counting | ((run - ABOVE_RUN) % (SKIPS + 1) == SKIPS)
             fb = ratio * v
             if noise:
                 fb = fb + self.noise * rng.standard_normal(n)
-            below = fb < VREF + offset
+            below = sampled & (fb < VREF + offset)
             v_a = v + s * ta                          # just before phase 2 of the last pump
             after_a = v_a + q2_due / c
             v_start = v + s * T / 2 + q2_due / c      # VOUT at this cycle's GCLK rise
@@ -148,21 +161,22 @@ class Converter:
                 area += v * T + s * T * T / 2 + q2_due / c * (T - ta) + self.k1 * q / c * (T - tb)
                 vmax = np.maximum.reduce([vmax, v, after_a, after_b])
                 vmin = np.minimum.reduce([vmin, v_a, v_b, v_next])
-                clocked = below | was_below
-                e_in += (self.e_cmp + (self.p_ctrl + self.p_static) * T
-                         + self.e_count * clocked
+                e_in += (self.e_cmp * sampled
+                         + (np.where(counting, self.p_sample, self.p_skip) + self.p_static) * T
                          + np.where(below, self.e_grant + self.vin * self.q_in(v_start)
                                     + self.e_drv, 0.0))
                 pumps += below
+                samples += sampled
             q2_due = (1.0 - self.k1) * q
-            was_below = below
+            run = np.where(below, 0, run + 1)
             v = v_next
         span = cycles * T
         mean = area / span
         if np.any(pumps == 0):
             raise ModelError(f"no pump in {cycles} cycles at {iload * 1e6:g} uA")
-        eff = iload * area / e_in
-        return {"mean": mean, "ripple": vmax - vmin, "eff": eff, "pump_rate": pumps / span}
+        eff = i_out * area / e_in
+        return {"mean": mean, "ripple": vmax - vmin, "eff": eff, "pump_rate": pumps / span,
+                "sample_rate": samples / span}
 
 
 def draws(conv, count, seed):

@@ -54,14 +54,18 @@ def header_text(seed=None):
 
 def body_text(path, params):
     """A deck body: its title line dropped, $ROOT filled in, and every .param line that sets
-    one of params replaced by the run's value."""
+    one of params replaced by the run's value (a line that sets one name to an expression in
+    braces goes whole)."""
     with open(path) as f:
         lines = f.read().splitlines()
     out = []
     for line in lines[1:]:
         line = line.replace("$ROOT", ROOT)
         m = re.match(r"^\.param\s+(.*)$", line, re.I)
-        if m and any(re.search(rf"\b{p}\s*=", m.group(1), re.I) for p in params):
+        one = m and re.fullmatch(r"(\w+)=\{[^{}]*\}", m.group(1).strip())
+        if one and one.group(1).lower() in params:
+            line = "*"
+        elif m and any(re.search(rf"\b{p}\s*=", m.group(1), re.I) for p in params):
             items = m.group(1).split()
             if not all(re.fullmatch(r"\w+=[^{}\s]+", a) for a in items):
                 raise RunError(f"{path}: a .param line that sets {sorted(params)} must hold "

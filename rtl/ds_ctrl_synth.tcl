@@ -1,7 +1,9 @@
 # Yosys (yosys -c): map ds_ctrl onto sg13g2_stdcell and write the gate netlist as JSON;
 # yosys_spice.py turns it into the SPICE subcircuit. Environment: LIB (Liberty), SRC (RTL),
 # OUT (JSON path), NETLIST (optional Verilog path, for gate-level simulation). SYNTHESIS
-# selects the kit clock gate sg13g2_lgcp_1 in ds_clkgate.
+# selects the kit cells that the RTL names for its clock paths: sg13g2_lgcp_1 in ds_clkgate,
+# sg13g2_or2_1 in ds_clkor, sg13g2_dlhq_1 and sg13g2_buf_1 in ds_cmpgate and the latch of the
+# last decision.
 yosys -import
 set lib $::env(LIB)
 

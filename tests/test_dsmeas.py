@@ -80,6 +80,7 @@ def test_reg_figures():
     assert r["ripple_mv"] == pytest.approx(20.0, abs=0.1)
     assert r["eff_pct"] == pytest.approx(50.0, rel=1e-3)
     assert r["vb_min_mv"] == pytest.approx(-70.0, abs=1e-6)
+    assert r["decisions_per_us"] == pytest.approx(2.5)
     r6 = dsmeas.bench_reg(d, 0.47, 0.3e-6, 10.3e-6)
     assert r6["vout_err_mv"] == pytest.approx(20.0, abs=0.1)
 

@@ -1,5 +1,6 @@
-"""The model and its parameter tables: output impedance from a synthetic table, the worst
-offset, unreadable tables, and the guard against mismatch runs that drew no mismatch."""
+"""The model and its parameter tables: output impedance from a synthetic table, the sampling
+rule, the worst offset, unreadable tables, and the guard against mismatch runs that drew no
+mismatch."""
 import os
 import sys
 
@@ -32,6 +33,16 @@ def test_mean_output_sits_above_the_trip():
     step = c.packet(vtrip) / c.c
     assert vtrip < res["mean"][0] < vtrip + step
     assert 0 < res["eff"][0] < 1
+
+
+def test_sampling_skips_only_at_light_load():
+    c = conv()
+    light = c.simulate(2e-6)
+    heavy = c.simulate(40e-6)
+    # one pump in many cycles: after ABOVE_RUN samples, one cycle in SKIPS + 1
+    assert light["sample_rate"][0] < 0.5 * dsmodel.FCLK
+    assert heavy["sample_rate"][0] == pytest.approx(dsmodel.FCLK)
+    assert light["pump_rate"][0] < heavy["pump_rate"][0]
 
 
 def test_worst_offset_in_either_order():

@@ -18,6 +18,8 @@ Definitions:
   recovery    last time VOUT is outside vset +/- band in the span after the step, minus
               the step time; 0 when VOUT never leaves the band
   settle      the time from which VOUT stays inside vset +/- band to the end of the run
+  decisions   falling edges of the comparator's clock (CMPCLK) in the window, per microsecond:
+              10 when every cycle is sampled, fewer when the controller skips cycles
 """
 import math
 import os
@@ -102,6 +104,11 @@ def rising_edges(t, v, threshold):
     idx = np.nonzero(below[:-1] & ~below[1:])[0]
     t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(t, v, threshold):
+    """Times at which v crosses threshold going down (linear interpolation)."""
+    return rising_edges(t, -v, -threshold)
 
 
 def energy(t, e, t0, t1):
@@ -213,6 +220,8 @@ def bench_reg(d, vset, t0, t1):
         out["eff_note"] = str(e)
     bmin = min(vmin(t, _col(d, "b1"), t0, t1), vmin(t, _col(d, "b2"), t0, t1))
     out["vb_min_mv"] = bmin * 1e3
+    falls = falling_edges(t, _col(d, "cmpclk"), thr)
+    out["decisions_per_us"] = np.count_nonzero((falls >= t0) & (falls < t1)) / ((t1 - t0) * 1e6)
     out["pin_uw"] = energy(t, ein, t0, t1) / (t1 - t0) * 1e-6
     return out
 

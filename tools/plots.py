@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""The datasheet's curves from one `signoff run` of signoff/dasher_step.toml.
+"""The datasheet's curves from one `signoff run` of signoff/dasher_step.toml and one
+`make eff-curve`.
 
-usage: plots.py RUN_FOLDER OUT_FOLDER      (RUN_FOLDER: build/signoff/dasher_step)
+usage: plots.py RUN_FOLDER EFF_FOLDER OUT_FOLDER
+       (RUN_FOLDER: build/signoff/dasher_step, EFF_FOLDER: build/eff/run)
 
 Reads RUN/spec/values.csv (the rows' figures), the start-up and load-step waveforms that the
-runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat) and the model's parameter
-tables (RUN/spec/model/*/params.txt), and writes mean_output.png, efficiency.png, startup.png
-and step.png. A missing or unreadable input stops the script.
+runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat), the model's parameter
+tables (RUN/spec/model/*/params.txt) and the efficiency runs' waveforms
+(EFF/spec/reg/*/wave.dat), and writes mean_output.png, efficiency.png, startup.png and
+step.png. A missing or unreadable input stops the script.
 """
 import csv
 import os
@@ -76,11 +79,28 @@ def mean_output(rows, out):
     fig.savefig(os.path.join(out, "mean_output.png"), dpi=90)
 
 
-def efficiency(run, rows, out):
-    loads = np.array([1, 2, 5, 10, 15, 20, 25, 30, 35, 40]) * 1e-6
+EFF_CORNERS = ("typical", "fast")
+EFF_LOADS = (2e-6, 5e-6, 10e-6, 20e-6, 40e-6)
+
+
+def measured_efficiency(eff_run, corner, vset, iload):
+    folder = os.path.join(eff_run, "spec", "reg",
+                          f"{corner}_ctrl_gates_1_iload_{iload:g}_vset_{vset:g}")
+    try:
+        d = dsmeas.load_wrdata(os.path.join(folder, "wave.dat"))
+        res = dsmeas.bench_reg(d, vset, 0.3e-6, 10.3e-6)
+    except dsmeas.MeasureError as e:
+        fail(str(e))
+    if "eff_pct" not in res:
+        fail(f"{folder}: no whole pump cycle in the window")
+    return res["eff_pct"]
+
+
+def efficiency(run, eff_run, out):
+    loads = np.array([1, 2, 3, 5, 7, 10, 15, 20, 25, 30, 35, 40]) * 1e-6
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for ax, vset in zip(axes, RANGES):
-        for corner in CORNERS:
+        for corner in EFF_CORNERS:
             path = os.path.join(run, "spec", "model", f"{corner}_vset_{vset:g}", "params.txt")
             try:
                 conv = dsmodel.Converter(table.read(path))
@@ -88,13 +108,10 @@ def efficiency(run, rows, out):
                 fail(str(e))
             eff = [100 * conv.simulate(i)["eff"][0] for i in loads]
             ax.plot(loads * 1e6, eff, "-", color=COLOURS[corner], label=f"{corner}, model")
-            pts = [(p["iload"] * 1e6, v) for c, p, v in rows["efficiency"]
-                   if c == corner and p["vset"] == vset]
-            if not pts:
-                fail(f"no efficiency at {corner}, {vset} V")
-            ax.plot(*zip(*pts), "o", color=COLOURS[corner])
+            pts = [(i * 1e6, measured_efficiency(eff_run, corner, vset, i)) for i in EFF_LOADS]
+            ax.plot(*zip(*pts), "o", color=COLOURS[corner], label=f"{corner}, extracted")
         ax.axhline(40, color="k", ls="--", lw=0.8)
-        ax.set_title(f"{vset:.2f} V range (dots: extracted core)")
+        ax.set_title(f"{vset:.2f} V range")
         ax.set_xlabel("load (uA)")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("efficiency (%)")
@@ -121,15 +138,15 @@ def waveforms(run, bench, title, out):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         fail(__doc__)
-    run, out = argv[1], argv[2]
+    run, eff_run, out = argv[1:4]
     rows = read_values(os.path.join(run, "spec", "values.csv"))
-    for needed in ("mean_output", "efficiency"):
+    for needed in ("mean_output",):
         if needed not in rows:
             fail(f"values.csv has no row {needed}")
     mean_output(rows, out)
-    efficiency(run, rows, out)
+    efficiency(run, eff_run, out)
     waveforms(run, "startup", "start-up at 40 uA", out)
     waveforms(run, "step", "load step 1 to 40 uA", out)
     return 0

@@ -4,7 +4,8 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES      = $(abspath $(DESIGN_DIR)/../../rtl/ds_ctrl.sv)
 export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
-# the front end of `make ctrl`, which defines SYNTHESIS and so selects sg13g2_lgcp_1
+# the front end of `make ctrl`, which defines SYNTHESIS and so selects the kit cells of the
+# clock paths (sg13g2_lgcp_1, sg13g2_dlhq_1, sg13g2_or2_1)
 export SYNTH_HDL_FRONTEND = slang
 
 # timing corners
@@ -14,7 +15,7 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# About 700 um2 of cells. The platform's power grid sets the size: its TopMetal strap pair
+# About 600 um2 of cells. The platform's power grid sets the size: its TopMetal strap pair
 # needs 54 um of core each way, and its ring the 17.5 um margin. The core edges sit on the
 # 0.48 um site and 3.78 um row grid. A placement density of 0.6 keeps the cells together in a
 # core that is a fifth full.

@@ -18,16 +18,19 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports below]
 set_load 0.025 [get_ports gclk]
 set_load 0.025 [get_ports pgood]
+# 20 fF of wire and the comparator's clock input
+set_load 0.035 [get_ports cmpclk]
 
 # comparator decision
-# BELOW moves only after a CLK falling edge and has settled 5 ns later.
+# BELOW moves only after a CLK falling edge that CMPCLK follows, and has settled 5 ns later; in
+# a skipped cycle it does not move.
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports below]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports below]
 
 # asynchronous reset
-# RST_N has no clock. Its release is synchronised for the grant path, and the flag's
-# registers are released while their gate is still shut, so only the assertion needs a bound:
-# every register must clear within a tenth of a cycle.
+# RST_N has no clock. It clears the synchroniser, whose output `run` then clears and later
+# releases the decision state, a path timed against the clocks like any other, so only the
+# assertion needs a bound: every register must clear within a tenth of a cycle.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
@@ -36,4 +39,6 @@ set_false_path -hold -from [get_ports rst_n]
 set_output_delay -clock clk -max 20.0 [get_ports pgood]
 set_output_delay -clock clk -min 0.0 [get_ports pgood]
 
-# GCLK is the clock of the non-overlap generator, so no data is timed against it here.
+# GCLK is the clock of the non-overlap generator and CMPCLK that of the comparator, so no data
+# is timed against either here. Both are clk gated inside: the timer follows clk through the
+# kit's clock gate and the two OR gates (the comparator clock's and the synchroniser's).

@@ -17,13 +17,44 @@ export HOME=$work/home
 mkdir -p "$HOME"
 
 # flow
-# Every run starts from an empty tree, so nothing of an earlier run is read.
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/tmp"
-mkdir -p "$work/tmp"
-if ! TMPDIR="$work/tmp" make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-     NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
-  tail -n 30 "$work/flow.log" >&2
-  fail "the flow stopped, see $work/flow.log"
+# Synthesis runs as a make step of its own under a time-out. Yosys once deadlocked with its ABC
+# child here, both at 0% CPU, in the first ABC call; a hung synthesis is killed with its whole
+# process group (timeout signals the group it leads: make, Yosys and ABC) and rerun once from
+# an empty tree, and a second time-out fails the bench. The rest of the flow follows as
+# `finish`. Every run starts from an empty tree, so nothing of an earlier run is read.
+SYNTH_TIMEOUT_S=300   # seconds; synthesis takes about 5, so only a hang reaches this
+flow_log=$work/flow.log
+: >"$flow_log"
+make_args=(-C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2)
+
+clean_tree() {
+  rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/tmp"
+  mkdir -p "$work/tmp"
+}
+
+synthesised=0
+for attempt in 1 2; do
+  clean_tree
+  status=0
+  TMPDIR="$work/tmp" timeout --kill-after=10 "$SYNTH_TIMEOUT_S" make "${make_args[@]}" synth \
+    </dev/null >>"$flow_log" 2>&1 || status=$?
+  if [ "$status" -eq 0 ]; then
+    synthesised=1
+    break
+  fi
+  if [ "$status" -ne 124 ] && [ "$status" -ne 137 ]; then
+    tail -n 30 "$flow_log" >&2
+    fail "synthesis stopped (exit $status), see $flow_log"
+  fi
+  note="ctrl_flow: synthesis attempt $attempt hit the ${SYNTH_TIMEOUT_S} s time-out; its process group was killed"
+  echo "$note" >>"$flow_log"
+  echo "$note" >&2
+done
+[ "$synthesised" -eq 1 ] || fail "synthesis hit the time-out twice, see $flow_log"
+
+if ! TMPDIR="$work/tmp" make "${make_args[@]}" finish </dev/null >>"$flow_log" 2>&1; then
+  tail -n 30 "$flow_log" >&2
+  fail "the flow stopped, see $flow_log"
 fi
 
 # DRC

@@ -26,6 +26,10 @@ report_checks -path_delay min -format full_clock_expanded -fields {slew cap fano
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # A design with no timed path reports a slack of about 1e30: that is no figure.
+# The skip latch and the latch of the last decision open at the rising edge that launches
+# their inputs, so those paths borrow time and report a setup slack of exactly zero. The
+# borrowed time is checked on the paths on from the latches, and a borrow past the open phase
+# would show as negative slack.
 foreach {check kind} {setup max hold min} {
   set value [sta::time_sta_ui [sta::worst_slack_cmd $kind]]
   if { abs($value) > 1e6 } {

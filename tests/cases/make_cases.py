@@ -71,15 +71,22 @@ def pump_grid():
 def pump_train():
     # A synthetic pump train: phi1 pulses every 1 us (100 ns high); input power 10 uW in
     # each phi1 pulse (100 uW for 100 ns, 10 pJ a pump), output power a steady 5 uW
-    # (5 pJ a pump): efficiency 50% over whole cycles, wherever the window falls.
+    # (5 pJ a pump): efficiency 50% over whole cycles, wherever the window falls. The
+    # comparator's clock falls at 0.25 us and then every 0.4 us (one cycle sampled in four):
+    # 25 falls in 0.3-10.3 us, 2.5 decisions a microsecond.
     t, phi1 = pump_grid()
+    falls = 0.25e-6 + 0.4e-6 * np.arange(30)
+    t = np.unique(np.concatenate((t, falls, falls + 1e-12)))
+    phi1 = np.interp(t, *pump_grid())
+    low = (np.mod(t - 0.25e-6 + 1e-15, 0.4e-6) > 0.5e-12) & (np.mod(t - 0.25e-6 + 1e-15, 0.4e-6) < 50e-9)
+    cmpclk = np.where(low & (t > 0.25e-6), 0.0, 1.2)
     pin = np.where(phi1 > 0.6, 100e-6, 0.0)
     pout = np.full_like(t, 5e-6)
     vout = 0.45 + 0.01 * np.sin(2 * np.pi * t / 1e-6)
     write("pump_train.dat", {"time": t, "vo": vout, "pin": pin, "pout": pout,
                              "phi1": phi1, "vi": np.full_like(t, 1.2),
                              "b1": np.full_like(t, -0.03), "b2": np.full_like(t, -0.07),
-                             "ein": meter(t, pin), "eout": meter(t, pout)})
+                             "ein": meter(t, pin), "eout": meter(t, pout), "cmpclk": cmpclk})
 
 
 def meter(t, p):

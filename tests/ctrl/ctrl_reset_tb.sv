@@ -10,18 +10,20 @@ module ctrl_reset_tb;
   logic clk = 1'bx;
   logic rst_n = 1'bx;
   logic below = 1'bx;
-  wire  gclk, pgood;
+  wire  gclk, pgood, cmpclk;
 
   ds_ctrl dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .below(below),
-      .gclk (gclk),
-      .pgood(pgood)
+      .clk   (clk),
+      .rst_n (rst_n),
+      .below (below),
+      .gclk  (gclk),
+      .pgood (pgood),
+      .cmpclk(cmpclk)
   );
 
   bit gclk_unknown = 1'b0;
   bit pgood_unknown = 1'b0;
+  bit cmpclk_unknown = 1'b0;
 
   task automatic clock_cycle(input bit sample);
     clk = 1'b1;
@@ -37,6 +39,7 @@ module ctrl_reset_tb;
   task automatic sample_outputs();
     if ($isunknown(gclk)) gclk_unknown = 1'b1;
     if ($isunknown(pgood)) pgood_unknown = 1'b1;
+    if ($isunknown(cmpclk)) cmpclk_unknown = 1'b1;
   endtask
 
   initial begin
@@ -58,9 +61,9 @@ module ctrl_reset_tb;
     #(T_HIGH / 2);
     repeat (2) clock_cycle(1'b1);
 
-    $display("gclk %0s, pgood %0s", gclk_unknown ? "unknown" : "known",
-             pgood_unknown ? "unknown" : "known");
-    $display("unknown = %0d", gclk_unknown + pgood_unknown);
+    $display("gclk %0s, pgood %0s, cmpclk %0s", gclk_unknown ? "unknown" : "known",
+             pgood_unknown ? "unknown" : "known", cmpclk_unknown ? "unknown" : "known");
+    $display("unknown = %0d", gclk_unknown + pgood_unknown + cmpclk_unknown);
     $finish;
   end
 

@@ -276,3 +276,54 @@ Each design failure met on the way, with its cause and fix, by block.
   script deleted the other's file and stopped with FileNotFoundError (clean-clone CI of bef819b,
   10 s into `make`; earlier runs passed by their timing). Fix: each script runs with a
   temporary folder of its own under `build/layout/`.
+
+## Overhead cut
+
+- **The benches' sink drew more than its reference.** The load's NMOS mirror had its reference
+  device diode-connected (VDS = VGS) and its copy at VDS = VOUT. In moderate inversion the copy
+  drew 7-35% more than the reference (model/decks/load.sp on the old ds_load: 1.35 uA for 1 uA,
+  22.3 uA for 20 uA, 42.6 uA for 40 uA at typical, 0.45 V; up to 1.74, 25.0 and 46.7 uA at
+  fast, 0.60 V), so every whole-converter figure of the signed-off design was taken at a heavier
+  load than its label, and the efficiency rows read high. A longer channel did not help (L = 4 um:
+  22.2 uA at typical). Fix: the reference device's drain is held at VOUT by a bench servo on the
+  common gate, so both devices see the same VDS: 0.992-0.998 times the reference at every corner
+  and load, in both ranges (same deck). The model takes the sink's copy gain from the same deck.
+- **The first tail stop left an offset.** A single stack (an OP-gated PMOS over an ON-gated one)
+  loaded OP and ON unequally, since the lower gate couples to the moving middle node: -0.5 mV
+  of nominal offset, and wrong decisions with 0.26 and 0.5 um stop devices. Fix: two crossed
+  stacks of equal load.
+- **The tail stop slowed the slow corner.** With the 0.65 um tail the stop cut the tail current
+  as the winning output rose: 9.9-10.6 ns for 1 mV at slow, against the 10 ns budget. Fix: a
+  0.8 um tail, 8.8 ns.
+- **A shorter NMOS latch saved energy but not offset.** 2u/0.5u cut the typical energy to
+  0.144 pJ but raised sigma 1.7 times at fast (10 samples). Not kept.
+- **New devices changed the mismatch draws.** Devices added ahead of others in the netlist take
+  other mismatch draws, so two 10-sample runs were no longer paired. Fix: during design, new
+  devices go last in the netlist, and every kept figure comes from 40 samples.
+- **The comparator bench's ramp never reached the trip under the tap fault.** With the 0.60 V
+  tap on n44, a node without a tap capacitor, the pair's kick lands on FB and the trip moves
+  about -48 mV at FB (comp, typical, 0.60 V, with tests/faults/divider_tap_unit.patch:
+  offset_mv -48.6), far beyond the +/-8 mV ramp. Fix: the ramp goes on at 1, 4 and 8 mV a cycle
+  to -128 mV, and a run with the trip near zero costs what it did.
+- **Flops on the comparator's clock had a hold race.** In the first sampling controller, with
+  the pin's 35 fF on the OR gate that makes CMPCLK, the OR rose 0.31-0.34 ns after CLK at
+  typical, just after the two flops on CLK had changed the inputs of the flops on CMPCLK. Fix:
+  the OR drives only internal clock pins and an sg13g2_buf_1 drives the pin; the ripple
+  counters that replaced that state code have no flop on CMPCLK at all.
+- **The controller's power deck stopped at fast.** model/decks/ctrl.sp set trtol = 7 for
+  itself, and the gate-level controller stopped with "timestep too small" there. Fix: the
+  configuration's trtol = 1 applies; the figures move under 1% at typical.
+- **blk_ctrl_gate stopped at slow.** "Timestep too small" at BELOW's edge at 4003 ns. Fix: a
+  0.25 ns step cap, about 30% longer a run.
+- **The lean controller missed its size and power.** The first sampling controller encoded
+  the run, the skip phase and PGOOD in four flops and a latch, all clocked by CLK or by CMPCLK
+  in every sampled cycle: 376 transistors, 1.76 uW idle and 2.94 uW while it samples every
+  cycle at typical (5.06 uW at fast, model/decks/ctrl.sp), against 0.97 uW idle for the
+  signed-off controller. At 20 uA, where every cycle is sampled, that cost more than the
+  comparator saved: reg at fast, 20 uA read 39.9% (0.45 V) and 38.5% (0.60 V), under the 40%
+  row. The flops, latches and clock cells alone came to 272 transistors, so about 280 was out
+  of reach. Fix: ripple counters, whose first stage alone is clocked every cycle (a second one
+  on gclk counts the `below` run); 474 transistors, 1.94 uW idle and 2.45 uW sampling every
+  cycle at typical, 4.31 uW at fast. Part of the cost is new to the IP: the comparator's clock
+  is now driven inside ds_ctrl (about 0.5 uW at typical when every cycle is sampled), where the
+  CLK pin drove it before. The size and the idle power stay in `signoff/pending`.
