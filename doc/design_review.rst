@@ -121,8 +121,9 @@ First review of the plan
      - medium
      - 1 ns step cap with energy meters (C5, C7), start-up run 14 us, faults on short rows,
        the sum of simulation core-seconds printed in CI's log
-     - CI run: 12,632 CPU seconds and 1713 s on 8 cores, printed at the end of CI's log
-     - closed: about 24 core-seconds per simulated us, above the plan's 15, but the whole CI fits 120 minutes on 2 cores (about 105 minutes)
+     - CI run: CPU seconds printed at the end of CI's log
+     - open: 12,632 core-seconds in the CI run of 321e600, 26,407 in that of 8c101f9 after
+       PGOOD's logic; see V2
 
 Second review of the plan
 -------------------------
@@ -372,3 +373,138 @@ Third step
      - ``model`` bench (``model_eff_pct``) against row ``efficiency``: 46.6 against 50.9% at typical, 0.45 V; 36.0 against 41.2% at fast, 0.45 V
      - open
 
+
+Third round: the signed-off design and the plan of the overhead cut
+-------------------------------------------------------------------
+
+Figures come from the clean-clone CI run named in the README (commit 6a053bd) unless a row names
+another run. Rows D1 and D5 belong to the third range, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - V1
+     - the flow's Yosys and its ABC child deadlocked at 0% CPU in a clean-clone CI run;
+       signoff's time-out voided ``ctrl_routed`` and the slack rows
+     - high
+     - ``flow/ctrl/run.sh`` runs synthesis as its own make step under a 300 s time-out, kills
+       its process group after a time-out, says so in the flow's log and on stderr, and reruns
+       it once from an empty tree; a second time-out fails the bench
+     - ``ctrl_flow`` (CI run); the time-out path was run with a 2 s limit on a copy (two
+       time-outs fail, one time-out then a clean rerun gives the same figures)
+     - closed
+   * - V2
+     - CI needed 26,400-29,750 core-seconds, 220-250 minutes on 2 cores
+     - medium
+     - the RTL controller through d_cosim in every converter run whose figure does not depend
+       on its supply current (``reg`` at 1 and 40 uA, ``step``, ``startup``, ``main``, the
+       model's run); project rows at typical in CI, their corners as ``make corners``
+     - CI run: CPU line at the end of its log
+     - open (listed ``ci_time``): a gate-level converter run still takes about 600 s
+   * - V3
+     - efficiency at fast, 20 uA had 1.2 points of margin
+     - medium
+     - comparator at 0.148 pJ (tail stop), sparse sampling; but the bench's sink was found to
+       draw 11-25% more than its label (E1), and at the true 20 uA the margin is gone
+     - rows ``efficiency``, ``efficiency_fast_target`` (CI run)
+     - open (listed ``efficiency`` at fast, 0.60 V)
+   * - V4
+     - the model's efficiency read 3-5 points below the extracted core
+     - medium
+     - a block run of each converter block's supply (reg at typical, 0.45 V, 20 uA, a meter on
+       each block) matched the model's energies within 1.3 uW; most of the gap was the bench's
+       sink drawing 22.3 uA for 20 uA (E1). The sink is now exact and the model takes its copy
+       gain and the inverter chain from ``model/decks/load.sp``
+     - ``make model-eff`` (model and transistors side by side at 20 uA, every corner and
+       range)
+     - open: ``make model-eff`` not run yet on this design (listed ``model_eff``)
+   * - V5
+     - crossings were made before PGOOD's logic and had no efficiency
+     - medium
+     - ``make crossings`` runs reg at 1, 20 and 40 uA (efficiency at 20 uA, gate-level
+       controller) at every crossing
+     - ``make crossings``
+     - open: not rerun yet on this design (listed ``crossings``)
+   * - V6
+     - B5 read "closed ... fits 120 minutes on 2 cores"; CI's CPU line left out a failing
+       configuration
+     - low
+     - B5 follows the CI run; ``.ci/run`` adds a step's CPU whether it passes or fails
+     - this table; ``.ci/run``
+     - closed
+   * - V7
+     - under ``divider_tap_unit`` the comparator bench never flipped, so the model stopped
+     - medium
+     - the ramp goes on at 1, 4 and 8 mV a cycle to -128 mV at FB; a run with the trip near
+       zero costs what it did (5.9-6.8 s against 6.2-6.6 s of CPU at typical, 0.45 V). The
+       fault moves the trip by about -48 mV at FB (the faulty tap sits on a node without a tap
+       capacitor, so the pair's kick lands there), far more than the 7 mV the plan assumed
+     - ``comp`` at typical, 0.60 V on a copy with the fault: offset_mv -48.6
+     - closed
+   * - D1
+     - a bootstrap of S9 referred to B1 overstresses its gate at gain 1/3
+     - high
+     - third range, not built yet
+     - third range, not built yet
+     - open
+   * - D2
+     - sparse sampling that starts within a 40 uA run hides a crossing for three cycles
+     - high
+     - skipping begins only after 8 ``above`` in a row; the longest run at 40 uA is 6 (reg,
+       fast, 0.45 V, 10 us), so 40 uA is sampled every cycle; at most three cycles are
+       skipped and a ``below`` returns to every cycle
+     - ``ctrl_tb`` (the sampling rule against its reference model); rows ``ripple``,
+       ``undershoot``, ``recovery`` (CI run); ``reg`` prints ``decisions_per_us``
+     - closed
+   * - D3
+     - a lean controller of about 150 transistors is below the cells' floor
+     - medium
+     - about 280 asked; built: 376 (state code) and 474 (ripple counters, kept for its lower
+       power while sampling every cycle)
+     - ``make ctrl``; ``model/decks/ctrl.sp``
+     - open (listed ``ctrl_size``, ``ctrl_idle``)
+   * - D4
+     - CI over budget even with a free controller
+     - medium
+     - as V2
+     - as V2
+     - open (listed ``ci_time``)
+   * - D5
+     - gain 1/3 efficiency at 10 uA leaves no overhead margin
+     - medium
+     - third range, not built yet
+     - third range, not built yet
+     - open
+   * - E1
+     - the benches' sink (a diode-connected NMOS mirror) drew 7-35% more than its reference:
+       22.3 uA for 20 uA at typical, 0.45 V, 25.0 uA at fast, 0.60 V; every signed-off
+       whole-converter figure was taken at a heavier load than its label
+     - high
+     - the reference device's drain is held at VOUT by a bench servo with a 100 pF pole, so
+       the copy is 0.992-0.998 of the reference at every corner and load
+     - ``model/decks/load.sp`` (the model bench runs it at every corner and range)
+     - closed; the efficiency rows lost the load they had borrowed (V3)
+   * - E2
+     - the first sampling controller drew 2.9 uW (typical) and 5.1 uW (fast) while sampling
+       every cycle, against 0.97 uW idle for the signed-off one, so at 20 uA sampling cost
+       more than it saved; part of it is the comparator's clock, which the CLK pin drove before
+     - high
+     - ripple counters: only the first stage is clocked every cycle (2.4 / 4.3 uW)
+     - ``model/decks/ctrl.sp``; rows ``efficiency``, ``efficiency_5ua`` (CI run)
+     - open (listed ``ctrl_idle``, ``efficiency_5ua``)
+   * - E3
+     - a COUT of low leakage (thin-oxide PMOS in inversion, 22 um fingers, with a thick-oxide
+       PMOS in depletion: 0.82 uA at ff, 85 C, 0.60 V, ripple 33.4 mV at fast, 40 uA, 0.45 V)
+       extracts to about 600 devices, and every converter run took about three times as long
+     - medium
+     - none yet: the NMOS COUT stays; CI time outweighs the leakage until a capacitor that
+       extracts to few devices is found
+     - trial runs of that COUT (``main`` at fast, 40 uA; its drawn stage DRC zero, LVS match)
+     - open (listed ``cout_leakage``)

@@ -7,14 +7,16 @@ reference and a 10 MHz clock. The power stage is the reconfigurable series-paral
 nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
 capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
 transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
-when the output is low.
+when the output is low. At light load the controller samples sparsely: after eight `above`
+decisions in a row it holds the comparator in reset for three cycles of every four, until a
+sample finds the output low.
 
 ```
  VIN ──┬──────────────┬───────────────┬──────────────┐
        │              │               │              │
  CLK ─►│ ds_ctrl ──gclk──► ds_nonoverlap ─φ1,φ2──► ds_drivers ─G1..G9,G3B..G5B─► ds_power_stage ─► VOUT
-RST_N─►│ (SV → sg13g2 ▲                             ▲ RANGE                        CF1, CF2, COUT
-       │   cells)     │ below                        │                              │
+RST_N─►│ (SV → sg13g2 ▲  │ cmpclk                    ▲ RANGE                        CF1, CF2, COUT
+       │   cells)     │  ▼ below                     │                              │
 RANGE ─┴──────────────┴──── ds_comparator ◄─ fb ── ds_divider ◄── VOUT ─────────────┘
  VREF (0.30 V) ──────────────► (+ input)          (RANGE picks the tap)
 ```
@@ -24,9 +26,9 @@ RANGE ─┴──────────────┴──── ds_compara
 | ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
 | ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE decode and tapered drivers; ground switches S7/S8 close first; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
-| ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch with a NOR SR latch |
+| ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |
 | ds_divider | `cells/ds_divider.spice` | compensated rhigh divider, one tap a range, tap mux |
-| ds_ctrl | `rtl/ds_ctrl.sv` | reset synchroniser, grant through an sg13g2_lgcp_1 clock gate, and PGOOD with its run counter behind a second one; Yosys maps it to sg13g2_stdcell SPICE, Verilator builds it for d_cosim, `flow/ctrl/` takes it through the stock OpenROAD flow |
+| ds_ctrl | `rtl/ds_ctrl.sv` | reset synchroniser, grant through an sg13g2_lgcp_1 clock gate, ripple counters of the `above` and `below` runs, the comparator's clock CMPCLK (CLK OR a skip latched while CLK is high) and PGOOD; Yosys maps it to sg13g2_stdcell SPICE, Verilator builds it for d_cosim, `flow/ctrl/` takes it through the stock OpenROAD flow |
 | model | `model/` | the converter cycle by cycle from block runs at the same corner, with its yield (`docs/datasheet.md`) |
 | ds_top | `cells/ds_top.spice` | the only parent level |
 
@@ -103,8 +105,8 @@ the three corners are recorded in `docs/crossings.md` (made before PGOOD's logic
 
 ## Sign-off
 
-`signoff` is a tool the project needs: it is installed on this kind of machine
-(`/usr/local/bin/signoff`, `signoff help`), and the project neither contains nor changes it.
+`signoff` is a tool the project needs: it is installed on this kind of machine (`signoff help`),
+and the project neither contains nor changes it.
 It runs every bench of each configuration in `signoff/` at the locked corners and holds each
 figure to the locked limits (`signoff/dasher_step.limits.toml`, an equal copy of the lock).
 Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -113,7 +115,7 @@ yet, which CI prints.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/dasher_step.toml` | models | the locked rows, the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap`; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit` and `ctrl_pgood_count` |
+| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap`, `efficiency_5ua` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
 | `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; row `pump_current` (at least 48 uA at slow in the 0.60 V range) |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
@@ -121,7 +123,34 @@ Each drawn block's configuration also lists the other drawn block with its layou
 row's bench loads it and signoff counts a row whose bench loads an undrawn cell as met on the
 schematic only; both layouts are therefore checked twice (about 30 s each).
 
-## Commands
+The project's rows run at typical in CI; `make corners` runs them at slow and fast
+(`benches/corners.toml`). Which controller each converter run simulates:
+
+| run | controller | why |
+|---|---|---|
+| `reg` at 5 and 20 uA, `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
+| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time |
+
+`reg.sp` picks the top level by its load (`ctrl_gates`), and every converter run prints which
+it took. The bench's sink holds its reference device's drain at VOUT with a servo, so it draws
+its labelled current within 0.8% (`model/decks/load.sp`); the signed-off design's plain mirror
+drew 7-35% more.
+
+## Stability and start-up
+
+The IP has no linear feedback amplifier and no self-biased block. The loop is a sampled
+bang-bang loop: each clock cycle the comparator decides, and a `below` grants one pump of a
+fixed stage. Its stability is the absence of double pumping, which the divider's compensation
+ensures (FB follows VOUT within one cycle: block bench `fbstep`), and the ripple and mean-output
+rows show at every corner. Start-up needs no bias to start: the stage, the drivers and the
+comparator run from VIN as soon as the controller leaves reset, and the row `startup` shows
+the output entering its window from a 1.08 V ramp at 40 uA.
+
+## Set-up and commands
+
+The machine kind's image brings ngspice, Yosys, Verilator, Icarus, OpenROAD, KLayout, Magic,
+Netgen and signoff; `bash tools/setup.sh` installs the rest (make, g++, pytest, numpy,
+matplotlib, gdstk), as `.ci/run` does.
 
 - Build everything (sizing tables, controller, layouts): `make`
 - The tests (pytest on the measurement code, the model and the bench structure): `make test`
@@ -129,11 +158,14 @@ schematic only; both layouts are therefore checked twice (about 30 s each).
 - The block benches at three corners, for design work: `make blocks`
 - The controller's bench and reset test: `make ctrl-tb`; its OpenROAD run: `make ctrl-flow`
 - The yield in both ranges at every corner, outside CI: `make yield-all`
-- The datasheet's curves from the last `signoff run`: `make plots`
+- The project's rows at slow and fast: `make corners`; the efficiency at 2-40 uA, typical and
+  fast, on transistors: `make eff-curve`; the model's efficiency beside the transistors':
+  `make model-eff` (all outside CI, `benches/corners.toml`)
+- The datasheet's curves from the last `signoff run` and `make eff-curve`: `make plots`
 - The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
 - The crossings, outside CI: `make crossings` (`docs/crossings.md`)
 
-`.ci/run` installs what the project uses, builds everything from source (`make`), runs
+`.ci/run` installs what the project uses (`tools/setup.sh`), builds everything from source (`make`), runs
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 

@@ -6,7 +6,18 @@ near-threshold logic from a harvested 1.08-1.32 V rail and holds 0.45 V (gain 1/
 14 pF flying capacitors and an 805 pF output capacitor pumps one charge packet for each clock
 cycle in which a clocked comparator finds the divided output below a 0.30 V reference. Between
 pumps the stage rests in its second phase, and only the comparator, the divider and the
-controller's grant path draw power.
+controller draw power.
+
+## Light-load sampling
+
+The controller drives the comparator's clock. While the load needs a pump every few cycles,
+every cycle is sampled. After eight `above` decisions in a row the controller holds the
+comparator's clock high, and so the comparator in reset with its latch holding `above`, for
+three cycles of every four. The first `below` that a sample finds returns to every cycle at
+once. The longest run of `above` at 40 uA is six cycles (reg, fast, 0.45 V), so full load is
+always sampled every cycle; at lighter loads three skipped cycles hide at most 3 I T / COUT of
+droop (7 mV at 20 uA). The clock is held only in whole low phases of CLK: the skip is latched while CLK is
+high. `reg` prints the comparator's decisions per microsecond.
 
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
@@ -23,7 +34,7 @@ says model or schematic. Offsets are untrimmed.
 | CLK | input | 0/VIN, 10 MHz | clock; the comparator samples at its falling edge |
 | RST_N | input | 0/VIN | active-low reset; the stage parks in its second phase |
 | RANGE | input | static 0/VIN | 0: gain 1/2, 0.45 V; 1: gain 2/3, 0.60 V |
-| PGOOD | output | 0/VIN | high at the first `above` decision after reset, low after 32 `below` decisions in a row |
+| PGOOD | output | 0/VIN | high at the first `above` decision after reset, low after 8 `below` decisions in a row (the longest run in regulation at 40 uA is 3) |
 
 ## Operating conditions
 

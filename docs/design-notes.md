@@ -52,11 +52,17 @@ sign-off corners; the row `nonoverlap` now holds 1-5 ns at 0 C and 85 C at every
 
 A PMOS-input StrongARM latch with a current-limited tail, so the 24u/0.67u pair runs in
 moderate inversion and amplifies the input before the NMOS latch fires, and a NOR SR latch
-that holds BELOW for the cycle. The VREF input reaches its gate through 20 units of the
-divider's rhigh, 5.07 pF and a copy of the divider's mux gate, so the pair's kick leaves the
-same mean on both gates. The offset bench (`benches/comp.sp`) takes the offset as the mean over
-a clock period of the two gates' difference at the decision, the figure that a closed-loop
-bench of the comparator and divider reproduces.
+that holds BELOW for the cycle. The tail is fed through two crossed PMOS stacks gated by OP and
+ON: once the winning output passes about VIN - |Vtp| the feed stops, so the tail, the pair's
+sources and that output end 0.25-0.33 V below VIN and the pair's channel is not refilled every
+cycle. That takes the energy a decision from 0.355 to 0.148 pJ at typical (0.083-0.375 pJ over
+the corners, `blk_comp_delay`), with the decision at 1 mV in 8.8 ns at slow. The stacks are
+crossed so that OP and ON see equal loads; a single stack left 0.5 mV of offset. Held in reset
+(CMPCLK high) it draws 2-13 nA and keeps BELOW. The VREF input reaches its gate through 20
+units of the divider's rhigh, 5.07 pF and a copy of the divider's mux gate, so the pair's kick
+leaves the same mean on both gates. The offset bench (`benches/comp.sp`) takes the offset as
+the mean over a clock period of the two gates' difference at the decision; its ramp runs from
++32 to -128 mV at FB, fine (0.5 mV a cycle) only within +/-8 mV, so a tap fault still flips it.
 
 ## ds_divider
 
@@ -74,24 +80,36 @@ VOUT within 0.6% of the setpoint.
 ## ds_ctrl
 
 The grant path: a two-flop reset synchroniser, grant = below AND run, and the kit's clock gate
-sg13g2_lgcp_1, whose latch is open while CLK is low. `make ctrl` maps `rtl/ds_ctrl.sv` onto
-sg13g2_stdcell with Yosys and builds the same RTL with Verilator for the `main` bench.
+sg13g2_lgcp_1, whose latch is open while CLK is low. The synchroniser's clock is CLK OR run, so
+it stops once the controller runs. `make ctrl` maps `rtl/ds_ctrl.sv` onto sg13g2_stdcell with
+Yosys and builds the same RTL with Verilator for the co-simulated benches.
 
-PGOOD rises at the first `above` decision after reset and falls at the 32nd `below` in a row.
-Its five-bit run counter and the flag sit behind a second sg13g2_lgcp_1, enabled by `below`, a
-non-zero count or PGOOD low, so with PGOOD high an idle cycle clocks only the grant gate. The
-flag's flops reset on RST_N directly; their gate stays shut until `run` rises, so the release
-never meets a clock edge. Nothing in the flag's logic reaches the grant. In the model's
-controller run at typical the gate-level block takes 0.97 uW idle and 0.58 pJ for a pump (the
-grant, the count and the clearing cycle after it).
+Two ripple counters hold the decision history, so only their first stage is clocked every
+cycle. The `above` counter counts CLK rising edges while BELOW is low (a skipped cycle holds
+`above`) and is held clear while BELOW is high; its fourth stage sets at the eighth edge and
+stays, and from then on the comparator is skipped unless the two low stages read 3: three
+cycles skipped, one sampled. The skip is latched while CLK is high (sg13g2_dlhq_1) and ORed
+with CLK, so CMPCLK either falls with CLK or stays high for the whole low phase. The `below`
+counter counts GCLK pulses and is held clear from the first edge of an `above` run; its fourth
+stage clears PGOOD at the eighth `below` in a row. PGOOD is `started` (set at the first
+`above` after reset) AND NOT that stage, which cannot glitch low. ABOVE_RUN and PG_RUN (8 each)
+come from the longest runs at 40 uA: 6 `above` at fast (reg, 0.45 V) and 3 `below` at slow
+(main, 0.60 V). The block has 474 transistors and draws 1.94 uW idle and 2.45 uW while it
+samples every cycle at typical (`model/decks/ctrl.sp`); a first version with a four-flop state
+code had 376 but drew 2.94 uW while sampling every cycle (`docs/failures.md`).
 
 `tests/ctrl/` holds the self-checking bench (`ctrl_tb.sv` around the reference model
-`ctrl_model.sv`: reset, a first `above`, a first `below`, 31 and 32 `below` in a row, reset in
-the middle of a count and of a grant, then 4000 random cycles from seed 20251) and the Icarus
-reset test (`ctrl_reset_tb.sv`: every input unknown, reset with the clock running, outputs
+`ctrl_model.sv`: reset, a first `above`, a first `below`, PG_RUN - 1 and PG_RUN `below` in a
+row, reset in the middle of a count and of a grant, the sparse pattern and its end, CMPCLK's
+high and low times, then random cycles from a fixed seed) and the Icarus reset test (`ctrl_reset_tb.sv`: every input unknown, reset with the clock running, outputs
 counted unknown on the RTL and on the Yosys gate netlist with the kit's cell models).
 `flow/ctrl/` takes the RTL through the kit's stock OpenROAD flow (94 x 94 um die, CORNERS =
 slow fast, 5% derate, 10 MHz) and reads the slacks with OpenSTA, one corner loaded at a time.
+Its synthesis step runs under a 300 s time-out and is rerun once after one, since Yosys and
+its ABC child once deadlocked. The setup slack reads 0 at both corners: the timer counts the
+two latches' time borrowing, which uses under 1 ns of the half cycle each has. The ripple
+counters' later stages are clocked by the stage before, which the timer does not follow; each
+needs only its own clock-to-output within a cycle.
 Its violation count adds the router's DRC report, the antenna violations after routing and
 the kit's KLayout DRC deck run on the final GDS without the chip-level density and coverage
 rules, which apply to a finished chip after fill (15 items in the first run, all of those
@@ -106,7 +124,13 @@ from the sign-off's header and netlist: the stage's packets from the parked stat
 included), the capacitance at VOUT, the divider's ratio with 40 mismatch samples, the
 comparator's offset with 10 samples (`benches/comp.sp`), its energy and decision time
 (`benches/blk_comp_delay.sp`), its noise (`model/decks/noise.sp`) and the controller's power
-(`model/decks/ctrl.sp`). The samples load the header's `_mismatch` sections with seeds from
+(`model/decks/ctrl.sp`: idle while skipping, sampling every cycle, and a pump's extra), and
+what the bench's load draws (`model/decks/load.sp`: the sink's copy of its reference and the
+inverter chain). The model carries the controller's sampling rule. The samples load the header's `_mismatch` sections with seeds from
 1001, since a command bench's header holds the nominal ones; the bench stops when every sample
-gives the same figure. The agreement run is `benches/reg.sp` at 20 uA for 3.3 us, with its mean
-taken over whole pump cycles from 0.4 us.
+gives the same figure. The agreement run is `benches/reg.sp` at 20 uA for 3.3 us with the RTL
+controller, with its mean taken over whole pump cycles from 0.4 us. `model/bench.py eff`
+(`make model-eff`) puts the model's efficiency at 20 uA beside the reg bench's with the
+gate-level controller. The model's efficiency read 3-5 points below the signed-off design's:
+a meter on each block's supply (reg at typical, 0.45 V, 20 uA) matched the model's energies
+within 1.3 uW, and most of the gap was the bench's sink, which drew 22.3 uA for 20 uA.

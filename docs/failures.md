@@ -327,3 +327,21 @@ Each design failure met on the way, with its cause and fix, by block.
   cycle at typical, 4.31 uW at fast. Part of the cost is new to the IP: the comparator's clock
   is now driven inside ds_ctrl (about 0.5 uW at typical when every cycle is sampled), where the
   CLK pin drove it before. The size and the idle power stay in `signoff/pending`.
+- **A COUT of low leakage made every simulation three times as long.** A thin-oxide PMOS in
+  inversion (gate on VSS, well on VOUT) leaks a third of the NMOS gate's current (18.6 against
+  62 pA/um2 at ff, 85 C, 0.60 V), but the kit's PMOS threshold rises with finger width (67 um
+  fingers gave 3.2 fF/um2 at ss, 0.45 V), so it needs 22 um fingers. With a thick-oxide PMOS
+  in depletion filling each unit, a trial met 0.82 uA and 33.4 mV of ripple at fast, 40 uA,
+  but its drawn array extracted to about 600 devices against 48, and a converter run took
+  about three times as long. An all-PMOS COUT gave too little capacitance (37.3 mV), and a
+  thin-oxide depletion filler, extracted one instance a finger, stalled ngspice at slow. Not
+  kept: the NMOS array stays, listed as `cout_leakage`.
+- **Synthesis in the OpenROAD flow hung once.** Yosys and its ABC child each waited on the
+  other's pipe at 0% CPU in the flow's first ABC call (clean-clone CI of the signed-off
+  commit), and signoff's time-out voided the flow's rows. Fix: synthesis is a make step of
+  its own under a 300 s time-out, killed with its process group and rerun once from an empty
+  tree, with a line in the flow's log; a second time-out fails the bench.
+- **The exact sink slowed runs fourfold.** The servo that holds the sink's reference drain at
+  VOUT had a pole of a few ps; reg at 1 uA ran more than four times as long for 2.3 us, and
+  with 10 pF on NREF the start-up runs still did. Fix: 100 pF on NREF (a 2 ns pole at 40 uA):
+  2.5 us of start-up in 56 s against 68 s with the old mirror.
