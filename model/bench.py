@@ -107,7 +107,7 @@ def converter_mean(vset, iload):
     """Mean output of the whole converter on transistors over whole pump cycles."""
     # the RTL controller through d_cosim: the mean output does not depend on its supply current
     spice.run("converter", os.path.join(BENCHES, "reg.sp"),
-              {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "3.3u", "ctrl_gates": 0}, [])
+              {"vset": vset, "iload": iload, "tstep": "1n", "tstop": "6.3u", "ctrl_gates": 0}, [])
     d = dsmeas.load_wrdata(os.path.join(spice.env("SIGNOFF_DIR"), "runs", "converter",
                                         "wave.dat"))
     t, vout = d["time"], d["vo"]

@@ -42,66 +42,64 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: SIGNOFF PASS for all three configurations.** Every row of the specification is built
-and met; the stretch efficiency row is missed (50.9% at typical against 60%) and the stretch
-yield row is met (100%). `signoff/pending` holds three figures that stay open: the
-comparator's energy and its kick on FB against their budgets, and CI's time (see below). The
-datasheet is `docs/datasheet.md`, with its curves drawn from the same run.
+**Status: not signed off.** The clean-clone `.ci/run` of commit 6a053bd (2026-12-24, empty
+HOME) ended SIGNOFF FAIL for `signoff/dasher_step.toml`, for three runs that gave no figure and
+one locked row that is missed:
+- `quiescent` at typical, 0.60 V, and `reg` at typical, 5 uA, 0.45 V, both with the gate-level
+  controller, stopped with "timestep too small" at 8.75 us and 5.65 us (the non-convergence of
+  `docs/failures.md`, back with the new controller and comparator); listed as
+  `convergence_gates`;
+- the model's converter run at fast, 0.45 V held two pumps in 3.3 us now that 20 uA is sampled
+  sparsely; the final commit runs it for 6.3 us;
+- `efficiency` at fast, 20 uA, 0.60 V reads 39.39% against 40% (0.45 V: 40.71%); listed.
 
-The table below is the sign-off run of the clean-clone `.ci/run` of commit 8c101f9
-(2026-12-23, finished 17:40 UTC, exit 0), copied from its `build/signoff/dasher_step/spec/table.md`.
-ds_power_stage and ds_drivers are drawn, so every whole-converter figure (mean output, ripple,
-efficiency, quiescent, load step, start-up, main, the model's agreement run) simulates their
-**extracted** netlists (capacitance only) with the other blocks as **schematic** transistors
-with junction areas and estimated wire loads; signoff's status says "met on the schematic" for
-such a mixed run. The comparator and divider rows are schematic-only, as those blocks stay
-schematic.
+Every other locked row is met. The project's rows at typical are met except `efficiency_5ua`
+(37.53% at 0.60 V against 40%; 0.45 V gave no figure), and the overhead targets are missed:
+efficiency at 20 uA 40.71 / 39.39% at fast against 46% and 52.68% at typical, 0.45 V against
+56%; quiescent 3.55 uW at typical, 0.45 V against 3.5 uW. The table below is that run's
+`build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers are drawn, so the
+whole-converter rows simulate their **extracted** netlists with the other blocks at
+**schematic** transistor level ("met on the schematic" is signoff's word for such a mixed run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 10.139 | mV | slow iload=4e-05 vset=0.45 | 0.83525 | 10.139 | met on the schematic |
-| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 29.152 | mV | fast iload=4e-05 vset=0.45 | 15.595 | 29.152 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 41.16 | % | fast iload=2e-05 vset=0.45 | 41.16 | 57.103 | met on the schematic |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 6.513 | uW | typical vset=0.6 | 5.2617 | 6.513 | met on the schematic |
-| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 33.487 | mV | fast vset=0.45 | 10.702 | 33.487 | met on the schematic |
-| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0 | us | typical vset=0.45 | 0 | 0 | met on the schematic |
-| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 4.2573 | us | slow vset=0.6 | 2.3573 | 4.2573 | met on the schematic |
-| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | -2.7867 | mV | slow, 3sigma of 40 samples | -2.7867 | 2.1644 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 3.6832 | mV | typical vset=0.45 | 2.466 | 3.6832 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.3127 | mV | slow vset=0.45 | 0.89518 | 8.3127 | met on the schematic |
-| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 | 1.6923 | mV | fast vset=0.45 | 0.11036 | 1.6923 | met on the schematic |
+| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.4019 | mV | slow iload=4e-05 vset=0.45 | 0.26558 | 9.4019 | met on the schematic |
+| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.921 | mV | fast iload=4e-05 vset=0.45 | 15.489 | 34.921 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 39.393 | % | fast iload=2e-05 vset=0.6 | 39.393 | 58.284 | missed on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 |  | uW |  |  |  | not measured |
+| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.32 | mV | slow vset=0.45 | 7.447 | 26.32 | met on the schematic |
+| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51776 | us | slow vset=0.45 | 0 | 0.51776 | met on the schematic |
+| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6592 | us | slow vset=0.6 | 2.1617 | 3.6592 | met on the schematic |
+| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | 2.4999 | mV | slow, 3sigma of 40 samples | -2.2651 | 2.4999 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 5.3649 | mV | typical vset=0.45 | 1.3832 | 5.3649 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.1359 | mV | slow vset=0.45 | 0.82488 | 8.1359 | met on the schematic |
+| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 |  | mV |  |  |  | not measured |
 | Controller self-checking bench around its reference model: failed checks | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | count | typical | 0 | 0 | met |
-| Controller worst setup slack at the slow corner with a 5% derate | at least 0 | 9.3894 | ns | typical | 9.3894 | 9.3894 | met |
-| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.4584 | ns | typical | 0.4584 | 0.4584 | met |
-| Controller worst setup slack at the fast corner with a 5% derate | at least 0 | 9.7559 | ns | typical | 9.7559 | 9.7559 | met |
-| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1594 | ns | typical | 0.1594 | 0.1594 | met |
+| Controller worst setup slack at the slow corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
+| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.3189 | ns | typical | 0.3189 | 0.3189 | met |
+| Controller worst setup slack at the fast corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
+| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1027 | ns | typical | 0.1027 | 0.1027 | met |
 | Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 | 100 | % | slow vset=0.45 | 100 | 100 | met on the schematic (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 50.886 | % | typical iload=2e-05 vset=0.45 | 50.886 | 50.886 | missed on the schematic (stretch) |
-| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 6.6973 | mV | fast vset=0.6, 3sigma of 40 samples | -5.2728 | 6.6973 | met on the schematic |
-| Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.7589 | mV | fast vset=0.45, 3sigma of 40 samples | -1.2155 | 1.7589 | met on the schematic |
-| Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 3.329 | mV | fast vset=0.6, 3sigma of 40 samples | -2.5568 | 3.329 | met on the schematic |
-| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.3236 | ns | fast temp=0 | 1.3236 | 3.109 | met on the schematic |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.681 | % | typical iload=2e-05 vset=0.45 | 52.681 | 52.681 | missed on the schematic (stretch) |
+| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.1398 | mV | typical vset=0.6, 3sigma of 40 samples | -4.244 | 5.1398 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.2828 | mV | typical vset=0.45, 3sigma of 40 samples | -1.1168 | 1.2828 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 2.5803 | mV | typical vset=0.6, 3sigma of 40 samples | -2.3956 | 2.5803 | met on the schematic |
+| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.6749 | ns | typical temp=0 | 1.6749 | 2.1088 | met on the schematic |
+| Efficiency at 5 uA, all input power counted, gate-level controller (extracted core) | at least 40 |  | % |  |  |  | not measured |
+| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 39.393 | % | fast iload=2e-05 vset=0.6 | 39.393 | 40.706 | missed on the schematic |
+| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.681 | % | typical iload=2e-05 vset=0.45 | 52.681 | 52.681 | missed on the schematic |
+| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 |  | uW |  |  |  | not measured |
 
-The drawn blocks' own configurations in the same run: `signoff/ds_power_stage.toml` ends in
-SIGNOFF PASS (DRC zero, LVS match, `pump_current` 77.5 uA at slow against 48 uA) and
-`signoff/ds_drivers.toml` ends in SIGNOFF PASS (DRC zero, LVS match, `ground_lead` 0.64-1.29 ns against
-0.25 ns, the layout fault caught by LVS). `signoff/dasher_step.toml` catches its three planted
-faults: `divider_mux_gate` (row `divider_ratio_045`), `divider_tap_unit` (the 0.60 V tap one
-unit high, row `divider_ratio_060`) and `ctrl_pgood_count` (PGOOD falls at the 31st `below`,
-row `ctrl_bench`).
-
-The `model` bench prints the block figures at every corner and range (same run): the pumping
-stage's output impedance 801-887 ohm (0.45 V) and 1422-1921 ohm (0.60 V), 791-884 pF at VOUT,
-comparator 0.214-0.572 pJ a decision, drivers 0.40-0.91 pJ a pump, controller 0.64-2.47 uW
-idle and 0.44-0.83 pJ a pump, divider 0.14-0.38 uA. The comparator's noise, 0.91-1.26 mV rms at
-VOUT, is an estimate from `.noise`. Offsets are untrimmed.
-
-Efficiency comes from energy meters in the benches (`benches/converter.inc`): a behavioural
-current source of 1e12 times the power into 1 F, which the simulator integrates with the
-circuit's own method, so the figure does not move with the time step. The crossings outside
-the three corners are recorded in `docs/crossings.md` (made before PGOOD's logic was added).
+The sink of the whole-converter benches now draws its labelled current (`model/decks/load.sp`:
+0.992-0.998 of the reference); the signed-off design's figures were taken at 7-35% more load,
+which had lifted its efficiency (`doc/design_review.rst`, E1). The `model` bench (same run)
+gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at typical, against 0.355 pJ before),
+the controller 1.4-3.6 uW idle, and the model's efficiency at 20 uA beside the reg bench's:
+51.64 against 52.68% at typical, 0.45 V, and 38.68 against 39.39% at fast, 0.60 V. Offsets are
+untrimmed. `reg` prints the comparator's decisions per microsecond: 10 at 40 uA, 7.3-9.4 at
+20 uA at fast, 3.8 at 1 uA at typical.
 
 ## Sign-off
 
@@ -169,15 +167,13 @@ matplotlib, gdstk), as `.ci/run` does.
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 3506 s (58.4 min) for the clean-clone `.ci/run` above on this machine's 8 cores. CI
-prints the CPU time of each step: 28 s for `make`, 26,072 s for `signoff/dasher_step.toml`,
-223 s and 84 s for the drawn blocks, 26,407 s in all. That is more than twice the 12,000
-core-seconds aimed at, and about 220 minutes on a 2-core machine, over CI's 120. The
-whole-converter benches take 20,544 core-seconds of it (reg 12,126, start-up 5,172, step 2,396,
-quiescent 850). PGOOD's counter and flag raised the controller from about 100 to 438
-transistors, more than the rest of the converter's, and every transistor-level converter run
-pays for them at each time step (reg at fast, 0.45 V, 20 uA: 562 s against 210 s of CPU for
-about the same 35,000 steps). This stands open in `signoff/pending` as `ci_time`.
+CI time: 2688 s (44.8 min) for the clean-clone `.ci/run` of 6a053bd on this machine's 8 cores,
+exit 1 (SIGNOFF FAIL above). CI prints the CPU time of each step: 26 s for `make`, 16,097 s for
+`signoff/dasher_step.toml` (counted although it failed), 195 s and 79 s for the drawn blocks,
+16,397 s in all, against 26,407 s for the signed-off design. That is still over the 12,000
+core-seconds aimed at (about 137 minutes on a 2-core machine, over CI's 120): the eight
+converter runs with the gate-level controller take about 600 s each against about 180 s with
+the RTL one. This stands open in `signoff/pending` as `ci_time`.
 
 ## Layout of the repository
 

@@ -51,57 +51,44 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit 8c101f9 (2026-12-23, exit 0, SIGNOFF PASS). "Extracted" is
-the drawn power stage and drivers with the other blocks at transistor level; "schematic" is a
-block bench on schematic transistors; "model" is `model/` on that corner's block runs. Each
-range is given as 0.45 V / 0.60 V where the two differ.
+Clean-clone `.ci/run` of commit 6a053bd (2026-12-24, exit 1, SIGNOFF FAIL: see the README).
+"Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
+"schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
+block runs. The project's rows ran at typical only. Each range is given as 0.45 V / 0.60 V
+where the two differ; a blank is a figure that run did not give.
 
-| parameter | condition | min | typ | max | unit | source |
-|---|---|---|---|---|---|---|
-| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us | | 3.7 / 2.3 (20 uA) | 10.1 | mV | extracted, row `mean_output` |
-| output ripple, peak to peak | 40 uA | 15.6 | 22.9 / 21.9 | 29.2 | mV | extracted, row `ripple` |
-| efficiency | 20 uA, all input power | 41.2 | 50.9 / 52.6 | 57.1 | % | extracted, row `efficiency` |
-| quiescent input power | sink off, chain idle, typical | | 5.26 / 6.51 | | uW | extracted, row `quiescent` |
-| undershoot | 1 to 40 uA in 10 ns | 10.7 | | 33.5 | mV | extracted, row `undershoot` |
-| recovery into +/- 25 mV | same step | | 0 | 0 | us | extracted, row `recovery` |
-| start-up into +/- 25 mV | 1.08 V ramp, 40 uA | 2.36 | | 4.26 | us | extracted, row `startup` |
-| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.79 | | 2.16 | mV | schematic, row `comparator_offset` |
-| comparator offset at VOUT, mean +/- 3 sigma | every corner, 40 samples | -5.27 | | 6.70 | mV | schematic, row `comp_offset_vout` |
-| divider ratio error at VOUT, mean +/- 3 sigma | every corner, 40 samples | -1.22 / -2.56 | | 1.76 / 3.33 | mV | schematic, rows `divider_ratio_045`, `divider_ratio_060` |
-| non-overlap at the switch gates | 0 C and 85 C | 1.32 | | 3.11 | ns | extracted, row `nonoverlap` |
-| mean output error, RTL controller in the loop | 20 uA, every corner | 0.90 | | 8.31 | mV | extracted, row `main_every_corner` |
-| model against transistors, mean output | 20 uA | 0.11 | | 1.69 | mV | model and extracted, row `model_agreement` |
-| regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | | 100 | | % | model, row `yield_model` |
-| output impedance of the pumping stage | 10 MHz | 801 / 1422 | 880 / 1562 | 887 / 1921 | ohm | model bench |
-| capacitance at VOUT, stage parked | | 791 / 804 | 836 / 845 | 880 / 884 | pF | model bench |
-| comparator energy a decision | 1 mV overdrive | 0.214 | 0.355 | 0.572 | pJ | model bench (`blk_comp_delay`) |
-| comparator noise at VOUT (estimate) | `.noise`, 1 kHz to 1/(2 t_decision) | 912 / 1207 | | 950 / 1259 | uV rms | model bench |
-| drivers and non-overlap energy a pump | | 0.40 / 0.52 | 0.52 / 0.67 | 0.73 / 0.91 | pJ | model bench |
-| controller power, idle | PGOOD high | 0.64 | 0.97 | 2.47 | uW | model bench |
-| controller energy a pump | grant, count, clearing cycle | 0.44 | 0.58 | 0.83 | pJ | model bench |
-| divider current from VOUT | | 0.14 / 0.19 | 0.19 / 0.25 | 0.28 / 0.38 | uA | model bench |
-| controller setup / hold slack | 10 MHz, 5% derate, slow | | 9.39 / 0.458 | | ns | OpenROAD run, rows `ctrl_setup_slow`, `ctrl_hold_slow` |
-| controller setup / hold slack | 10 MHz, 5% derate, fast | | 9.76 / 0.159 | | ns | OpenROAD run, rows `ctrl_setup_fast`, `ctrl_hold_fast` |
-
-The typical column is the typical corner where a row holds every corner. Where a row gives one
-corner only (quiescent, comparator offset, yield), that figure stands in its column. The
-comparator's energy and the controller's figures do not depend on the range.
+| parameter | condition | min | max | unit | source |
+|---|---|---|---|---|---|
+| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.27 | 9.40 | mV | extracted, row `mean_output` |
+| output ripple, peak to peak | 40 uA, every corner | 15.5 | 34.9 | mV | extracted, row `ripple` |
+| efficiency | 20 uA, all input power, every corner | 39.39 (fast, 0.60 V) | 58.28 | % | extracted, row `efficiency` (missed at fast, 0.60 V) |
+| efficiency | 20 uA, typical, 0.45 V | 52.68 | | % | extracted |
+| efficiency | 5 uA, typical | 37.53 (0.60 V) | | % | extracted, row `efficiency_5ua` (0.45 V gave no figure) |
+| quiescent input power | sink off, chain idle, typical | 3.55 (0.45 V) | | uW | extracted, row `quiescent` (0.60 V gave no figure) |
+| undershoot | 1 to 40 uA in 10 ns, every corner | 7.4 | 26.3 | mV | extracted, row `undershoot` |
+| recovery into +/- 25 mV | same step | 0 | 0.52 | us | extracted, row `recovery` |
+| start-up into +/- 25 mV | 1.08 V ramp, 40 uA | 2.16 | 3.66 | us | extracted, row `startup` |
+| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.27 | 2.50 | mV | schematic, row `comparator_offset` |
+| comparator offset at VOUT, mean +/- 3 sigma | typical, 40 samples | -4.24 | 5.14 | mV | schematic, row `comp_offset_vout` |
+| divider ratio error at VOUT, mean +/- 3 sigma | typical, 40 samples | -1.12 / -2.40 | 1.28 / 2.58 | mV | schematic, rows `divider_ratio_045`, `divider_ratio_060` |
+| non-overlap at the switch gates | typical, 0 C and 85 C | 1.67 | 2.11 | ns | extracted, row `nonoverlap` |
+| mean output error, RTL controller in the loop | 20 uA, every corner | 0.82 | 8.14 | mV | extracted, row `main_every_corner` |
+| regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | 100 | | % | model, row `yield_model` |
+| comparator energy a decision | 1 mV overdrive, slow / typical / fast | 0.083 | 0.375 | pJ | model bench (`blk_comp_delay`), 0.148 at typical |
+| controller power, idle | skipping, slow / typical / fast | 1.44 | 3.57 | uW | model bench, 1.94 at typical |
+| controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.319 | | ns | OpenROAD run (setup: the latches' time borrowing) |
+| controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.103 | | ns | OpenROAD run |
 
 ## Curves
 
-The curves are drawn by `tools/plots.py` (`make plots`) from the same sign-off run: the rows'
-figures in `spec/values.csv`, the start-up and load-step waveforms of the runs, and the model's
-parameter tables.
+The curves below are those of the signed-off design (run of 8c101f9) and are not yet redrawn
+for this one: `make eff-curve` (efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, with the
+gate-level controller) and `make plots` have not been run on it. They stand in
+`signoff/pending` as `datasheet_curves`.
 
 ![Mean output error against load](mean_output.png)
 
 ![Efficiency against load](efficiency.png)
-
-The efficiency lines are the model's, from the block runs at each corner; the dots are the
-extracted core at 20 uA. The model counts the stage's input charge, the drivers, the
-comparator, the controller, the static input current, and the divider and leakage currents
-drawn from VOUT. At typical it reads 4.3 points (0.45 V) and 3.2 points (0.60 V) below the
-extracted core, a gap not yet explained.
 
 ![Start-up at 40 uA](startup.png)
 
@@ -118,7 +105,7 @@ from the parked state at VOUT held 10 mV either side of the setpoint, its two ph
 times, the capacitance at VOUT, the divider's ratio and the comparator's offset, energy and noise,
 and the controller's power. `model/bench.py` makes every block run at the sign-off corner and
 range, with its own mismatch samples (10 comparator offsets, 40 divider ratios, seeds from 1001),
-and runs the whole converter at 20 uA for 3.3 us to compare the mean output over whole pump
+and runs the whole converter at 20 uA for 6.3 us to compare the mean output over whole pump
 cycles. The comparator's noise is an estimate: the integrated input-referred `.noise` of the
 comparator at its balanced point with CLK at mid-rail, from 1 kHz to half the inverse of its
 decision time. The yield draws offsets and ratios from the block runs' spreads and comparator
@@ -131,13 +118,7 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 ## Open items
 
-These figures stand in `signoff/pending` with their reasons:
-- The comparator takes 0.21-0.57 pJ a decision against its 0.15 pJ budget, the price of the
-  24u/0.67u input pair that holds the offset rows.
-- Each decision kicks FB by 14-22 mV peak to peak against a 0.5 mV budget. The kick is alike on
-  both inputs, and what is left at the decision is in the offset rows, which are met.
-- The CI run takes 26,407 core-seconds against the 12,000 aimed at, since PGOOD's logic makes
-  every transistor-level converter run about 2.7 times as long.
-
-The stretch row for efficiency at typical, 0.45 V, 20 uA is missed (50.9% against 60%). The
-model's efficiency reads below the extracted core's and is not yet explained.
+`signoff/pending` lists every figure that is not met, with its reason. In short: the
+efficiency at fast, 20 uA, 0.60 V (39.39% against 40%), the overhead targets, efficiency at
+5 uA, two runs with the gate-level controller that did not converge, COUT's leakage (3.4 uA at
+ff, 85 C, 0.60 V), the controller's size and idle power, the divider's kickback, and CI's time.

@@ -128,7 +128,7 @@ comparator's offset with 10 samples (`benches/comp.sp`), its energy and decision
 what the bench's load draws (`model/decks/load.sp`: the sink's copy of its reference and the
 inverter chain). The model carries the controller's sampling rule. The samples load the header's `_mismatch` sections with seeds from
 1001, since a command bench's header holds the nominal ones; the bench stops when every sample
-gives the same figure. The agreement run is `benches/reg.sp` at 20 uA for 3.3 us with the RTL
+gives the same figure. The agreement run is `benches/reg.sp` at 20 uA for 6.3 us with the RTL
 controller, with its mean taken over whole pump cycles from 0.4 us. `model/bench.py eff`
 (`make model-eff`) puts the model's efficiency at 20 uA beside the reg bench's with the
 gate-level controller. The model's efficiency read 3-5 points below the signed-off design's:

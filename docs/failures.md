@@ -345,3 +345,7 @@ Each design failure met on the way, with its cause and fix, by block.
   VOUT had a pole of a few ps; reg at 1 uA ran more than four times as long for 2.3 us, and
   with 10 pF on NREF the start-up runs still did. Fix: 100 pF on NREF (a 2 ns pole at 40 uA):
   2.5 us of start-up in 56 s against 68 s with the old mirror.
+- **The model's agreement run held too few pumps at fast.** With the comparator sampled
+  sparsely at 20 uA, the 3.3 us converter run at fast, 0.45 V held two pumps after 0.4 us,
+  fewer than two whole cycles, and the model bench stopped (clean-clone CI of 6a053bd). Fix:
+  6.3 us.
