@@ -48,9 +48,11 @@ one locked row that is missed:
 - `quiescent` at typical, 0.60 V, and `reg` at typical, 5 uA, 0.45 V, both with the gate-level
   controller, stopped with "timestep too small" at 8.75 us and 5.65 us (the non-convergence of
   `docs/failures.md`, back with the new controller and comparator); listed as
-  `convergence_gates`;
+  `convergence_gates` and, for the locked row, `quiescent` (the 0.60 V case rerun alone without
+  KLU ran through at 4.83 uW);
 - the model's converter run at fast, 0.45 V held two pumps in 3.3 us now that 20 uA is sampled
-  sparsely; the final commit runs it for 6.3 us;
+  sparsely; the final commit runs it for 6.3 us (rerun alone at fast, 0.45 V: 4 cycles,
+  agree_mv 1.30 mV);
 - `efficiency` at fast, 20 uA, 0.60 V reads 39.39% against 40% (0.45 V: 40.71%); listed.
 
 Every other locked row is met. The project's rows at typical are met except `efficiency_5ua`

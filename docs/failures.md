@@ -349,3 +349,8 @@ Each design failure met on the way, with its cause and fix, by block.
   sparsely at 20 uA, the 3.3 us converter run at fast, 0.45 V held two pumps after 0.4 us,
   fewer than two whole cycles, and the model bench stopped (clean-clone CI of 6a053bd). Fix:
   6.3 us.
+- **Two runs with the gate-level controller stopped again.** Clean-clone CI of 6a053bd:
+  quiescent at typical, 0.60 V at 8.75 us and reg at typical, 5 uA, 0.45 V at 5.65 us, "timestep
+  too small, trouble with node vin", as in the first converter's non-convergence. The quiescent
+  case rerun alone without KLU runs through (4.83 uW); gmin 1e-15 with abstol 1e-13 stops at
+  the same instant. Open: listed as `convergence_gates` until a whole CI run shows a cure.
