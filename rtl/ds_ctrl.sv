@@ -40,74 +40,42 @@ module ds_ctrl (
   );
 
   // above run
-  // A ripple counter of the rising edges of clk since the last `below`, held clear while
-  // `below` is; a skipped cycle holds `above` and so counts. Only a0 is clocked every cycle,
-  // a1 every second, a2 every fourth; a3 sets at the eighth edge and stays, while a1, a0 go on
-  // counting the sparse loop. Each stage's output clocks the next one (a ripple counter), so
-  // the lint's rule against a net that is both data and clock is off here.
-  /* verilator lint_off SYNCASYNCNET */
-  logic a0, a1, a2, a3;
-  logic above_clr_n;
-  assign above_clr_n = run & !below;
-
-  always_ff @(posedge clk or negedge above_clr_n) begin
-    if (!above_clr_n) a0 <= 1'b0;
-    else              a0 <= !a0;
-  end
-  always_ff @(negedge a0 or negedge above_clr_n) begin
-    if (!above_clr_n) a1 <= 1'b0;
-    else              a1 <= !a1;
-  end
-  always_ff @(negedge a1 or negedge above_clr_n) begin
-    if (!above_clr_n) a2 <= 1'b0;
-    else              a2 <= !a2;
-  end
-  always_ff @(negedge a2 or negedge above_clr_n) begin
-    if (!above_clr_n) a3 <= 1'b0;
-    else              a3 <= 1'b1;
-  end
+  // The rising edges of clk since the last `below`, held clear while `below` is; a skipped
+  // cycle holds `above` and so counts. Only its first stage is clocked every cycle.
+  logic [3:0] above;
+  ds_run_counter u_above (
+      .clk  (clk),
+      .clr_n(run & !below),
+      .q    (above)
+  );
 
   // below run
-  // The same counter on gclk, one edge a grant, held clear from the first edge of an above run
-  // on, so it counts the `below` decisions in a row; b3 sets at the eighth. The clear falls at
-  // that edge, as the model's flag rises; a ripple of the above counter can release it for a
-  // moment, but gclk has no edge then.
-  logic b0, b1, b2, b3;
-  logic below_clr_n;
-  assign below_clr_n = run & !(a0 | a1 | a2 | a3);
-
-  always_ff @(posedge gclk or negedge below_clr_n) begin
-    if (!below_clr_n) b0 <= 1'b0;
-    else              b0 <= !b0;
-  end
-  always_ff @(negedge b0 or negedge below_clr_n) begin
-    if (!below_clr_n) b1 <= 1'b0;
-    else              b1 <= !b1;
-  end
-  always_ff @(negedge b1 or negedge below_clr_n) begin
-    if (!below_clr_n) b2 <= 1'b0;
-    else              b2 <= !b2;
-  end
-  always_ff @(negedge b2 or negedge below_clr_n) begin
-    if (!below_clr_n) b3 <= 1'b0;
-    else              b3 <= 1'b1;
-  end
+  // The gclk pulses (one a grant), held clear from the first edge of an above run on, so it
+  // counts the `below` decisions in a row. The clear falls at that edge, as the model's flag
+  // rises; a ripple of the above counter can release it for a moment, but gclk has no edge then.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [3:0] below_run;  // only the last stage is read; the others count
+  /* verilator lint_on UNUSEDSIGNAL */
+  ds_run_counter u_below (
+      .clk  (gclk),
+      .clr_n(run & (above == 4'd0)),
+      .q    (below_run)
+  );
 
   // power good
-  // started sets at the first edge of the first above run after reset. When b3 clears,
+  // started sets at the first edge of the first above run after reset. When below_run[3] clears,
   // started is already high or rises with it, so the AND never glitches low.
   logic started;
-  always_ff @(posedge a0 or negedge run) begin
+  always_ff @(posedge above[0] or negedge run) begin
     if (!run) started <= 1'b0;
     else      started <= 1'b1;
   end
-  /* verilator lint_on SYNCASYNCNET */
-  assign pgood = started & !b3;
+  assign pgood = started & !below_run[3];
 
   // comparator clock
-  // after eight `above`: skip, skip, skip, sample, skip, ... (sampled at a1, a0 = 1, 1)
+  // after eight `above`: skip, skip, skip, sample, skip, ... (sampled at above[1:0] = 3)
   logic skip;
-  assign skip = a3 & !(a1 & a0);
+  assign skip = above[3] & !(above[1] & above[0]);
 
   ds_cmpgate u_cmpgate (
       .clk   (clk),
@@ -118,6 +86,37 @@ module ds_ctrl (
 endmodule
 
 /* verilator lint_off DECLFILENAME */
+// ds_run_counter: a ripple counter of clk's rising edges, held clear while clr_n is low. Each
+// stage's output clocks the next, so q[0] is clocked every edge, q[1] every second, q[2] every
+// fourth; q[3] sets at the eighth edge and stays while q[1:0] go on counting. The lint's rule
+// against a net that is both data and clock is off for that reason.
+module ds_run_counter (
+    input  logic       clk,
+    input  logic       clr_n,
+    output logic [3:0] q
+);
+  /* verilator lint_off SYNCASYNCNET */
+  logic q0, q1, q2, q3;
+  always_ff @(posedge clk or negedge clr_n) begin
+    if (!clr_n) q0 <= 1'b0;
+    else        q0 <= !q0;
+  end
+  always_ff @(negedge q0 or negedge clr_n) begin
+    if (!clr_n) q1 <= 1'b0;
+    else        q1 <= !q1;
+  end
+  always_ff @(negedge q1 or negedge clr_n) begin
+    if (!clr_n) q2 <= 1'b0;
+    else        q2 <= !q2;
+  end
+  always_ff @(negedge q2 or negedge clr_n) begin
+    if (!clr_n) q3 <= 1'b0;
+    else        q3 <= 1'b1;
+  end
+  /* verilator lint_on SYNCASYNCNET */
+  assign q = {q3, q2, q1, q0};
+endmodule
+
 // ds_clkgate: latch-based clock gate, gclk = clk AND (en latched while clk is low).
 module ds_clkgate (
     input  logic clk,
