@@ -17,7 +17,7 @@ csup vinp 0 100p
 vsense vinp vin 0
 
 * clock, reset and the comparator's decision, each through 100 ohm
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vclk clks 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
 rrst rsts rst_n 100

@@ -17,7 +17,7 @@ CDEC vin 0 100p                      ; off-chip rail decoupling
 * reference, clock, reset, range
 VREFS vrefs 0 0.3
 RREF vrefs vref 10k
-VCLKS clks 0 pulse(0 {vrail} {tclk} 1n 1n 49n 100n)
+VCLKS clks 0 pulse(0 {vrail} {tclk} 0.2n 0.2n 49.8n 100n) ; a clock buffer's 0.2 ns edges
 RCLK clks clk 100
 VRSTS rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vrail})
 RRST rsts rst_n 100
@@ -33,11 +33,14 @@ RCHS chs chin 100
 XLOAD vout nref chin 0 ds_load
 
 * energy meters in pJ: the simulator integrates the input power at the pin and the load's
-* power with the circuit's own method, so the energies are those its charges carry
-BEIN 0 ein i={1e12*v(vin)*i(vsense)}
-CEIN ein 0 1
-BEOUT 0 eout i={1e12*v(vout)*(i(v.xload.vsnk) + i(v.xload.vchn))}
-CEOUT eout 0 1
+* power with the circuit's own method, so the energies are those its charges carry. The power
+* in watts charges 1 pF, so a volt is a picojoule; the matrix entries stay near the circuit's
+* own (a gain of 1e12 into 1 F put entries of 1e12 beside them, and runs with the gate-level
+* controller stopped with 'timestep too small' at a clock edge, docs/failures.md)
+BEIN 0 ein i={v(vin)*i(vsense)}
+CEIN ein 0 1p
+BEOUT 0 eout i={v(vout)*(i(v.xload.vsnk) + i(v.xload.vchn))}
+CEOUT eout 0 1p
 .ic v(ein)=0 v(eout)=0
 
 .control

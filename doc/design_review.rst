@@ -508,3 +508,18 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        extracts to few devices is found
      - trial runs of that COUT (``main`` at fast, 40 uA; its drawn stage DRC zero, LVS match)
      - open (listed ``cout_leakage``)
+   * - E4
+     - gate-level converter runs stopped with "timestep too small" 0.3-0.4 ns into a CLK rise
+       (two of ten in the CI run of 6a053bd, at least one in that of 77eccc8), so their rows
+       had no figure; the gate-level netlist had no wire loads, and the energy meters put
+       entries of 1e12 in the matrix
+     - high
+     - CLK's edges 0.2 ns in the benches (a clock buffer's), so the kit's flops switch within
+       the short steps after the edge's breakpoint; meters as power into 1 pF; wire estimates
+       on every net of the gate-level controller (``rtl/yosys_spice.py``); a 10 aF shunt on
+       every node
+     - the three decks that had stopped (reg at typical, 5 uA, both ranges; quiescent at
+       typical, 0.60 V) rerun with 0.2 ns edges; the ten gate-level runs of CI rerun with
+       ``signoff sim``; CI run
+     - closed
+

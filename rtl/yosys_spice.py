@@ -3,7 +3,9 @@
 
 Each cell instance lists its nets in the kit's own SPICE port order (read from the kit's
 sg13g2_stdcell.spice), with VDD and VSS of every cell on the supply ports. The kit cells'
-.subckt definitions are not copied: signoff supplies them. Anything unexpected stops the
+.subckt definitions are not copied: signoff supplies them. Each signal net gets an estimated
+wire load to VSS (WIRE_BASE_FF + WIRE_PIN_FF a cell input it reaches), as the routed ds_ctrl's
+extraction gives: 0.1-5.7 fF a net, 1.9 fF on average, the clock nets the largest. Anything unexpected stops the
 script with an error: a non-kit cell, a missing or unknown pin, a constant bit (constants
 must come from tie cells), an undriven or multiply driven net, a port without a net.
 
@@ -16,6 +18,8 @@ import re
 import sys
 
 SUPPLY = {"VDD": "VIN", "VSS": "VSS"}  # kit cell supply pin -> subcircuit port
+WIRE_BASE_FF = 1.0  # a net's wire in a block of about 30 x 30 um
+WIRE_PIN_FF = 0.5   # each further cell input on the net
 
 
 def fail(msg):
@@ -118,11 +122,16 @@ def main(argv):
         if b not in drivers and b not in inputs:
             fail(f"net {name[b]} loaded by {ls} has no driver")
 
+    wires = ["* wire estimates: %g fF a net and %g fF a cell input on it" % (WIRE_BASE_FF, WIRE_PIN_FF)]
+    for b in sorted(set(drivers) | set(loads), key=lambda b: name[b]):
+        c = WIRE_BASE_FF + WIRE_PIN_FF * len(loads.get(b, []))
+        wires.append(f"CW_{name[b]} {name[b]} VSS {c:g}f")
+
     with open(out, "w") as f:
         f.write(f"* {top}: gate-level netlist on sg13g2_stdcell, written by rtl/yosys_spice.py\n")
         f.write(f"* from Yosys ({js}). Built, not committed. Kit cells come from signoff.\n")
         f.write(f".subckt {top} {' '.join(sub_ports)}\n")
-        f.write("\n".join(lines) + "\n")
+        f.write("\n".join(lines + wires) + "\n")
         f.write(f".ends {top}\n")
 
 

@@ -8,7 +8,7 @@
 * 7, under the 8 that drop the flag).
 .csparam vdd={vdd}
 VSUP vin 0 {vdd}
-VCLK clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+VCLK clks 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 RCLK clks clk 100
 VRST rsts 0 pwl(0 0 320n 0 321n {vdd})
 RRST rsts rst_n 100

@@ -349,8 +349,23 @@ Each design failure met on the way, with its cause and fix, by block.
   sparsely at 20 uA, the 3.3 us converter run at fast, 0.45 V held two pumps after 0.4 us,
   fewer than two whole cycles, and the model bench stopped (clean-clone CI of 6a053bd). Fix:
   6.3 us.
-- **Two runs with the gate-level controller stopped again.** Clean-clone CI of 6a053bd:
-  quiescent at typical, 0.60 V at 8.75 us and reg at typical, 5 uA, 0.45 V at 5.65 us, "timestep
-  too small, trouble with node vin", as in the first converter's non-convergence. The quiescent
-  case rerun alone without KLU runs through (4.83 uW); gmin 1e-15 with abstol 1e-13 stops at
-  the same instant. Open: listed as `convergence_gates` until a whole CI run shows a cure.
+- **Runs with the gate-level controller stopped at clock edges.** "Timestep too small, trouble
+  with node vin" ended two of the ten gate-level converter runs in the clean-clone CI of 6a053bd
+  (quiescent at typical, 0.60 V; reg at typical, 5 uA, 0.45 V) and at least one in that of
+  77eccc8, so rows had no figure. The failing decks, rerun alone, stop at the same instant every
+  time, and every stop lies 0.3-0.4 ns into a rise of CLK's 1 ns edge, where a flop's clock
+  inverter is half switched and the step has grown to about 150 ps; a Newton attempt from there
+  fails at any smaller step. The controller alone does it too (model/decks/ctrl.sp at typical
+  with trtol = 7, at 2.75 us), and so do eight of the kit's sg13g2_dfrbpq_1 toggling on one
+  clock (trtol = 7, at 2.45 us). Tried on the failing decks: without KLU, gmin 1e-10,
+  itl4 = 50, the trapezoidal method, backward Euler, reltol 1e-3; none kept them going. The
+  energy meters wrote 1e12 times the power into 1 F, which put entries of 1e12 in the matrix;
+  written as the power into 1 pF, the quiescent deck that stopped at 1.75 us ran through, but
+  a 5 uA deck still stopped. The gate-level netlist had no wire loads; with the estimates of
+  the routed controller on its nets (1-3.5 fF) the same quiescent deck also ran through. A
+  shunt of 10 aF on every node (cshunt) kept the eight flops and the controller alone running
+  with trtol = 7, but three of four light-load converter runs still stopped; 0.1 fF moved the
+  stop to 10.25 us and 1 fF cured it, at the price of a femtofarad on every internal node.
+  Fix: CLK's edges in the benches are 0.2 ns, as a clock buffer gives, so the clock inverters
+  switch within the few short steps that follow the edge's breakpoint; the meters, the wire
+  estimates and the 10 aF shunt stay in.
