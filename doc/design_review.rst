@@ -522,4 +522,14 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        typical, 0.60 V) rerun with 0.2 ns edges; the ten gate-level runs of CI rerun with
        ``signoff sim``; CI run
      - closed
+   * - E5
+     - with sparse sampling the ripple at 20 uA exceeds the ripple at 40 uA: 40.14 mV at fast,
+       0.45 V (``reg`` by ``signoff sim``, final benches), where three skipped cycles let VOUT
+       droop a further 3 I T / COUT (7.5 mV) before a sample finds it low; the ripple row holds
+       only at 40 uA (34.9 mV), where every cycle is sampled
+     - medium
+     - none yet: a skip rule that reads the load (fewer skips after shorter runs) would bound
+       it; the datasheet gives the figure
+     - ``reg`` at fast, 20 uA, 0.45 V (CI run: the efficiency row's run)
+     - open
 

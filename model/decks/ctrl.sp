@@ -25,7 +25,8 @@ CCMP cmpclk 0 35f
 
 .control
 save i(vsup) v(pgood)
-tran 2n 5300n
+* steps of 0.5 ns at most: with 2 ns the run at slow stopped at a clock edge (docs/failures.md)
+tran 0.5n 5300n
 let p = -i(vsup)*vdd
 meas tran p_count avg p from=650n to=1250n
 meas tran p_idle avg p from=1650n to=3250n

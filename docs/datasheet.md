@@ -17,7 +17,9 @@ three cycles of every four. The first `below` that a sample finds returns to eve
 once. The longest run of `above` at 40 uA is six cycles (reg, fast, 0.45 V), so full load is
 always sampled every cycle; at lighter loads three skipped cycles hide at most 3 I T / COUT of
 droop (7 mV at 20 uA). The clock is held only in whole low phases of CLK: the skip is latched while CLK is
-high. `reg` prints the comparator's decisions per microsecond.
+high. `reg` prints the comparator's decisions per microsecond. That droop adds to the ripple at
+intermediate loads: 40.1 mV peak to peak at fast, 0.45 V, 20 uA, above the 34.9 mV at 40 uA,
+where every cycle is sampled.
 
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
@@ -31,7 +33,7 @@ says model or schematic. Offsets are untrimmed.
 | VSS | supply | 0 V | ground and substrate |
 | VOUT | output | 0.45 or 0.60 V | regulated output; COUT is on chip |
 | VREF | input | 0.30 V | reference; drives a gate through an rhigh network only |
-| CLK | input | 0/VIN, 10 MHz | clock; the comparator samples at its falling edge |
+| CLK | input | 0/VIN, 10 MHz, 0.2 ns edges | clock; the comparator samples at its falling edge. The figures assume a clock buffer's 0.2 ns edges: with 1 ns edges the controller's clock inverters draw about 0.7 uW more at fast, and the efficiency at fast, 0.60 V, 20 uA read 39.10% against 40.07% (`reg`, `signoff sim`) |
 | RST_N | input | 0/VIN | active-low reset; the stage parks in its second phase |
 | RANGE | input | static 0/VIN | 0: gain 1/2, 0.45 V; 1: gain 2/3, 0.60 V |
 | PGOOD | output | 0/VIN | high at the first `above` decision after reset, low after 8 `below` decisions in a row (the longest run in regulation at 40 uA is 3) |

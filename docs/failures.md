@@ -352,20 +352,22 @@ Each design failure met on the way, with its cause and fix, by block.
 - **Runs with the gate-level controller stopped at clock edges.** "Timestep too small, trouble
   with node vin" ended two of the ten gate-level converter runs in the clean-clone CI of 6a053bd
   (quiescent at typical, 0.60 V; reg at typical, 5 uA, 0.45 V) and at least one in that of
-  77eccc8, so rows had no figure. The failing decks, rerun alone, stop at the same instant every
-  time, and every stop lies 0.3-0.4 ns into a rise of CLK's 1 ns edge, where a flop's clock
-  inverter is half switched and the step has grown to about 150 ps; a Newton attempt from there
-  fails at any smaller step. The controller alone does it too (model/decks/ctrl.sp at typical
-  with trtol = 7, at 2.75 us), and so do eight of the kit's sg13g2_dfrbpq_1 toggling on one
-  clock (trtol = 7, at 2.45 us). Tried on the failing decks: without KLU, gmin 1e-10,
-  itl4 = 50, the trapezoidal method, backward Euler, reltol 1e-3; none kept them going. The
-  energy meters wrote 1e12 times the power into 1 F, which put entries of 1e12 in the matrix;
-  written as the power into 1 pF, the quiescent deck that stopped at 1.75 us ran through, but
-  a 5 uA deck still stopped. The gate-level netlist had no wire loads; with the estimates of
-  the routed controller on its nets (1-3.5 fF) the same quiescent deck also ran through. A
-  shunt of 10 aF on every node (cshunt) kept the eight flops and the controller alone running
-  with trtol = 7, but three of four light-load converter runs still stopped; 0.1 fF moved the
-  stop to 10.25 us and 1 fF cured it, at the price of a femtofarad on every internal node.
-  Fix: CLK's edges in the benches are 0.2 ns, as a clock buffer gives, so the clock inverters
-  switch within the few short steps that follow the edge's breakpoint; the meters, the wire
-  estimates and the 10 aF shunt stay in.
+  77eccc8, so their rows had no figure. A failing deck rerun alone stops at the same instant,
+  and every stop lay 0.3-0.4 ns into a rise of CLK's 1 ns edge, where the flops' clock
+  inverters are half switched and the step had grown to about 150 ps; from there no smaller
+  step converged. The controller alone stops too (model/decks/ctrl.sp at typical with
+  trtol = 7, at 2.75 us), and so do eight of the kit's sg13g2_dfrbpq_1 toggling on one clock
+  (trtol = 7, at 2.45 us). With trtol = 7 the quiescent deck stopped within 1 us whatever else
+  was set: without KLU, gmin 1e-10, itl4 = 50, the trapezoidal method, backward Euler, reltol
+  1e-3. Three changes each moved or removed a stop but none removed all: the energy meters
+  written as the power into 1 pF (they put 1e12 times the power into 1 F, matrix entries of
+  1e12), wire estimates on the gate-level netlist's nets (it had none), and a 10 aF shunt on
+  every node (cshunt), with which the eight flops and the controller alone ran through at
+  trtol = 7 but three of four light-load converter runs still stopped. Fix: CLK's edges in the
+  benches are 0.2 ns, as a clock buffer drives them, so the clock inverters switch within the
+  short steps that follow the edge's breakpoint; the three changes above stay in. The three
+  decks that had stopped ran through, and so did all ten gate-level runs of CI (`signoff sim`,
+  reg at 20 uA at every corner and at 5 uA at typical, quiescent). The faster edge also cuts
+  the controller's short-circuit current: efficiency at fast, 0.60 V, 20 uA reads 40.07%
+  against 39.10% with 1 ns edges (same runs), so the datasheet gives the edge as a condition
+  of the CLK pin.
