@@ -123,7 +123,7 @@ First review of the plan
        the sum of simulation core-seconds printed in CI's log
      - CI run: CPU seconds printed at the end of CI's log
      - open: 12,632 core-seconds in the CI run of 321e600, 26,407 in that of 8c101f9 after
-       PGOOD's logic; see V2
+       PGOOD's logic, 18,663 in that of 1729ca7; see V2
 
 Second review of the plan
 -------------------------
@@ -377,7 +377,7 @@ Third step
 Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
-Figures come from the clean-clone CI run named in the README (commit 6a053bd) unless a row names
+Figures come from the clean-clone CI run named in the README (commit 1729ca7) unless a row names
 another run. Rows D1 and D5 belong to the third range, which is not built yet.
 
 .. list-table::
@@ -407,14 +407,16 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        on its supply current (``reg`` at 1 and 40 uA, ``step``, ``startup``, ``main``, the
        model's run); project rows at typical in CI, their corners as ``make corners``
      - CI run: CPU line at the end of its log
-     - open (listed ``ci_time``): a gate-level converter run still takes about 600 s
+     - open (listed ``ci_time``): 18,663 core-seconds; the ten gate-level converter runs take
+       580-1096 s each
    * - V3
      - efficiency at fast, 20 uA had 1.2 points of margin
      - medium
      - comparator at 0.148 pJ (tail stop), sparse sampling; but the bench's sink was found to
        draw 11-25% more than its label (E1), and at the true 20 uA the margin is gone
      - rows ``efficiency``, ``efficiency_fast_target`` (CI run)
-     - open (listed ``efficiency`` at fast, 0.60 V)
+     - closed for the locked row: 40.07% at fast, 0.60 V, met by 0.07 points, and only with
+       0.2 ns CLK edges (39.10% with 1 ns, E4); the 46% target stays open
    * - V4
      - the model's efficiency read 3-5 points below the extracted core
      - medium
@@ -423,8 +425,10 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        sink drawing 22.3 uA for 20 uA (E1). The sink is now exact and the model takes its copy
        gain and the inverter chain from ``model/decks/load.sp``
      - ``make model-eff`` (model and transistors side by side at 20 uA, every corner and
-       range)
-     - open: ``make model-eff`` not run yet on this design (listed ``model_eff``)
+       range); CI run: the model bench's ``model_eff_pct`` beside reg's ``eff_pct``, 0.5-1.74
+       points apart at every corner and range
+     - closed by the CI run's figures; ``make model-eff`` itself has not finished on this
+       design (listed ``model_eff``)
    * - V5
      - crossings were made before PGOOD's logic and had no efficiency
      - medium
@@ -520,8 +524,10 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        every node
      - the three decks that had stopped (reg at typical, 5 uA, both ranges; quiescent at
        typical, 0.60 V) rerun with 0.2 ns edges; the ten gate-level runs of CI rerun with
-       ``signoff sim``; CI run
-     - closed
+       ``signoff sim``; CI run of da91f03 (all ten ran; the controller's power deck stopped at
+       slow, now capped at 0.5 ns steps) and CI run
+     - open: every run of the present decks goes through, but the cause is not found, and a
+       changed netlist can stop anew
    * - E5
      - with sparse sampling the ripple at 20 uA exceeds the ripple at 40 uA: 40.14 mV at fast,
        0.45 V (``reg`` by ``signoff sim``, final benches), where three skipped cycles let VOUT

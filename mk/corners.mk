@@ -1,6 +1,8 @@
 # The project's rows at the slow and fast corners, and the datasheet's efficiency points, outside
 # CI (benches/corners.toml); docs/corners.md records what they printed.
-#   make corners     comparator and divider mismatch rows, non-overlap, efficiency at 5 uA
+#   make corners     comparator and divider mismatch rows, non-overlap, efficiency at 5 uA; each
+#                    row at its own ranges and temperatures (an --at for vset would hold the
+#                    0.45 V divider row to the 0.60 V tap too)
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
 #   make model-eff   the model's efficiency beside the transistors' at 20 uA, every corner and range
 .PHONY: corners eff-curve model-eff
@@ -8,11 +10,11 @@ CORNERS_CFG := benches/corners.toml
 
 corners: ctrl layout
 	@mkdir -p build/corners
-	signoff sim $(CORNERS_CFG) comp divider --corner slow,fast --at vset=0.45,0.6 --samples 40 \
+	signoff sim $(CORNERS_CFG) comp divider --corner slow,fast --samples 40 \
 	  --out build/corners/mismatch > build/corners/mismatch.txt 2>&1 || { cat build/corners/mismatch.txt; exit 1; }
-	signoff sim $(CORNERS_CFG) deadtime --corner slow,fast --at temp=0,85 \
+	signoff sim $(CORNERS_CFG) deadtime --corner slow,fast \
 	  --out build/corners/deadtime > build/corners/deadtime.txt 2>&1 || { cat build/corners/deadtime.txt; exit 1; }
-	signoff sim $(CORNERS_CFG) reg --corner slow,fast --at vset=0.45,0.6 --at iload=5e-6 \
+	signoff sim $(CORNERS_CFG) reg --corner slow,fast --at iload=5e-6 \
 	  --out build/corners/reg5 > build/corners/reg5.txt 2>&1 || { cat build/corners/reg5.txt; exit 1; }
 	cat build/corners/mismatch.txt build/corners/deadtime.txt build/corners/reg5.txt
 

@@ -42,66 +42,62 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: not signed off.** The clean-clone `.ci/run` of commit 6a053bd (2026-12-24, empty
-HOME) ended SIGNOFF FAIL for `signoff/dasher_step.toml`, for three runs that gave no figure and
-one locked row that is missed:
-- `quiescent` at typical, 0.60 V, and `reg` at typical, 5 uA, 0.45 V, both with the gate-level
-  controller, stopped with "timestep too small" at 8.75 us and 5.65 us (the non-convergence of
-  `docs/failures.md`, back with the new controller and comparator); listed as
-  `convergence_gates` and, for the locked row, `quiescent` (the 0.60 V case rerun alone without
-  KLU ran through at 4.83 uW);
-- the model's converter run at fast, 0.45 V held two pumps in 3.3 us now that 20 uA is sampled
-  sparsely; the final commit runs it for 6.3 us (rerun alone at fast, 0.45 V: 4 cycles,
-  agree_mv 1.30 mV);
-- `efficiency` at fast, 20 uA, 0.60 V reads 39.39% against 40% (0.45 V: 40.71%); listed.
+**Status: not signed off.** The clean-clone `.ci/run` of commit 1729ca7 (2026-12-24, empty
+HOME) exited 0: SIGNOFF OPEN for `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn
+blocks. Every locked row is met at every corner, and all four faults are caught. What is open
+stands in `signoff/pending`:
+- the project's row `efficiency_5ua`: 35.14% (0.45 V) and 37.14% (0.60 V) at typical against
+  40%;
+- the overhead targets: efficiency at 20 uA 41.63 / 40.07% at fast against 46% and 52.37% at
+  typical, 0.45 V against 56%; quiescent 3.62 / 4.91 uW at typical against 3.5 uW.
 
-Every other locked row is met. The project's rows at typical are met except `efficiency_5ua`
-(37.53% at 0.60 V against 40%; 0.45 V gave no figure), and the overhead targets are missed:
-efficiency at 20 uA 40.71 / 39.39% at fast against 46% and 52.68% at typical, 0.45 V against
-56%; quiescent 3.55 uW at typical, 0.45 V against 3.5 uW. The table below is that run's
-`build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers are drawn, so the
-whole-converter rows simulate their **extracted** netlists with the other blocks at
-**schematic** transistor level ("met on the schematic" is signoff's word for such a mixed run).
+The locked efficiency row holds at fast, 0.60 V with 0.07 points to spare (40.07%), and only
+with CLK driven by 0.2 ns edges: with the 1 ns edges of earlier runs the controller's clock
+inverters drew about 0.7 uW more and the same run read 39.10% (`docs/failures.md`). The table
+below is that run's `build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers
+are drawn, so the whole-converter rows simulate their **extracted** netlists with the other
+blocks at **schematic** transistor level ("met on the schematic" is signoff's word for such a
+mixed run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.4019 | mV | slow iload=4e-05 vset=0.45 | 0.26558 | 9.4019 | met on the schematic |
-| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.921 | mV | fast iload=4e-05 vset=0.45 | 15.489 | 34.921 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 39.393 | % | fast iload=2e-05 vset=0.6 | 39.393 | 58.284 | missed on the schematic |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 |  | uW |  |  |  | not measured |
-| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.32 | mV | slow vset=0.45 | 7.447 | 26.32 | met on the schematic |
-| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51776 | us | slow vset=0.45 | 0 | 0.51776 | met on the schematic |
-| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6592 | us | slow vset=0.6 | 2.1617 | 3.6592 | met on the schematic |
-| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | 2.4999 | mV | slow, 3sigma of 40 samples | -2.2651 | 2.4999 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 5.3649 | mV | typical vset=0.45 | 1.3832 | 5.3649 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.1359 | mV | slow vset=0.45 | 0.82488 | 8.1359 | met on the schematic |
-| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 |  | mV |  |  |  | not measured |
+| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.398 | mV | slow iload=4e-05 vset=0.45 | 0.26433 | 9.398 | met on the schematic |
+| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.907 | mV | fast iload=4e-05 vset=0.45 | 15.485 | 34.907 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 40.066 | % | fast iload=2e-05 vset=0.6 | 40.066 | 57.823 | met on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 4.9056 | uW | typical vset=0.6 | 3.6217 | 4.9056 | met on the schematic |
+| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.288 | mV | slow vset=0.45 | 7.4282 | 26.288 | met on the schematic |
+| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51703 | us | slow vset=0.45 | 0 | 0.51703 | met on the schematic |
+| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6587 | us | slow vset=0.6 | 2.1611 | 3.6587 | met on the schematic |
+| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | 2.501 | mV | slow, 3sigma of 40 samples | -2.2634 | 2.501 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 5.3579 | mV | typical vset=0.45 | 1.3757 | 5.3579 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.1327 | mV | slow vset=0.45 | 0.81694 | 8.1327 | met on the schematic |
+| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 | 3.5406 | mV | typical vset=0.45 | 0.15042 | 3.5406 | met on the schematic |
 | Controller self-checking bench around its reference model: failed checks | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller worst setup slack at the slow corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
-| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.3189 | ns | typical | 0.3189 | 0.3189 | met |
+| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.3142 | ns | typical | 0.3142 | 0.3142 | met |
 | Controller worst setup slack at the fast corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
-| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1027 | ns | typical | 0.1027 | 0.1027 | met |
+| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1014 | ns | typical | 0.1014 | 0.1014 | met |
 | Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 | 100 | % | slow vset=0.45 | 100 | 100 | met on the schematic (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.681 | % | typical iload=2e-05 vset=0.45 | 52.681 | 52.681 | missed on the schematic (stretch) |
-| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.1398 | mV | typical vset=0.6, 3sigma of 40 samples | -4.244 | 5.1398 | met on the schematic |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.371 | % | typical iload=2e-05 vset=0.45 | 52.371 | 52.371 | missed on the schematic (stretch) |
+| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.1571 | mV | typical vset=0.6, 3sigma of 40 samples | -4.3036 | 5.1571 | met on the schematic |
 | Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.2828 | mV | typical vset=0.45, 3sigma of 40 samples | -1.1168 | 1.2828 | met on the schematic |
 | Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 2.5803 | mV | typical vset=0.6, 3sigma of 40 samples | -2.3956 | 2.5803 | met on the schematic |
-| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.6749 | ns | typical temp=0 | 1.6749 | 2.1088 | met on the schematic |
-| Efficiency at 5 uA, all input power counted, gate-level controller (extracted core) | at least 40 |  | % |  |  |  | not measured |
-| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 39.393 | % | fast iload=2e-05 vset=0.6 | 39.393 | 40.706 | missed on the schematic |
-| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.681 | % | typical iload=2e-05 vset=0.45 | 52.681 | 52.681 | missed on the schematic |
-| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 |  | uW |  |  |  | not measured |
+| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.6778 | ns | typical temp=0 | 1.6778 | 2.112 | met on the schematic |
+| Efficiency at 5 uA, all input power counted, gate-level controller (extracted core) | at least 40 | 35.136 | % | typical iload=5e-06 vset=0.45 | 35.136 | 37.14 | missed on the schematic |
+| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 40.066 | % | fast iload=2e-05 vset=0.6 | 40.066 | 41.631 | missed on the schematic |
+| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.371 | % | typical iload=2e-05 vset=0.45 | 52.371 | 52.371 | missed on the schematic |
+| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.9056 | uW | typical vset=0.6 | 3.6217 | 4.9056 | missed on the schematic |
 
-The sink of the whole-converter benches now draws its labelled current (`model/decks/load.sp`:
-0.992-0.998 of the reference); the signed-off design's figures were taken at 7-35% more load,
-which had lifted its efficiency (`doc/design_review.rst`, E1). The `model` bench (same run)
-gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at typical, against 0.355 pJ before),
-the controller 1.4-3.6 uW idle, and the model's efficiency at 20 uA beside the reg bench's:
-51.64 against 52.68% at typical, 0.45 V, and 38.68 against 39.39% at fast, 0.60 V. Offsets are
-untrimmed. `reg` prints the comparator's decisions per microsecond: 10 at 40 uA, 7.3-9.4 at
-20 uA at fast, 3.8 at 1 uA at typical.
+The `model` bench (same run) gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at
+typical), the controller 1.58-3.14 uW idle (2.01 uW at typical), and the model's efficiency at
+20 uA within 2 points of the reg bench's at every corner and range: 51.44 against 52.37% at
+typical, 0.45 V, 39.89 against 41.63% at fast, 0.45 V (the widest gap, 1.74 points), 39.37
+against 40.07% at fast, 0.60 V. Offsets are untrimmed. `reg` prints the comparator's decisions
+per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA. With sparse sampling the ripple
+at 20 uA reaches 40.1 mV at fast, 0.45 V, above the 34.9 mV at 40 uA that the ripple row holds
+(`doc/design_review.rst`, E5). The project's rows at slow and fast are in `docs/corners.md`.
 
 ## Sign-off
 
@@ -132,9 +128,11 @@ The project's rows run at typical in CI; `make corners` runs them at slow and fa
 | `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time |
 
 `reg.sp` picks the top level by its load (`ctrl_gates`), and every converter run prints which
-it took. The bench's sink holds its reference device's drain at VOUT with a servo, so it draws
-its labelled current within 0.8% (`model/decks/load.sp`); the signed-off design's plain mirror
-drew 7-35% more.
+it took. The gate-level netlist carries an estimated wire load on each net (1 fF and 0.5 fF a
+cell input, as the routed controller's extraction gives), and the benches drive CLK with a
+clock buffer's 0.2 ns edges through 100 ohm. The bench's sink holds its reference device's
+drain at VOUT with a servo, so it draws its labelled current within 0.8%
+(`model/decks/load.sp`); the signed-off design's plain mirror drew 7-35% more.
 
 ## Stability and start-up
 
@@ -169,13 +167,14 @@ matplotlib, gdstk), as `.ci/run` does.
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 2688 s (44.8 min) for the clean-clone `.ci/run` of 6a053bd on this machine's 8 cores,
-exit 1 (SIGNOFF FAIL above). CI prints the CPU time of each step: 26 s for `make`, 16,097 s for
-`signoff/dasher_step.toml` (counted although it failed), 195 s and 79 s for the drawn blocks,
-16,397 s in all, against 26,407 s for the signed-off design. That is still over the 12,000
-core-seconds aimed at (about 137 minutes on a 2-core machine, over CI's 120): the eight
-converter runs with the gate-level controller take about 600 s each against about 180 s with
-the RTL one. This stands open in `signoff/pending` as `ci_time`.
+CI time: 3001 s (50 min) for the clean-clone `.ci/run` of 1729ca7 on this machine's 8 cores,
+exit 0 (its last 12 minutes shared the machine with runs of `make corners` and
+`make model-eff`). CI prints the CPU time of each step: 37 s for `make`, 18,320 s for
+`signoff/dasher_step.toml`, 228 s and 78 s for the drawn blocks, 18,663 s in all, against
+16,397 s for 6a053bd and 26,407 s for the signed-off design. That is over the 12,000
+core-seconds aimed at (about 156 minutes on a 2-core machine, over CI's 120): the ten converter
+runs with the gate-level controller took 580-1096 s each, 7,960 s together, against about
+190 s for a run with the RTL one. This stands open in `signoff/pending` as `ci_time`.
 
 ## Layout of the repository
 

@@ -19,7 +19,7 @@ always sampled every cycle; at lighter loads three skipped cycles hide at most 3
 droop (7 mV at 20 uA). The clock is held only in whole low phases of CLK: the skip is latched while CLK is
 high. `reg` prints the comparator's decisions per microsecond. That droop adds to the ripple at
 intermediate loads: 40.1 mV peak to peak at fast, 0.45 V, 20 uA, above the 34.9 mV at 40 uA,
-where every cycle is sampled.
+where every cycle is sampled (CI run of 1729ca7).
 
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
@@ -53,33 +53,35 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit 6a053bd (2026-12-24, exit 1, SIGNOFF FAIL: see the README).
+Clean-clone `.ci/run` of commit 1729ca7 (2026-12-24, exit 0, SIGNOFF OPEN: see the README).
 "Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
 "schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
-block runs. The project's rows ran at typical only. Each range is given as 0.45 V / 0.60 V
-where the two differ; a blank is a figure that run did not give.
+block runs. The project's rows ran at typical in that run; `docs/corners.md` gives them at slow
+and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0.2 ns edges.
 
 | parameter | condition | min | max | unit | source |
 |---|---|---|---|---|---|
-| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.27 | 9.40 | mV | extracted, row `mean_output` |
+| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.26 | 9.40 | mV | extracted, row `mean_output` |
 | output ripple, peak to peak | 40 uA, every corner | 15.5 | 34.9 | mV | extracted, row `ripple` |
-| efficiency | 20 uA, all input power, every corner | 39.39 (fast, 0.60 V) | 58.28 | % | extracted, row `efficiency` (missed at fast, 0.60 V) |
-| efficiency | 20 uA, typical, 0.45 V | 52.68 | | % | extracted |
-| efficiency | 5 uA, typical | 37.53 (0.60 V) | | % | extracted, row `efficiency_5ua` (0.45 V gave no figure) |
-| quiescent input power | sink off, chain idle, typical | 3.55 (0.45 V) | | uW | extracted, row `quiescent` (0.60 V gave no figure) |
+| output ripple, peak to peak | 20 uA, fast, 0.45 V | | 40.1 | mV | extracted, `reg` (no row; sparse sampling) |
+| efficiency | 20 uA, all input power, every corner | 40.07 (fast, 0.60 V) | 57.82 | % | extracted, row `efficiency` |
+| efficiency | 20 uA, typical | 52.37 / 52.87 | | % | extracted |
+| efficiency | 5 uA, typical | 35.14 / 37.14 | | % | extracted, row `efficiency_5ua` (missed) |
+| quiescent input power | sink off, chain idle, typical | 3.62 / 4.91 | | uW | extracted, row `quiescent` |
 | undershoot | 1 to 40 uA in 10 ns, every corner | 7.4 | 26.3 | mV | extracted, row `undershoot` |
 | recovery into +/- 25 mV | same step | 0 | 0.52 | us | extracted, row `recovery` |
 | start-up into +/- 25 mV | 1.08 V ramp, 40 uA | 2.16 | 3.66 | us | extracted, row `startup` |
-| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.27 | 2.50 | mV | schematic, row `comparator_offset` |
-| comparator offset at VOUT, mean +/- 3 sigma | typical, 40 samples | -4.24 | 5.14 | mV | schematic, row `comp_offset_vout` |
+| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.26 | 2.50 | mV | schematic, row `comparator_offset` |
+| comparator offset at VOUT, mean +/- 3 sigma | typical, 40 samples | -4.30 | 5.16 | mV | schematic, row `comp_offset_vout` |
 | divider ratio error at VOUT, mean +/- 3 sigma | typical, 40 samples | -1.12 / -2.40 | 1.28 / 2.58 | mV | schematic, rows `divider_ratio_045`, `divider_ratio_060` |
-| non-overlap at the switch gates | typical, 0 C and 85 C | 1.67 | 2.11 | ns | extracted, row `nonoverlap` |
-| mean output error, RTL controller in the loop | 20 uA, every corner | 0.82 | 8.14 | mV | extracted, row `main_every_corner` |
+| non-overlap at the switch gates | typical, 0 C and 85 C | 1.68 | 2.11 | ns | extracted, row `nonoverlap` |
+| mean output error, RTL controller in the loop | 20 uA, every corner | 0.82 | 8.13 | mV | extracted, row `main_every_corner` |
+| model against transistors, mean output | 20 uA, every corner | 0.15 | 3.54 | mV | model, row `model_agreement` |
 | regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | 100 | | % | model, row `yield_model` |
 | comparator energy a decision | 1 mV overdrive, slow / typical / fast | 0.083 | 0.375 | pJ | model bench (`blk_comp_delay`), 0.148 at typical |
-| controller power, idle | skipping, slow / typical / fast | 1.44 | 3.57 | uW | model bench, 1.94 at typical |
-| controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.319 | | ns | OpenROAD run (setup: the latches' time borrowing) |
-| controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.103 | | ns | OpenROAD run |
+| controller power, idle | skipping, slow / typical / fast | 1.58 | 3.14 | uW | model bench, 2.01 at typical |
+| controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.314 | | ns | OpenROAD run (setup: the latches' time borrowing) |
+| controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.101 | | ns | OpenROAD run |
 
 ## Curves
 
@@ -120,7 +122,9 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met, with its reason. In short: the
-efficiency at fast, 20 uA, 0.60 V (39.39% against 40%), the overhead targets, efficiency at
-5 uA, two runs with the gate-level controller that did not converge, COUT's leakage (3.4 uA at
-ff, 85 C, 0.60 V), the controller's size and idle power, the divider's kickback, and CI's time.
+`signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
+targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW),
+efficiency at 5 uA (35.14 / 37.14% at typical against 40%, 24.49% at fast, 0.45 V against 25%),
+COUT's leakage (3.4 uA at ff, 85 C, 0.60 V), the controller's size and idle power, the
+divider's kickback, CI's time, the crossings and the curves. The efficiency row at fast,
+0.60 V is met by 0.07 points and only with the CLK edge above.

@@ -370,4 +370,9 @@ Each design failure met on the way, with its cause and fix, by block.
   reg at 20 uA at every corner and at 5 uA at typical, quiescent). The faster edge also cuts
   the controller's short-circuit current: efficiency at fast, 0.60 V, 20 uA reads 40.07%
   against 39.10% with 1 ns edges (same runs), so the datasheet gives the edge as a condition
-  of the CLK pin.
+  of the CLK pin. The clean-clone CI of da91f03 then ran all ten through, but the controller's
+  power deck (model/decks/ctrl.sp, the controller alone) stopped at slow at the first instant
+  of a CLK rise, 2.75 us, and voided the model's rows there; with steps of at most 0.5 ns it
+  runs at all three corners. The cause is not found: every change above moved the stops
+  rather than explaining them. A run is deterministic, so a deck that runs through once does
+  so again on the same netlist and options, but a changed netlist can stop anew.

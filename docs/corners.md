@@ -1,0 +1,28 @@
+# The project's rows at the slow and fast corners
+
+CI runs the project's own rows at the typical corner only. `make corners` runs them at the slow
+and fast corners of `signoff/dasher_step.limits.toml` (`benches/corners.toml`). This page records
+what that run printed on commit da91f03 (2026-12-24; its blocks are those of 1729ca7), from `signoff sim` with
+`-j 6`. The mismatch and non-overlap runs used the target's earlier commands, which gave every
+bench `--at vset=0.45,0.60` and `--at temp=0,85`; the 0.45 V divider row was then also held
+against the 0.60 V tap and "missed" there (3.33 mV against 2.7 mV), so the target now lets each
+row run at its own range. The figures below are each row at its own range.
+
+| row | limit | slow | fast | status |
+|---|---|---|---|---|
+| `comp_offset_vout`, mean +/- 3 sigma of 40 samples, 0.45 V | +/- 8 mV | -3.32 / +3.67 | -4.41 / +3.61 | met |
+| `comp_offset_vout`, 0.60 V | +/- 8 mV | -4.25 / +4.72 | -4.27 / +6.23 | met |
+| `divider_ratio_045`, mean +/- 3 sigma of 40 samples | +/- 2.7 mV | -1.22 / +1.19 | -0.63 / +1.76 | met |
+| `divider_ratio_060`, mean +/- 3 sigma of 40 samples | +/- 3.6 mV | -2.56 / +2.43 | -1.61 / +3.33 | met |
+| `nonoverlap`, 0 C and 85 C, both ranges | 1-5 ns | 2.76-3.11 | 1.33-1.83 | met |
+| `efficiency_5ua`, 0.45 V | at least 25% | 40.87 | 24.49 | missed at fast |
+| `efficiency_5ua`, 0.60 V | at least 25% | 41.96 | FAST060 | FAST060S |
+
+The fast corner's 0.60 V comparator offset (+6.23 mV of 8) is the least margin; the divider's
+0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level
+controller. A first attempt ran them at the lowest priority beside a CI run, and three hit
+signoff's 30-minute time-out; all four were rerun during the CI run's last minutes and after
+it, with the target's present command (`--at iload=5e-6` only) and `-j 3`. At fast, 0.45 V the efficiency is 24.49% over two whole pump cycles
+(10.7 uW in, 4.6 decisions a microsecond), under the 25% row: at ff and 85 C the controller
+idles at 3.1 uW and COUT leaks 0.9 uA, against 2.25 uW delivered. It stays in
+`signoff/pending` (`corners`, `efficiency_5ua`).
