@@ -16,13 +16,14 @@ row run at its own range. The figures below are each row at its own range.
 | `divider_ratio_060`, mean +/- 3 sigma of 40 samples | +/- 3.6 mV | -2.56 / +2.43 | -1.61 / +3.33 | met |
 | `nonoverlap`, 0 C and 85 C, both ranges | 1-5 ns | 2.76-3.11 | 1.33-1.83 | met |
 | `efficiency_5ua`, 0.45 V | at least 25% | 40.87 | 24.49 | missed at fast |
-| `efficiency_5ua`, 0.60 V | at least 25% | 41.96 | FAST060 | FAST060S |
+| `efficiency_5ua`, 0.60 V | at least 25% | 41.96 | 21.91 | missed at fast |
 
 The fast corner's 0.60 V comparator offset (+6.23 mV of 8) is the least margin; the divider's
-0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level
-controller. A first attempt ran them at the lowest priority beside a CI run, and three hit
-signoff's 30-minute time-out; all four were rerun during the CI run's last minutes and after
-it, with the target's present command (`--at iload=5e-6` only) and `-j 3`. At fast, 0.45 V the efficiency is 24.49% over two whole pump cycles
-(10.7 uW in, 4.6 decisions a microsecond), under the 25% row: at ff and 85 C the controller
-idles at 3.1 uW and COUT leaks 0.9 uA, against 2.25 uW delivered. It stays in
+0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level controller.
+A first attempt ran them at the lowest priority beside a CI run, and three hit signoff's
+30-minute time-out; all four were rerun during the CI run's last minutes and after it, with the
+target's present command (`--at iload=5e-6` only) and `-j 3`. At fast the efficiency is 24.49%
+at 0.45 V (two whole pump cycles, 10.7 uW in, 4.6 decisions a microsecond) and 21.91% at 0.60 V
+(14.9 uW in), under the 25% row: at ff and 85 C the controller idles at 3.1 uW, and COUT leaks
+0.9 uA at 0.45 V and 3.2 uA at 0.60 V, against 2.25 and 3.0 uW delivered. Both stay in
 `signoff/pending` (`corners`, `efficiency_5ua`).

@@ -124,7 +124,7 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 `signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
 targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW),
-efficiency at 5 uA (35.14 / 37.14% at typical against 40%, 24.49% at fast, 0.45 V against 25%),
+efficiency at 5 uA (35.14 / 37.14% at typical against 40%, 24.49 / 21.91% at fast against 25%),
 COUT's leakage (3.4 uA at ff, 85 C, 0.60 V), the controller's size and idle power, the
 divider's kickback, CI's time, the crossings and the curves. The efficiency row at fast,
 0.60 V is met by 0.07 points and only with the CLK edge above.
