@@ -427,8 +427,8 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
      - ``make model-eff`` (model and transistors side by side at 20 uA, every corner and
        range); CI run: the model bench's ``model_eff_pct`` beside reg's ``eff_pct``, 0.5-1.74
        points apart at every corner and range
-     - closed by the CI run's figures; ``make model-eff`` itself has not finished on this
-       design (listed ``model_eff``)
+     - closed: ``make model-eff`` on 726b902 gives model minus transistors of -1.74 (fast,
+       0.45 V) to +1.01 points (slow, 0.60 V), within 2 at every corner and range
    * - V5
      - crossings were made before PGOOD's logic and had no efficiency
      - medium

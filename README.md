@@ -94,7 +94,8 @@ The `model` bench (same run) gives the comparator 0.083-0.375 pJ a decision (0.1
 typical), the controller 1.58-3.14 uW idle (2.01 uW at typical), and the model's efficiency at
 20 uA within 2 points of the reg bench's at every corner and range: 51.44 against 52.37% at
 typical, 0.45 V, 39.89 against 41.63% at fast, 0.45 V (the widest gap, 1.74 points), 39.37
-against 40.07% at fast, 0.60 V. Offsets are untrimmed. `reg` prints the comparator's decisions
+against 40.07% at fast, 0.60 V; `make model-eff` (run on 726b902, outside CI) prints the two
+side by side, -1.74 to +1.01 points apart. Offsets are untrimmed. `reg` prints the comparator's decisions
 per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA. With sparse sampling the ripple
 at 20 uA reaches 40.1 mV at fast, 0.45 V, above the 34.9 mV at 40 uA that the ripple row holds
 (`doc/design_review.rst`, E5). The project's rows at slow and fast are in `docs/corners.md`.
