@@ -34,9 +34,8 @@ XLOAD vout nref chin 0 ds_load
 
 * energy meters in pJ: the simulator integrates the input power at the pin and the load's
 * power with the circuit's own method, so the energies are those its charges carry. The power
-* in watts charges 1 pF, so a volt is a picojoule; the matrix entries stay near the circuit's
-* own (a gain of 1e12 into 1 F put entries of 1e12 beside them, and runs with the gate-level
-* controller stopped with 'timestep too small' at a clock edge, docs/failures.md)
+* in watts charges 1 pF, so a volt is a picojoule, and the matrix entries stay near the
+* circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md)
 BEIN 0 ein i={v(vin)*i(vsense)}
 CEIN ein 0 1p
 BEOUT 0 eout i={v(vout)*(i(v.xload.vsnk) + i(v.xload.vchn))}

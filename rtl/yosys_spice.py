@@ -5,8 +5,8 @@ Each cell instance lists its nets in the kit's own SPICE port order (read from t
 sg13g2_stdcell.spice), with VDD and VSS of every cell on the supply ports. The kit cells'
 .subckt definitions are not copied: signoff supplies them. Each signal net gets an estimated
 wire load to VSS (WIRE_BASE_FF + WIRE_PIN_FF a cell input it reaches), as the routed ds_ctrl's
-extraction gives: 0.1-5.7 fF a net, 1.9 fF on average, the clock nets the largest. Anything unexpected stops the
-script with an error: a non-kit cell, a missing or unknown pin, a constant bit (constants
+extraction gives: 0.1-5.7 fF a net, 1.9 fF on average, the clock nets the largest. Anything
+unexpected stops the script with an error: a non-kit cell, a missing or unknown pin, a constant bit (constants
 must come from tie cells), an undriven or multiply driven net, a port without a net.
 
 usage: yosys_spice.py NETLIST.json KIT.spice TOP "PORT PORT ..." OUT.spice
@@ -19,7 +19,7 @@ import sys
 
 SUPPLY = {"VDD": "VIN", "VSS": "VSS"}  # kit cell supply pin -> subcircuit port
 WIRE_BASE_FF = 1.0  # a net's wire in a block of about 30 x 30 um
-WIRE_PIN_FF = 0.5   # each further cell input on the net
+WIRE_PIN_FF = 0.5   # each cell input on the net
 
 
 def fail(msg):
