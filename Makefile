@@ -3,7 +3,7 @@
 #   make test       pytest on the measurement code, the model and the bench structure
 #   make typical    every whole-converter bench at the typical corner through signoff, side by side
 SHELL       := /bin/bash
-PYTHON      ?= python3
+PYTHON      := $(CURDIR)/.venv/bin/python
 SIGNOFF_CFG := signoff/dasher_step.toml
 export PDK  ?= ihp-sg13g2
 

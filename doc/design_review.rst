@@ -539,3 +539,40 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
      - ``reg`` at fast, 20 uA, 0.45 V (CI run: the efficiency row's run)
      - open
 
+Fourth review: the overhead cut as it stands
+--------------------------------------------
+
+Findings measured on 6ea415c (clean-clone ``.ci/run``, environment of PATH alone). The rows
+not named here (W2-W6) follow with the overhead cut and the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - W1
+     - under signoff the flow's synthesis hung in every attempt with TERM unset or dumb, so
+       ``ctrl_routed`` and the slack rows had no value (SIGNOFF FAIL)
+     - high
+     - cause: with TERM unset or dumb, ABC's readline scrolls the echoed "source DIR/abc.script"
+       line sideways once it is longer than 80 columns, and Yosys waits for that line; under
+       signoff DIR lies deep in the run folder. ``flow/ctrl/run.sh`` runs the flow with
+       TERM=dumb, COLUMNS=4096, no inputrc and ABC's files in a short folder under /tmp
+     - ``signoff sim signoff/dasher_step.toml ctrl_flow`` with TERM unset: rows met (ctrl_routed
+       0, slack as before); ``.ci/run`` unsets TERM, so the CI run's ``ctrl_flow`` runs that way
+     - closed
+   * - W7
+     - with PATH limited to the system folders the set-up's ``pip install`` stopped with
+       "externally-managed-environment"
+     - low
+     - ``tools/setup.sh`` makes ``.venv/`` from Debian's python3 with pinned packages; every
+       command runs ``.venv/bin/python``
+     - ``.ci/run`` (set-up step); the drawn cells compared polygon by polygon against the
+       image's interpreter: equal
+     - closed
+

@@ -1,6 +1,6 @@
 # Layout of the drawn blocks: one gdstk script a cell, devices from the kit's PCells.
 #   make layout   -> build/layout/ds_power_stage.gds, build/layout/ds_drivers.gds
-PYTHON_EXE  ?= python3
+# $(PYTHON), the project's interpreter (tools/setup.sh), has gdstk and the klayout module
 LAYOUT_CELLS := ds_power_stage ds_drivers
 
 .PHONY: layout
@@ -11,11 +11,11 @@ layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@) build/layout/tmp-$*
 	TMPDIR=$(CURDIR)/build/layout/tmp-$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  $(PYTHON_EXE) $< $@
+	  $(PYTHON) $< $@
 all: layout
 
 # pictures of the drawn cells for docs/ (committed, made by this target)
 .PHONY: layout-png
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/ds_drivers.gds docs/layout_ds_drivers.png 1200 400
-	$(PYTHON_EXE) layout/plot.py build/layout/ds_power_stage.gds docs/layout_ds_power_stage.png 900 900
+	$(PYTHON) layout/plot.py build/layout/ds_drivers.gds docs/layout_ds_drivers.png 1200 400
+	$(PYTHON) layout/plot.py build/layout/ds_power_stage.gds docs/layout_ds_power_stage.png 900 900

@@ -2,13 +2,13 @@
 """The model's command bench: block runs at the sign-off's corner and range, the parameter
 table they give, and the model's figures.
 
-    python3 model/bench.py agree    block runs, the model at 20 uA, the whole converter at 20 uA
+    .venv/bin/python model/bench.py agree    block runs, the model at 20 uA, the whole converter at 20 uA
                                     on transistors, agree_mv = |model - transistors| mean output
-    python3 model/bench.py yield    block runs and 2000 mismatch draws of the model at 1, 20 and
+    .venv/bin/python model/bench.py yield    block runs and 2000 mismatch draws of the model at 1, 20 and
                                     40 uA: yield_pct within 25 mV of the setpoint at every load
-    python3 model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
+    .venv/bin/python model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
                                     converter's on transistors (reg, gate-level controller)
-    python3 model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
+    .venv/bin/python model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
 
 Every run that a figure uses is made here, in $SIGNOFF_DIR/runs. Mismatch samples load the
 header's _mismatch sections with seeds of their own, since a command bench's header holds the

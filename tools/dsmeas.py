@@ -252,7 +252,7 @@ def bench_quiescent(d, t0, t1):
 
 
 def main(argv):
-    """python3 tools/dsmeas.py BENCH [FILE]; parameters come from SIGNOFF_* variables."""
+    """.venv/bin/python tools/dsmeas.py BENCH [FILE]; parameters come from SIGNOFF_* variables."""
     if len(argv) < 2:
         print("usage: dsmeas.py reg|main|step|startup|quiescent [file]", file=sys.stderr)
         return 2

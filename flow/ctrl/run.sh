@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Starts in the project's root and writes only under SIGNOFF_DIR.
+# Starts in the project's root and writes only under SIGNOFF_DIR and a temporary folder under /tmp
+# that it removes on exit.
 set -euo pipefail
 
 fail() { echo "ctrl_flow: $*" >&2; exit 1; }
@@ -7,6 +8,7 @@ fail() { echo "ctrl_flow: $*" >&2; exit 1; }
 [ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/../.." && pwd)
 mkdir -p "$SIGNOFF_DIR"
 work=$(cd "$SIGNOFF_DIR" && pwd)
 results=$work/results/ihp-sg13g2/ds_ctrl/base
@@ -17,26 +19,33 @@ export HOME=$work/home
 mkdir -p "$HOME"
 
 # flow
-# Synthesis runs as a make step of its own under a time-out. Yosys once deadlocked with its ABC
-# child here, both at 0% CPU, in the first ABC call; a hung synthesis is killed with its whole
-# process group (timeout signals the group it leads: make, Yosys and ABC) and rerun once from
-# an empty tree, and a second time-out fails the bench. The rest of the flow follows as
-# `finish`. Every run starts from an empty tree, so nothing of an earlier run is read.
+# Synthesis runs Yosys, which keeps one ABC process and talks to it through pipes: it writes
+# "source DIR/abc.script" and waits to read that line back from ABC's readline echo. Readline
+# takes the line width from COLUMNS, else from the terminal named by TERM; with TERM unset or
+# dumb it scrolls a line longer than 80 columns sideways ("<...cript") and Yosys waits for ever
+# (docs/failures.md). So the flow runs with its own settings, whatever the caller's terminal:
+# TERM=dumb, COLUMNS=4096, no inputrc, and ABC's temporary files in a short folder under /tmp.
+# Synthesis is still a make step of its own under a time-out, killed with its whole process
+# group (make, Yosys and ABC) and rerun once from an empty tree; a second time-out fails the
+# bench. Every run starts from an empty tree, so nothing of an earlier run is read.
 SYNTH_TIMEOUT_S=300   # seconds; synthesis takes about 5, so only a hang reaches this
 flow_log=$work/flow.log
 : >"$flow_log"
+flow_tmp=$(mktemp -d /tmp/ds_ctrl.XXXXXX)
+trap 'rm -rf "$flow_tmp"' EXIT
+flow_env=(env TERM=dumb COLUMNS=4096 INPUTRC=/dev/null TMPDIR="$flow_tmp")
 make_args=(-C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2)
 
 clean_tree() {
   rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/tmp"
-  mkdir -p "$work/tmp"
+  rm -rf "${flow_tmp:?}"/*
 }
 
 synthesised=0
 for attempt in 1 2; do
   clean_tree
   status=0
-  TMPDIR="$work/tmp" timeout --kill-after=10 "$SYNTH_TIMEOUT_S" make "${make_args[@]}" synth \
+  "${flow_env[@]}" timeout --kill-after=10 "$SYNTH_TIMEOUT_S" make "${make_args[@]}" synth \
     </dev/null >>"$flow_log" 2>&1 || status=$?
   if [ "$status" -eq 0 ]; then
     synthesised=1
@@ -52,7 +61,7 @@ for attempt in 1 2; do
 done
 [ "$synthesised" -eq 1 ] || fail "synthesis hit the time-out twice, see $flow_log"
 
-if ! TMPDIR="$work/tmp" make "${make_args[@]}" finish </dev/null >>"$flow_log" 2>&1; then
+if ! "${flow_env[@]}" make "${make_args[@]}" finish </dev/null >>"$flow_log" 2>&1; then
   tail -n 30 "$flow_log" >&2
   fail "the flow stopped, see $flow_log"
 fi
@@ -70,7 +79,7 @@ fi
 # Counted: the detailed router's last DRC report (5_route_drc.rpt, checked against the count
 # in its log), the antenna check after routing (its net violations in the same log) and the
 # items of the KLayout run above.
-violations=$(python3 - "$reports/5_route_drc.rpt" "$work/logs/ihp-sg13g2/ds_ctrl/base/5_2_route.log" \
+violations=$("$root/.venv/bin/python" - "$reports/5_route_drc.rpt" "$work/logs/ihp-sg13g2/ds_ctrl/base/5_2_route.log" \
                        "$work/ds_ctrl_drc.lyrdb" <<'PY'
 import re, sys
 import xml.etree.ElementTree as ET

@@ -148,8 +148,12 @@ the output entering its window from a 1.08 V ramp at 40 uA.
 ## Set-up and commands
 
 The machine kind's image brings ngspice, Yosys, Verilator, Icarus, OpenROAD, KLayout, Magic,
-Netgen and signoff; `bash tools/setup.sh` installs the rest (make, g++, pytest, numpy,
-matplotlib, gdstk), as `.ci/run` does.
+Netgen and signoff; `bash tools/setup.sh` installs the rest, as `.ci/run` does: make and g++
+from Debian, and the project's own Python environment `.venv/` (made from Debian's python3)
+with pinned pytest, numpy, matplotlib, gdstk, the klayout module and psutil. Every command of
+the project runs `.venv/bin/python`, whatever python3 comes first on PATH. The controller's
+OpenROAD run sets its own terminal settings and does not depend on the caller's TERM
+(docs/failures.md).
 
 - Build everything (sizing tables, controller, layouts): `make`
 - The tests (pytest on the measurement code, the model and the bench structure): `make test`

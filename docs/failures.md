@@ -376,3 +376,24 @@ Each design failure met on the way, with its cause and fix, by block.
   runs at all three corners. The cause is not found: every change above moved the stops
   rather than explaining them. A run is deterministic, so a deck that runs through once does
   so again on the same netlist and options, but a changed netlist can stop anew.
+- **The flow's synthesis hung whenever TERM was unset or dumb.** The hang of the entry
+  "Synthesis in the OpenROAD flow hung once" was no race: under signoff, with TERM unset or
+  dumb, every synthesis hung, and the bounded rerun hung again (clean-clone CI of 6ea415c,
+  environment of PATH alone). Yosys keeps one ABC process, writes "source DIR/abc.script" to
+  it and waits to read that line back from ABC's readline echo. Readline takes its line width
+  from COLUMNS or from the terminal named by TERM; with TERM unset or dumb it cannot move the
+  cursor up, so it scrolls a line longer than 80 columns sideways and echoes
+  "<...aaaa/abc.script" (`printf 'source LONG/abc.script\n' | TERM=dumb yosys-abc -s`), and
+  Yosys waits for ever. Run directly, the flow's temporary folder had a short path and the line
+  fitted; under signoff it lay deep in the run folder. Fix: `flow/ctrl/run.sh` runs the flow
+  with its own settings whatever the caller's terminal (TERM=dumb, COLUMNS=4096, no inputrc,
+  ABC's files in a short folder under /tmp); the time-out and single rerun stay. `.ci/run`
+  unsets TERM, so CI runs `ctrl_flow` under signoff as a machine without a terminal does.
+- **The set-up installed into whichever python3 came first.** With PATH limited to the
+  system folders, `pip install` into Debian's python3 stopped with "externally-managed-
+  environment" and `.ci/run` failed in its first minute. Fix: `tools/setup.sh` makes the
+  project's own virtual environment `.venv/` from Debian's python3 and installs pinned
+  packages there (the klayout module at the image's version, and psutil, which the kit's PCell
+  library imports); every command of the project runs `.venv/bin/python`. The drawn cells come
+  out shape for shape as with the image's interpreter (both GDS files compared polygon by
+  polygon).
