@@ -5,7 +5,8 @@
 #                    0.45 V divider row to the 0.60 V tap too)
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
 #   make model-eff   the model's efficiency beside the transistors' at 20 uA, every corner and range
-.PHONY: corners eff-curve model-eff
+#   make ctrl-cells  the controller's power cell by cell at typical (model/ctrl_cells.py)
+.PHONY: corners eff-curve model-eff ctrl-cells
 CORNERS_CFG := benches/corners.toml
 
 corners: ctrl layout
@@ -30,3 +31,9 @@ model-eff: ctrl layout
 	signoff sim $(CORNERS_CFG) model_eff --corner typical,slow,fast --at vset=0.45,0.6 \
 	  --out build/model_eff/run > build/model_eff/model_eff.txt 2>&1 || { cat build/model_eff/model_eff.txt; exit 1; }
 	cat build/model_eff/model_eff.txt
+
+ctrl-cells: ctrl
+	@mkdir -p build/ctrl_cells
+	signoff sim $(CORNERS_CFG) ctrl_cells --corner typical \
+	  --out build/ctrl_cells/run > build/ctrl_cells/ctrl_cells.txt 2>&1 || { cat build/ctrl_cells/ctrl_cells.txt; exit 1; }
+	cat build/ctrl_cells/ctrl_cells.txt

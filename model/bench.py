@@ -39,8 +39,9 @@ WINDOW = 0.025
 SEED0 = 1001            # first mismatch seed; sample k uses SEED0 + k
 
 
-def block_runs(vset, vin):
-    """Every block figure the model needs, as a flat table."""
+def block_runs(vset, vin, power=True):
+    """Every block figure the model needs, as a flat table. Without power, the controller's
+    power run is left out: the mean output and the yield do not depend on it."""
     t = {"vin": vin, "vset": vset}
     rtap = 43 / 85 if vset > 0.5 else 58 / 85
 
@@ -90,11 +91,12 @@ def block_runs(vset, vin):
                              f"against 4kTR's {thermal:.3g}: the resistors' noise is not modelled")
     t["comp.noise_uv"] = noise["vn_vout_uv"]
 
-    ctrl = spice.run("ctrl", os.path.join(DECKS, "ctrl.sp"), {},
-                     ["pidle_uw", "pcount_uw", "palt_uw", "pbelow_uw", "pgood_high"])
-    if ctrl["pgood_high"] != 1.0:
-        raise spice.RunError("ctrl: PGOOD fell during the power run")
-    t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "pcount_uw", "palt_uw", "pbelow_uw")})
+    if power:
+        ctrl = spice.run("ctrl", os.path.join(DECKS, "ctrl.sp"), {},
+                         ["pidle_uw", "pcount_uw", "pbelow_uw", "pgood_high"])
+        if ctrl["pgood_high"] != 1.0:
+            raise spice.RunError("ctrl: PGOOD fell during the power run")
+        t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "pcount_uw", "pbelow_uw")})
 
     load = spice.run("load", os.path.join(DECKS, "load.sp"), {"vset": vset},
                      ["isink_20", "ichain_ua"])
@@ -137,7 +139,7 @@ def show(figures):
 
 
 def block_figures(conv, t):
-    return {
+    f = {
         "rout_ohm": conv.rout,
         "voc_mv": conv.voc * 1e3,
         "cnode_pf": t["stage.cnode_pf"],
@@ -151,11 +153,15 @@ def block_figures(conv, t):
         "ratio_sigma_ppm": t["divider.ratio_sigma"] / t["divider.ratio"] * 1e6,
         "divider_ua": t["divider.idiv_ua"],
         "vout_leak_ua": t["stage.ileak_ua"],
-        "ctrl_idle_uw": t["ctrl.pidle_uw"],
-        "ctrl_count_uw": t["ctrl.pcount_uw"],
-        "ctrl_pump_pj": conv.e_grant * 1e12,
         "sink_gain": t["load.sink_gain"],
     }
+    if conv.power:
+        f.update({
+            "ctrl_idle_uw": t["ctrl.pidle_uw"],
+            "ctrl_count_uw": t["ctrl.pcount_uw"],
+            "ctrl_pump_pj": conv.e_grant * 1e12,
+        })
+    return f
 
 
 def main(argv):
@@ -173,10 +179,11 @@ def main(argv):
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
         vin = float(spice.env("SIGNOFF_VDD"))
-        t = block_runs(vset, vin)
+        power = mode != "yield"
+        t = block_runs(vset, vin, power)
         table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t,
                     f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}")
-        conv = dsmodel.Converter(t)
+        conv = dsmodel.Converter(t, power)
         figures = block_figures(conv, t)
         if mode == "agree":
             res = conv.simulate(20e-6)

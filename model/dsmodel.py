@@ -26,6 +26,8 @@ and for a pump the controller's grant, the stage's input charge times VIN and th
 energy. The load is what the bench's sink draws at its reference (a copy gain near 1) plus its
 inverter chain; the output energy is that current times VOUT integrated over time. The packet's output impedance at 10 MHz is R_out = -1 / (f * b).
 """
+import math
+
 import numpy as np
 
 FCLK = 10e6
@@ -41,9 +43,10 @@ REQUIRED = [
     "stage.ileak_ua", "stage.istat_stage_ua", "stage.istat_drv_ua",
     "divider.ratio", "divider.ratio_sigma", "divider.idiv_ua",
     "comp.offset_mv", "comp.offset_sigma_mv", "comp.energy_pj", "comp.noise_uv",
-    "ctrl.pidle_uw", "ctrl.pcount_uw", "ctrl.pbelow_uw",
     "load.sink_gain", "load.ichain_ua",
 ]
+# the controller's power: efficiency only
+REQUIRED_POWER = ["ctrl.pidle_uw", "ctrl.pcount_uw", "ctrl.pbelow_uw"]
 
 
 class ModelError(Exception):
@@ -53,8 +56,11 @@ class ModelError(Exception):
 class Converter:
     """The converter's parameters at one corner and range, in SI units."""
 
-    def __init__(self, table):
-        missing = [k for k in REQUIRED if k not in table]
+    def __init__(self, table, power=True):
+        """Without power, the table may lack the controller's power and the model gives no
+        efficiency (the mean output, the ripple and the yield do not depend on it)."""
+        self.power = power
+        missing = [k for k in REQUIRED + (REQUIRED_POWER if power else []) if k not in table]
         if missing:
             raise ModelError(f"parameter table lacks {', '.join(missing)}")
         g = table.get
@@ -82,11 +88,11 @@ class Converter:
         self.noise = g("comp.noise_uv") * 1e-6 * self.ratio
         # controller: power while it samples every cycle and while it skips; a grant's extra
         # energy from the run of `below`
-        p_idle, p_count, p_below = (g(k) * 1e-6 for k in ("ctrl.pidle_uw", "ctrl.pcount_uw",
-                                                           "ctrl.pbelow_uw"))
+        p_idle, p_count, p_below = ((g(k) * 1e-6 if power else math.nan)
+                                    for k in REQUIRED_POWER)
         self.p_skip = p_idle
         self.p_sample = p_count
-        self.e_grant = max(0.0, (p_below - p_count) * T)
+        self.e_grant = max(0.0, (p_below - p_count) * T) if power else math.nan
         self.sink_gain = g("load.sink_gain")
         self.i_chain = g("load.ichain_ua") * 1e-6
         self._check()

@@ -41,9 +41,13 @@ module ds_ctrl (
 
   // above run
   // The rising edges of clk since the last `below`, held clear while `below` is; a skipped
-  // cycle holds `above` and so counts. Only its first stage is clocked every cycle.
+  // cycle holds `above` and so counts. Only its first stage is clocked every cycle, and once
+  // the fourth stage has set, the third and fourth are clocked no more (the skip pattern reads
+  // the first two): in a long above run two flops toggle, not four.
   logic [3:0] above;
-  ds_run_counter u_above (
+  ds_run_counter #(
+      .SATURATE(1)
+  ) u_above (
       .clk  (clk),
       .clr_n(run & !below),
       .q    (above)
@@ -56,7 +60,9 @@ module ds_ctrl (
   /* verilator lint_off UNUSEDSIGNAL */
   logic [3:0] below_run;  // only the last stage is read; the others count
   /* verilator lint_on UNUSEDSIGNAL */
-  ds_run_counter u_below (
+  ds_run_counter #(
+      .SATURATE(0)
+  ) u_below (
       .clk  (gclk),
       .clr_n(run & (above == 4'd0)),
       .q    (below_run)
@@ -64,9 +70,17 @@ module ds_ctrl (
 
   // power good
   // started sets at the first edge of the first above run after reset. When below_run[3] clears,
-  // started is already high or rises with it, so the AND never glitches low.
-  logic started;
-  always_ff @(posedge above[0] or negedge run) begin
+  // started is already high or rises with it, so the AND never glitches low. Its clock is
+  // above[0] OR started: it rises once, and from then on stays high, so the flop is not clocked
+  // in every second cycle of an above run; above[0] rises and started follows while the clock
+  // is high, so the OR makes no short pulse.
+  logic started, started_clk;
+  ds_clkor u_started_clk (
+      .clk (above[0]),
+      .hold(started),
+      .oclk(started_clk)
+  );
+  always_ff @(posedge started_clk or negedge run) begin
     if (!run) started <= 1'b0;
     else      started <= 1'b1;
   end
@@ -88,15 +102,25 @@ endmodule
 /* verilator lint_off DECLFILENAME */
 // ds_run_counter: a ripple counter of clk's rising edges, held clear while clr_n is low. Each
 // stage's output clocks the next, so q[0] is clocked every edge, q[1] every second, q[2] every
-// fourth; q[3] sets at the eighth edge and stays while q[1:0] go on counting. The lint's rule
-// against a net that is both data and clock is off for that reason.
-module ds_run_counter (
+// fourth; q[3] sets at the eighth edge and stays while q[1:0] go on counting. With SATURATE,
+// q[2] stops there too: its clock, !q1 OR q3, is high when q3 rises (q1 has just fallen) and
+// stays high, so q[2] and q[3] hold still. The lint's rule against a net that is both data
+// and clock is off for that reason.
+module ds_run_counter #(
+    parameter bit SATURATE = 1'b0
+) (
     input  logic       clk,
     input  logic       clr_n,
     output logic [3:0] q
 );
   /* verilator lint_off SYNCASYNCNET */
-  logic q0, q1, q2, q3;
+  logic q0, q1, q2, q3, q2_clk_n;
+  if (SATURATE) begin : g_sat
+    // q2_clk_n = q1 AND NOT q3: q2 toggles on its falling edge, as on q1's
+    assign q2_clk_n = q1 & !q3;
+  end else begin : g_free
+    assign q2_clk_n = q1;
+  end
   always_ff @(posedge clk or negedge clr_n) begin
     if (!clr_n) q0 <= 1'b0;
     else        q0 <= !q0;
@@ -105,7 +129,7 @@ module ds_run_counter (
     if (!clr_n) q1 <= 1'b0;
     else        q1 <= !q1;
   end
-  always_ff @(negedge q1 or negedge clr_n) begin
+  always_ff @(negedge q2_clk_n or negedge clr_n) begin
     if (!clr_n) q2 <= 1'b0;
     else        q2 <= !q2;
   end

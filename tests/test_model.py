@@ -73,6 +73,20 @@ def test_incomplete_table_fails():
         dsmodel.Converter(t)
 
 
+def test_table_without_controller_power():
+    """The yield's table has no controller power: the mean output is the same, the model
+    gives no efficiency, and a table meant for efficiency still needs the power."""
+    t = table.read(os.path.join(CASES, "model_table.txt"))
+    full = dsmodel.Converter(t).simulate(20e-6)
+    for k in dsmodel.REQUIRED_POWER:
+        del t[k]
+    with pytest.raises(dsmodel.ModelError):
+        dsmodel.Converter(t)
+    lean = dsmodel.Converter(t, power=False).simulate(20e-6)
+    assert lean["mean"][0] == full["mean"][0]
+    assert np.isnan(lean["eff"][0])
+
+
 def test_equal_samples_guard_fires():
     with pytest.raises(dsmodel.ModelError, match="drew no mismatch"):
         dsmodel.spread([0.25] * 10, "comparator offset")

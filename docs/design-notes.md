@@ -88,15 +88,23 @@ Two ripple counters hold the decision history, so only their first stage is cloc
 cycle. The `above` counter counts CLK rising edges while BELOW is low (a skipped cycle holds
 `above`) and is held clear while BELOW is high; its fourth stage sets at the eighth edge and
 stays, and from then on the comparator is skipped unless the two low stages read 3: three
-cycles skipped, one sampled. The skip is latched while CLK is high (sg13g2_dlhq_1) and ORed
+cycles skipped, one sampled. The counter saturates there: the third stage's clock is
+q1 AND NOT q3, so in a long `above` run only the two low stages toggle. The skip is latched while CLK is high (sg13g2_dlhq_1) and ORed
 with CLK, so CMPCLK either falls with CLK or stays high for the whole low phase. The `below`
 counter counts GCLK pulses and is held clear from the first edge of an `above` run; its fourth
 stage clears PGOOD at the eighth `below` in a row. PGOOD is `started` (set at the first
-`above` after reset) AND NOT that stage, which cannot glitch low. ABOVE_RUN and PG_RUN (8 each)
+`above` after reset) AND NOT that stage, which cannot glitch low; `started` is clocked by
+above[0] OR itself, so it is clocked once after reset and not in every second cycle. ABOVE_RUN and PG_RUN (8 each)
 come from the longest runs at 40 uA: 6 `above` at fast (reg, 0.45 V) and 3 `below` at slow
-(main, 0.60 V). The block has 474 transistors and draws 1.94 uW idle and 2.45 uW while it
-samples every cycle at typical (`model/decks/ctrl.sp`); a first version with a four-flop state
-code had 376 but drew 2.94 uW while sampling every cycle (`docs/failures.md`).
+(main, 0.60 V). The block has 482 transistors and draws 1.65 uW idle and 2.38 uW while it
+samples every cycle at typical (`model/decks/ctrl.sp` with 0.2 ns CLK edges and the wire
+estimates); before the saturating counter and the once-clocked `started` it had 474 and drew
+2.01 and 2.52 uW, and a first version with a four-flop state code had 376 but drew 2.94 uW
+while sampling every cycle (`docs/failures.md`). `make ctrl-cells` splits the power cell by
+cell (`model/ctrl_cells.py`): at typical, idle, the first counter stage (clocked every cycle)
+takes 0.57 uW, the second 0.27, the skip latch 0.25, the CMPCLK pin's buffer 0.16 and the
+grant's clock gate 0.14, 1.39 uW together, all of them cells that sampling one cycle in four
+needs; every other cell takes under 0.06 uW.
 
 `tests/ctrl/` holds the self-checking bench (`ctrl_tb.sv` around the reference model
 `ctrl_model.sv`: reset, a first `above`, a first `below`, PG_RUN - 1 and PG_RUN `below` in a
