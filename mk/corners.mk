@@ -1,6 +1,7 @@
 # The project's rows at the slow and fast corners, and the datasheet's efficiency points, outside
 # CI (benches/corners.toml); docs/corners.md records what they printed.
-#   make corners     comparator and divider mismatch rows, non-overlap, efficiency at 5 uA; each
+#   make corners     comparator and divider mismatch rows, non-overlap, efficiency at 5 uA (at
+#                    typical too, 40%: not in CI, see benches/corners.toml); each
 #                    row at its own ranges and temperatures (an --at for vset would hold the
 #                    0.45 V divider row to the 0.60 V tap too)
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
@@ -15,7 +16,7 @@ corners: ctrl layout
 	  --out build/corners/mismatch > build/corners/mismatch.txt 2>&1 || { cat build/corners/mismatch.txt; exit 1; }
 	signoff sim $(CORNERS_CFG) deadtime --corner slow,fast \
 	  --out build/corners/deadtime > build/corners/deadtime.txt 2>&1 || { cat build/corners/deadtime.txt; exit 1; }
-	signoff sim $(CORNERS_CFG) reg --corner slow,fast --at iload=5e-6 \
+	signoff sim $(CORNERS_CFG) reg --corner typical,slow,fast --at iload=5e-6 \
 	  --out build/corners/reg5 > build/corners/reg5.txt 2>&1 || { cat build/corners/reg5.txt; exit 1; }
 	cat build/corners/mismatch.txt build/corners/deadtime.txt build/corners/reg5.txt
 
@@ -36,4 +37,5 @@ ctrl-cells: ctrl
 	@mkdir -p build/ctrl_cells
 	signoff sim $(CORNERS_CFG) ctrl_cells --corner typical \
 	  --out build/ctrl_cells/run > build/ctrl_cells/ctrl_cells.txt 2>&1 || { cat build/ctrl_cells/ctrl_cells.txt; exit 1; }
+	grep -v " = " build/ctrl_cells/run/spec/ctrl_cells/typical/command.log
 	cat build/ctrl_cells/ctrl_cells.txt

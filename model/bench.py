@@ -4,7 +4,8 @@ table they give, and the model's figures.
 
     .venv/bin/python model/bench.py agree    block runs, the model at 20 uA, the whole converter at 20 uA
                                     on transistors, agree_mv = |model - transistors| mean output
-    .venv/bin/python model/bench.py yield    block runs and 2000 mismatch draws of the model at 1, 20 and
+                                    (no mismatch samples)
+    .venv/bin/python model/bench.py yield    block runs (no controller power run) and 2000 mismatch draws of the model at 1, 20 and
                                     40 uA: yield_pct within 25 mV of the setpoint at every load
     .venv/bin/python model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
                                     converter's on transistors (reg, gate-level controller)
@@ -39,9 +40,11 @@ WINDOW = 0.025
 SEED0 = 1001            # first mismatch seed; sample k uses SEED0 + k
 
 
-def block_runs(vset, vin, power=True):
+def block_runs(vset, vin, power=True, mismatch=True):
     """Every block figure the model needs, as a flat table. Without power, the controller's
-    power run is left out: the mean output and the yield do not depend on it."""
+    power run is left out: the mean output and the yield do not depend on it. Without
+    mismatch, the divider's and comparator's mismatch samples are left out: only the yield's
+    draws use their sigmas."""
     t = {"vin": vin, "vset": vset}
     rtap = 43 / 85 if vset > 0.5 else 58 / 85
 
@@ -53,22 +56,23 @@ def block_runs(vset, vin, power=True):
 
     div = spice.run("divider", os.path.join(DECKS, "divider.sp"), {"vset": vset},
                     ["ratio", "idiv_ua"])
-    ratios = [spice.run(f"divider_s{k}", os.path.join(DECKS, "divider.sp"), {"vset": vset},
-                        ["ratio"], seed=SEED0 + k)["ratio"] for k in range(DIVIDER_SAMPLES)]
-    _, ratio_sigma = dsmodel.spread(ratios, "divider ratio")
+    if mismatch:
+        ratios = [spice.run(f"divider_s{k}", os.path.join(DECKS, "divider.sp"),
+                            {"vset": vset}, ["ratio"], seed=SEED0 + k)["ratio"]
+                  for k in range(DIVIDER_SAMPLES)]
+        _, t["divider.ratio_sigma"] = dsmodel.spread(ratios, "divider ratio")
     t["divider.ratio"] = div["ratio"]
-    t["divider.ratio_sigma"] = ratio_sigma
     t["divider.idiv_ua"] = div["idiv_ua"]
     t["divider.ratio_err_vout_mv"] = (div["ratio"] / rtap - 1.0) * vset * 1e3
 
     comp_deck = os.path.join(BENCHES, "comp.sp")
     comp = spice.run("comp", comp_deck, {"vset": vset}, ["offset_mv"])
-    offsets = [spice.run(f"comp_s{k}", comp_deck, {"vset": vset}, ["offset_mv"],
-                         seed=SEED0 + k)["offset_mv"] for k in range(COMP_SAMPLES)]
-    _, offset_sigma = dsmodel.spread(offsets, "comparator offset")
+    if mismatch:
+        offsets = [spice.run(f"comp_s{k}", comp_deck, {"vset": vset}, ["offset_mv"],
+                             seed=SEED0 + k)["offset_mv"] for k in range(COMP_SAMPLES)]
+        _, t["comp.offset_sigma_mv"] = dsmodel.spread(offsets, "comparator offset")
+        t["comp.offset_worst_mv"] = dsmodel.worst_offset(offsets)
     t["comp.offset_mv"] = comp["offset_mv"]
-    t["comp.offset_sigma_mv"] = offset_sigma
-    t["comp.offset_worst_mv"] = dsmodel.worst_offset(offsets)
 
     delay = spice.run("comp_delay", os.path.join(BENCHES, "blk_comp_delay.sp"), {},
                       ["delay_ns", "energy_pj"])
@@ -145,16 +149,19 @@ def block_figures(conv, t):
         "cnode_pf": t["stage.cnode_pf"],
         "drive_energy_pj": t["stage.edrv_pj"],
         "offset_mv": t["comp.offset_mv"],
-        "offset_sigma_mv": t["comp.offset_sigma_mv"],
-        "offset_worst_mv": t["comp.offset_worst_mv"],
         "comp_energy_pj": t["comp.energy_pj"],
         "comp_noise_uv": t["comp.noise_uv"],
         "ratio_err_vout_mv": t["divider.ratio_err_vout_mv"],
-        "ratio_sigma_ppm": t["divider.ratio_sigma"] / t["divider.ratio"] * 1e6,
         "divider_ua": t["divider.idiv_ua"],
         "vout_leak_ua": t["stage.ileak_ua"],
         "sink_gain": t["load.sink_gain"],
     }
+    if conv.mismatch:
+        f.update({
+            "offset_sigma_mv": t["comp.offset_sigma_mv"],
+            "offset_worst_mv": t["comp.offset_worst_mv"],
+            "ratio_sigma_ppm": t["divider.ratio_sigma"] / t["divider.ratio"] * 1e6,
+        })
     if conv.power:
         f.update({
             "ctrl_idle_uw": t["ctrl.pidle_uw"],
@@ -179,11 +186,13 @@ def main(argv):
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
         vin = float(spice.env("SIGNOFF_VDD"))
+        # the yield needs the mismatch samples and not the controller's power; the agreement
+        # and the efficiency need the power and not the samples
         power = mode != "yield"
-        t = block_runs(vset, vin, power)
+        t = block_runs(vset, vin, power=power, mismatch=not power)
         table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t,
                     f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}")
-        conv = dsmodel.Converter(t, power)
+        conv = dsmodel.Converter(t, power=power, mismatch=not power)
         figures = block_figures(conv, t)
         if mode == "agree":
             res = conv.simulate(20e-6)

@@ -41,12 +41,14 @@ REQUIRED = [
     "stage.cnode_pf", "stage.pump_lo_pc", "stage.pump_hi_pc", "stage.ph1_frac",
     "stage.t1_ns", "stage.t2_ns", "stage.qin_lo_pc", "stage.qin_hi_pc", "stage.edrv_pj",
     "stage.ileak_ua", "stage.istat_stage_ua", "stage.istat_drv_ua",
-    "divider.ratio", "divider.ratio_sigma", "divider.idiv_ua",
-    "comp.offset_mv", "comp.offset_sigma_mv", "comp.energy_pj", "comp.noise_uv",
+    "divider.ratio", "divider.idiv_ua",
+    "comp.offset_mv", "comp.energy_pj", "comp.noise_uv",
     "load.sink_gain", "load.ichain_ua",
 ]
 # the controller's power: efficiency only
 REQUIRED_POWER = ["ctrl.pidle_uw", "ctrl.pcount_uw", "ctrl.pbelow_uw"]
+# the mismatch sigmas: the yield's draws only
+REQUIRED_MISMATCH = ["divider.ratio_sigma", "comp.offset_sigma_mv"]
 
 
 class ModelError(Exception):
@@ -56,11 +58,14 @@ class ModelError(Exception):
 class Converter:
     """The converter's parameters at one corner and range, in SI units."""
 
-    def __init__(self, table, power=True):
+    def __init__(self, table, power=True, mismatch=True):
         """Without power, the table may lack the controller's power and the model gives no
-        efficiency (the mean output, the ripple and the yield do not depend on it)."""
+        efficiency (the mean output, the ripple and the yield do not depend on it). Without
+        mismatch, it may lack the sigmas, and the model draws no yield."""
         self.power = power
-        missing = [k for k in REQUIRED + (REQUIRED_POWER if power else []) if k not in table]
+        self.mismatch = mismatch
+        missing = [k for k in REQUIRED + (REQUIRED_POWER if power else [])
+                   + (REQUIRED_MISMATCH if mismatch else []) if k not in table]
         if missing:
             raise ModelError(f"parameter table lacks {', '.join(missing)}")
         g = table.get
@@ -80,9 +85,9 @@ class Converter:
         self.i_out_static = (g("stage.ileak_ua") + g("divider.idiv_ua")) * 1e-6
         self.p_static = self.vin * (g("stage.istat_stage_ua") + g("stage.istat_drv_ua")) * 1e-6
         self.ratio = g("divider.ratio")
-        self.ratio_sigma = g("divider.ratio_sigma")
+        self.ratio_sigma = g("divider.ratio_sigma") if mismatch else math.nan
         self.offset = g("comp.offset_mv") * 1e-3
-        self.offset_sigma = g("comp.offset_sigma_mv") * 1e-3
+        self.offset_sigma = g("comp.offset_sigma_mv") * 1e-3 if mismatch else math.nan
         self.e_cmp = g("comp.energy_pj") * 1e-12
         # comparator noise, referred to FB from its figure at VOUT
         self.noise = g("comp.noise_uv") * 1e-6 * self.ratio
@@ -187,6 +192,8 @@ class Converter:
 
 def draws(conv, count, seed):
     """Offsets and ratios of count mismatch draws (normal, about the nominal values)."""
+    if not conv.mismatch:
+        raise ModelError("the parameter table holds no mismatch sigmas: no draws")
     rng = np.random.default_rng(seed)
     offset = conv.offset + conv.offset_sigma * rng.standard_normal(count)
     ratio = conv.ratio + conv.ratio_sigma * rng.standard_normal(count)

@@ -87,6 +87,20 @@ def test_table_without_controller_power():
     assert np.isnan(lean["eff"][0])
 
 
+def test_table_without_mismatch_sigmas():
+    """The agreement's table has no sigmas: the mean output is the same, and no yield."""
+    t = table.read(os.path.join(CASES, "model_table.txt"))
+    full = dsmodel.Converter(t).simulate(20e-6)
+    for k in dsmodel.REQUIRED_MISMATCH:
+        del t[k]
+    with pytest.raises(dsmodel.ModelError):
+        dsmodel.Converter(t)
+    lean = dsmodel.Converter(t, mismatch=False)
+    assert lean.simulate(20e-6)["mean"][0] == full["mean"][0]
+    with pytest.raises(dsmodel.ModelError):
+        dsmodel.draws(lean, 10, 1)
+
+
 def test_equal_samples_guard_fires():
     with pytest.raises(dsmodel.ModelError, match="drew no mismatch"):
         dsmodel.spread([0.25] * 10, "comparator offset")

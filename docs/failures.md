@@ -326,7 +326,14 @@ Each design failure met on the way, with its cause and fix, by block.
   on gclk counts the `below` run); 474 transistors, 1.94 uW idle and 2.45 uW sampling every
   cycle at typical, 4.31 uW at fast. Part of the cost is new to the IP: the comparator's clock
   is now driven inside ds_ctrl (about 0.5 uW at typical when every cycle is sampled), where the
-  CLK pin drove it before. The size and the idle power stay in `signoff/pending`.
+  CLK pin drove it before. A third attempt split the power cell by cell (`make ctrl-cells`):
+  in a long `above` run the third counter stage (0.13 uW) and `started`, clocked by above[0]
+  (0.10 uW), toggled for nothing. The above counter now saturates at its eighth edge and
+  `started` is clocked by above[0] OR itself: 1.65 uW idle and 2.38 uW sampling every cycle at
+  typical, with 482 transistors. What is left is 1.39 uW in five cells that sampling one cycle
+  in four needs (two counter stages, the skip latch, the pin's buffer, the grant's clock
+  gate), and eleven flip-flops of 32 transistors. The size and the idle power stay in
+  `signoff/pending`.
 - **A COUT of low leakage made every simulation three times as long.** A thin-oxide PMOS in
   inversion (gate on VSS, well on VOUT) leaks a third of the NMOS gate's current (18.6 against
   62 pA/um2 at ff, 85 C, 0.60 V), but the kit's PMOS threshold rises with finger width (67 um
@@ -397,3 +404,12 @@ Each design failure met on the way, with its cause and fix, by block.
   library imports); every command of the project runs `.venv/bin/python`. The drawn cells come
   out shape for shape as with the image's interpreter (both GDS files compared polygon by
   polygon).
+- **The gate-level runs stopped again at ngspice's default tolerance.** To cut CI's time, the
+  whole-converter benches were tried at reltol 1e-3 instead of the configuration's 1e-4. With
+  the RTL controller the figures stayed (fast, 0.45 V: ripple at 40 uA 34.901 against
+  34.907 mV, undershoot 7.420 against 7.428 mV; start-up at slow, 0.60 V 3.6586 against
+  3.6587 us) and the runs took 31-39% less time; with the gate-level controller both runs
+  tried stopped with "timestep too small, trouble with node vin" (typical, 0.45 V, 20 uA at
+  4.41 us; fast, 0.60 V, 20 uA at 7.21 us), as in the entry above. Fix: `benches/converter.inc`
+  sets reltol 1e-3 from its control block only when the RTL controller is in (an `.option`
+  line inside `.if` was applied whatever the condition); the gate-level runs keep 1e-4.
