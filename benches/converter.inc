@@ -44,14 +44,6 @@ CEOUT eout 0 1p
 
 .control
 save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
-* Relative tolerance: the configuration's 1e-4 with the gate-level controller, ngspice's
-* default 1e-3 with the RTL one. With the RTL controller both give the same figures (fast,
-* 0.45 V: ripple at 40 uA 34.907 / 34.901 mV, undershoot 7.428 / 7.420 mV; startup at slow,
-* 0.60 V 3.6587 / 3.6586 us) in 31-39% less time; with the gates 1e-3 stops with "timestep too
-* small" (typical, 0.45 V, 20 uA at 4.41 us; fast, 0.60 V at 7.21 us; docs/failures.md).
-if ctrl_gates = 0
-  option reltol=1e-3
-end
 tran $&tstep $&tstop
 let vo = v(vout)
 let vi = v(vin)

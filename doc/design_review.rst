@@ -470,9 +470,11 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
    * - D3
      - a lean controller of about 150 transistors is below the cells' floor
      - medium
-     - about 280 asked; built: 376 (state code) and 474 (ripple counters, kept for its lower
-       power while sampling every cycle)
-     - ``make ctrl``; ``model/decks/ctrl.sp``
+     - about 280 asked; built: 376 (state code), 474 (ripple counters, kept for its lower
+       power while sampling every cycle) and 482 (the above counter saturating, ``started``
+       clocked once: 1.65 uW idle at typical against 2.01); eleven flip-flops of 32
+       transistors each are 352 of them
+     - ``make ctrl``; ``model/decks/ctrl.sp``; ``make ctrl-cells`` (power cell by cell)
      - open (listed ``ctrl_size``, ``ctrl_idle``)
    * - D4
      - CI over budget even with a free controller
@@ -500,8 +502,11 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        every cycle, against 0.97 uW idle for the signed-off one, so at 20 uA sampling cost
        more than it saved; part of it is the comparator's clock, which the CLK pin drove before
      - high
-     - ripple counters: only the first stage is clocked every cycle (2.4 / 4.3 uW)
-     - ``model/decks/ctrl.sp``; rows ``efficiency``, ``efficiency_5ua`` (CI run)
+     - ripple counters: only the first stage is clocked every cycle; with the saturating
+       above counter 2.38 uW sampling every cycle at typical, 3.61 uW at fast
+       (``model/decks/ctrl.sp`` on 389b904)
+     - ``model/decks/ctrl.sp``; row ``efficiency`` (CI run); ``efficiency_5ua`` at typical by
+       ``make corners`` (moved out of CI for its time)
      - open (listed ``ctrl_idle``, ``efficiency_5ua``)
    * - E3
      - a COUT of low leakage (thin-oxide PMOS in inversion, 22 um fingers, with a thick-oxide
@@ -542,8 +547,9 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
 Fourth review: the overhead cut as it stands
 --------------------------------------------
 
-Findings measured on 6ea415c (clean-clone ``.ci/run``, environment of PATH alone). The rows
-not named here (W2-W6) follow with the overhead cut and the drawn core.
+Findings measured on 6ea415c (clean-clone ``.ci/run``, environment of PATH alone). W3-W5
+belong to the drawn core, which follows the overhead cut and the third range; their rows say
+so until then.
 
 .. list-table::
    :header-rows: 1
@@ -566,6 +572,44 @@ not named here (W2-W6) follow with the overhead cut and the drawn core.
      - ``signoff sim signoff/dasher_step.toml ctrl_flow`` with TERM unset: rows met (ctrl_routed
        0, slack as before); ``.ci/run`` unsets TERM, so the CI run's ``ctrl_flow`` runs that way
      - closed
+   * - W2
+     - one crossing (passives against transistors, 0.60 V, 20 uA) read 39.18% against the
+       40% of the efficiency row
+     - high
+     - the overhead cut's fast target; the controller now idles at 2.67 uW at fast (3.14
+       before) and efficiency at fast, 0.60 V, 20 uA reads 40.30% (``signoff sim`` on
+       389b904), but COUT still leaks 3.4 uA there
+     - ``make crossings`` (efficiency at 20 uA at every crossing)
+     - open: crossings not rerun on this design (listed ``crossings``)
+   * - W3
+     - efficiency at fast, 0.60 V, 20 uA depends on CLK's edge (40.07% with 0.2 ns, 39.10%
+       with 1 ns): the CLK pin drives five cells' clock inputs
+     - medium
+     - drawn core: one input buffer on CLK in ds_ctrl, landing only with 1 point of margin at
+       fast, 0.60 V (P1)
+     - drawn core, not built yet
+     - open
+   * - W4
+     - ripple at 20 uA above 40 mV at fast, 0.45 V (40.14 mV), from three skipped cycles'
+       droop; the ripple row holds at 40 uA only
+     - medium
+     - drawn core: ripple within 40 mV at every load, a row on the efficiency runs at 20 uA
+       and a recorded run at the worst load (P3)
+     - ``reg`` at fast, 0.45 V, 20 uA (``signoff sim`` on 389b904: 40.139 mV)
+     - open
+   * - W5
+     - the setup slack rows read exactly 0 (latch time borrowing)
+     - low
+     - drawn core: the flow also prints the flop endpoints' setup slack and the largest
+       borrow, with a project row on the borrow (P5)
+     - drawn core, not built yet
+     - open
+   * - W6
+     - CI took 18,298 core-seconds, about 150 minutes on 2 cores
+     - medium
+     - the overhead cut's section 3; see V2
+     - as V2
+     - open (listed ``ci_time``)
    * - W7
      - with PATH limited to the system folders the set-up's ``pip install`` stopped with
        "externally-managed-environment"

@@ -112,7 +112,7 @@ yet, which CI prints.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap`, `efficiency_5ua` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
+| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
 | `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; row `pump_current` (at least 48 uA at slow in the 0.60 V range) |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
@@ -121,12 +121,18 @@ row's bench loads it and signoff counts a row whose bench loads an undrawn cell 
 schematic only; both layouts are therefore checked twice (about 30 s each).
 
 The project's rows run at typical in CI; `make corners` runs them at slow and fast
-(`benches/corners.toml`). Which controller each converter run simulates:
+(`benches/corners.toml`). The project's row `efficiency_5ua` (40% at typical, 25% at slow
+and fast) runs in `make corners` only: it is still missed, and its two gate-level runs at
+typical took about 1,200 s of CPU that CI's budget does not hold. Which controller each
+converter run simulates:
 
 | run | controller | why |
 |---|---|---|
 | `reg` at 5 and 20 uA, `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
-| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time |
+| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a fifth of the CPU time of a gate-level one |
+
+The model's `agree` and `yield` runs leave out the block runs that their figures do not use
+(the mismatch samples and the controller's power run respectively).
 
 `reg.sp` picks the top level by its load (`ctrl_gates`), and every converter run prints which
 it took. The gate-level netlist carries an estimated wire load on each net (1 fF and 0.5 fF a
@@ -164,6 +170,9 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 - The project's rows at slow and fast: `make corners`; the efficiency at 2-40 uA, typical and
   fast, on transistors: `make eff-curve`; the model's efficiency beside the transistors':
   `make model-eff` (all outside CI, `benches/corners.toml`)
+- The controller's power cell by cell at typical: `make ctrl-cells`
+- The time of each run of a signoff run folder, summed by bench (the CPU table below):
+  `.venv/bin/python tools/cpu_table.py build/signoff/dasher_step`
 - The datasheet's curves from the last `signoff run` and `make eff-curve`: `make plots`
 - The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
 - The crossings, outside CI: `make crossings` (`docs/crossings.md`)

@@ -404,12 +404,16 @@ Each design failure met on the way, with its cause and fix, by block.
   library imports); every command of the project runs `.venv/bin/python`. The drawn cells come
   out shape for shape as with the image's interpreter (both GDS files compared polygon by
   polygon).
-- **The gate-level runs stopped again at ngspice's default tolerance.** To cut CI's time, the
+- **The converter runs stopped again at ngspice's default tolerance.** To cut CI's time, the
   whole-converter benches were tried at reltol 1e-3 instead of the configuration's 1e-4. With
   the RTL controller the figures stayed (fast, 0.45 V: ripple at 40 uA 34.901 against
   34.907 mV, undershoot 7.420 against 7.428 mV; start-up at slow, 0.60 V 3.6586 against
   3.6587 us) and the runs took 31-39% less time; with the gate-level controller both runs
   tried stopped with "timestep too small, trouble with node vin" (typical, 0.45 V, 20 uA at
-  4.41 us; fast, 0.60 V, 20 uA at 7.21 us), as in the entry above. Fix: `benches/converter.inc`
-  sets reltol 1e-3 from its control block only when the RTL controller is in (an `.option`
-  line inside `.if` was applied whatever the condition); the gate-level runs keep 1e-4.
+  4.41 us; fast, 0.60 V, 20 uA at 7.21 us), as in the entry above. So 1e-3 was set from the
+  converter deck's control block for the RTL runs only (an `.option` line inside `.if` was
+  applied whatever the condition), and the clean-clone CI of 2cc595a then lost one of the 30
+  RTL runs: reg at slow, 0.45 V, 40 uA stopped with "timestep too small" at 6.81 us, 9 ns
+  after a CLK fall, cause unrecorded, which voided the mean-output and ripple rows there
+  (SIGNOFF FAIL). Not kept: every run is back at 1e-4, at which all of them ran in every CI
+  run so far. reltol 3e-4 let the two gate-level runs through but saved only about 5%.
