@@ -175,11 +175,18 @@ def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     try:
         if mode == "table":
-            conv = dsmodel.Converter(table.read(argv[2]))
+            t = table.read(argv[2])
+            # a table of the agreement holds no sigmas, one of the yield no controller power
+            conv = dsmodel.Converter(
+                t, power=all(k in t for k in dsmodel.REQUIRED_POWER),
+                mismatch=all(k in t for k in dsmodel.REQUIRED_MISMATCH))
             iload = float(argv[3]) * 1e-6 if len(argv) > 3 else 20e-6
             res = conv.simulate(iload)
-            show({"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
-                  "eff_pct": res["eff"][0] * 100, "rout_ohm": conv.rout})
+            figures = {"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
+                       "rout_ohm": conv.rout}
+            if conv.power:
+                figures["eff_pct"] = res["eff"][0] * 100
+            show(figures)
             return 0
         if mode not in ("agree", "yield", "eff"):
             print(__doc__, file=sys.stderr)

@@ -103,7 +103,8 @@ def efficiency(run, eff_run, out):
         for corner in EFF_CORNERS:
             path = os.path.join(run, "spec", "model", f"{corner}_vset_{vset:g}", "params.txt")
             try:
-                conv = dsmodel.Converter(table.read(path))
+                # the agreement's block runs: the controller's power, no mismatch sigmas
+                conv = dsmodel.Converter(table.read(path), mismatch=False)
             except (table.TableError, dsmodel.ModelError) as e:
                 fail(str(e))
             eff = [100 * conv.simulate(i)["eff"][0] for i in loads]
