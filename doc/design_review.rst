@@ -123,7 +123,8 @@ First review of the plan
        the sum of simulation core-seconds printed in CI's log
      - CI run: CPU seconds printed at the end of CI's log
      - open: 12,632 core-seconds in the CI run of 321e600, 26,407 in that of 8c101f9 after
-       PGOOD's logic, 18,663 in that of 1729ca7; see V2
+       PGOOD's logic, 18,663 in that of 1729ca7, 18,207 in that of 205572e on a slower
+       machine; see V2
 
 Second review of the plan
 -------------------------
@@ -377,7 +378,7 @@ Third step
 Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
-Figures come from the clean-clone CI run named in the README (commit 1729ca7) unless a row names
+Figures come from the clean-clone CI run named in the README (commit 205572e) unless a row names
 another run. Rows D1 and D5 belong to the third range, which is not built yet.
 
 .. list-table::
@@ -405,18 +406,23 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
      - medium
      - the RTL controller through d_cosim in every converter run whose figure does not depend
        on its supply current (``reg`` at 1 and 40 uA, ``step``, ``startup``, ``main``, the
-       model's run); project rows at typical in CI, their corners as ``make corners``
-     - CI run: CPU line at the end of its log
-     - open (listed ``ci_time``): 18,663 core-seconds; the ten gate-level converter runs take
-       580-1096 s each
+       model's run); project rows at typical in CI, their corners as ``make corners``; a
+       3.5 us controller power deck; the model's agreement without mismatch samples and its
+       yield without the controller's power run; efficiency at 5 uA (unmet) out of CI. Tried
+       and not kept: reltol 1e-3 for the RTL runs (half their time, but one stopped)
+     - CI run: CPU line at the end of its log; the README's table of each run's time
+       (``tools/cpu_table.py``)
+     - open (listed ``ci_time``): 18,207 core-seconds on this machine; the eight gate-level
+       converter runs take 7,817 s, the RTL ones about 7,400 s
    * - V3
      - efficiency at fast, 20 uA had 1.2 points of margin
      - medium
      - comparator at 0.148 pJ (tail stop), sparse sampling; but the bench's sink was found to
        draw 11-25% more than its label (E1), and at the true 20 uA the margin is gone
      - rows ``efficiency``, ``efficiency_fast_target`` (CI run)
-     - closed for the locked row: 40.07% at fast, 0.60 V, met by 0.07 points, and only with
-       0.2 ns CLK edges (39.10% with 1 ns, E4); the 46% target stays open
+     - closed for the locked row: 40.30% at fast, 0.60 V, met by 0.30 points with 0.2 ns CLK
+       edges (the controller before the saturating counter read 40.07% with 0.2 ns and
+       39.10% with 1 ns, E4, W3); the 46% target stays open
    * - V4
      - the model's efficiency read 3-5 points below the extracted core
      - medium

@@ -42,29 +42,32 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: not signed off.** The clean-clone `.ci/run` of commit 1729ca7 (2026-12-24, empty
-HOME) exited 0: SIGNOFF OPEN for `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn
-blocks. Every locked row is met at every corner, and all four faults are caught. What is open
-stands in `signoff/pending`:
-- the project's row `efficiency_5ua`: 35.14% (0.45 V) and 37.14% (0.60 V) at typical against
-  40%;
-- the overhead targets: efficiency at 20 uA 41.63 / 40.07% at fast against 46% and 52.37% at
-  typical, 0.45 V against 56%; quiescent 3.62 / 4.91 uW at typical against 3.5 uW.
+**Status: not signed off.** The clean-clone `.ci/run` of commit 205572e (2026-12-24, empty
+HOME, an environment of PATH alone, TERM unset) exited 0: SIGNOFF OPEN for
+`signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn blocks. Every locked row is met
+at every corner, and all four faults are caught. What is open stands in `signoff/pending`:
+- the overhead targets: efficiency at 20 uA 42.10 / 40.30% at fast against 46% and 52.90% at
+  typical, 0.45 V against 56%; quiescent 3.29 / 4.59 uW at typical against 3.5 uW (met at
+  0.45 V);
+- the project's row `efficiency_5ua`, which no longer runs in CI (`make corners`): 36.91 /
+  38.42% at typical against 40% (`signoff sim` on 389b904);
+- the controller's size and idle power, COUT's leakage, CI's time, the crossings and the
+  curves.
 
-The locked efficiency row holds at fast, 0.60 V with 0.07 points to spare (40.07%), and only
-with CLK driven by 0.2 ns edges: with the 1 ns edges of earlier runs the controller's clock
-inverters drew about 0.7 uW more and the same run read 39.10% (`docs/failures.md`). The table
-below is that run's `build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers
-are drawn, so the whole-converter rows simulate their **extracted** netlists with the other
-blocks at **schematic** transistor level ("met on the schematic" is signoff's word for such a
-mixed run).
+The locked efficiency row holds at fast, 0.60 V with 0.30 points to spare (40.30%), with CLK
+driven by 0.2 ns edges (with the 1 ns edges of earlier runs the same run of an earlier
+controller read about a point lower, `docs/failures.md`). The table below is that run's
+`build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers are drawn, so the
+whole-converter rows simulate their **extracted** netlists with the other blocks at
+**schematic** transistor level ("met on the schematic" is signoff's word for such a mixed
+run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.398 | mV | slow iload=4e-05 vset=0.45 | 0.26433 | 9.398 | met on the schematic |
 | Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.907 | mV | fast iload=4e-05 vset=0.45 | 15.485 | 34.907 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 40.066 | % | fast iload=2e-05 vset=0.6 | 40.066 | 57.823 | met on the schematic |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 4.9056 | uW | typical vset=0.6 | 3.6217 | 4.9056 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 40.298 | % | fast iload=2e-05 vset=0.6 | 40.298 | 57.991 | met on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 4.5946 | uW | typical vset=0.6 | 3.2897 | 4.5946 | met on the schematic |
 | Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.288 | mV | slow vset=0.45 | 7.4282 | 26.288 | met on the schematic |
 | Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51703 | us | slow vset=0.45 | 0 | 0.51703 | met on the schematic |
 | Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6587 | us | slow vset=0.6 | 2.1611 | 3.6587 | met on the schematic |
@@ -76,26 +79,25 @@ mixed run).
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller worst setup slack at the slow corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
-| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.3142 | ns | typical | 0.3142 | 0.3142 | met |
+| Controller worst hold slack at the slow corner with a 5% derate | at least 0 | 0.3201 | ns | typical | 0.3201 | 0.3201 | met |
 | Controller worst setup slack at the fast corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
-| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1014 | ns | typical | 0.1014 | 0.1014 | met |
+| Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1031 | ns | typical | 0.1031 | 0.1031 | met |
 | Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 | 100 | % | slow vset=0.45 | 100 | 100 | met on the schematic (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.371 | % | typical iload=2e-05 vset=0.45 | 52.371 | 52.371 | missed on the schematic (stretch) |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.895 | % | typical iload=2e-05 vset=0.45 | 52.895 | 52.895 | missed on the schematic (stretch) |
 | Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.1571 | mV | typical vset=0.6, 3sigma of 40 samples | -4.3036 | 5.1571 | met on the schematic |
 | Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.2828 | mV | typical vset=0.45, 3sigma of 40 samples | -1.1168 | 1.2828 | met on the schematic |
 | Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 2.5803 | mV | typical vset=0.6, 3sigma of 40 samples | -2.3956 | 2.5803 | met on the schematic |
 | Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.6778 | ns | typical temp=0 | 1.6778 | 2.112 | met on the schematic |
-| Efficiency at 5 uA, all input power counted, gate-level controller (extracted core) | at least 40 | 35.136 | % | typical iload=5e-06 vset=0.45 | 35.136 | 37.14 | missed on the schematic |
-| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 40.066 | % | fast iload=2e-05 vset=0.6 | 40.066 | 41.631 | missed on the schematic |
-| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.371 | % | typical iload=2e-05 vset=0.45 | 52.371 | 52.371 | missed on the schematic |
-| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.9056 | uW | typical vset=0.6 | 3.6217 | 4.9056 | missed on the schematic |
+| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 40.298 | % | fast iload=2e-05 vset=0.6 | 40.298 | 42.098 | missed on the schematic |
+| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.895 | % | typical iload=2e-05 vset=0.45 | 52.895 | 52.895 | missed on the schematic |
+| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.5946 | uW | typical vset=0.6 | 3.2897 | 4.5946 | missed on the schematic |
 
 The `model` bench (same run) gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at
-typical), the controller 1.58-3.14 uW idle (2.01 uW at typical), and the model's efficiency at
-20 uA within 2 points of the reg bench's at every corner and range: 51.44 against 52.37% at
-typical, 0.45 V, 39.89 against 41.63% at fast, 0.45 V (the widest gap, 1.74 points), 39.37
-against 40.07% at fast, 0.60 V; `make model-eff` (run on 726b902, outside CI) prints the two
-side by side, -1.74 to +1.01 points apart. Offsets are untrimmed. `reg` prints the comparator's decisions
+typical), the controller 1.29-2.67 uW idle (1.65 uW at typical, 2.01 before the saturating
+counter), and the model's efficiency at 20 uA within 2 points of the reg bench's at every
+corner and range: 52.06 against 52.90% at typical, 0.45 V, 40.35 against 42.10% at fast,
+0.45 V (the widest gap, 1.75 points), 39.62 against 40.30% at fast, 0.60 V. Offsets are
+untrimmed. `reg` prints the comparator's decisions
 per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA. With sparse sampling the ripple
 at 20 uA reaches 40.1 mV at fast, 0.45 V, above the 34.9 mV at 40 uA that the ripple row holds
 (`doc/design_review.rst`, E5). The project's rows at slow and fast are in `docs/corners.md`.
@@ -181,14 +183,43 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 3001 s (50 min) for the clean-clone `.ci/run` of 1729ca7 on this machine's 8 cores,
-exit 0 (its last 12 minutes shared the machine with runs of `make corners` and
-`make model-eff`). CI prints the CPU time of each step: 37 s for `make`, 18,320 s for
-`signoff/dasher_step.toml`, 228 s and 78 s for the drawn blocks, 18,663 s in all, against
-16,397 s for 6a053bd and 26,407 s for the signed-off design. That is over the 12,000
-core-seconds aimed at (about 156 minutes on a 2-core machine, over CI's 120): the ten converter
-runs with the gate-level controller took 580-1096 s each, 7,960 s together, against about
-190 s for a run with the RTL one. This stands open in `signoff/pending` as `ci_time`.
+CI time: 2512 s (42 min) for the clean-clone `.ci/run` of 205572e on this machine's 8 cores,
+exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 33 s for `make`,
+17,818 s for `signoff/dasher_step.toml`, 252 s and 104 s for the drawn blocks, 18,207 s in all.
+That is over the 12,000 core-seconds aimed at (about 152 minutes on a 2-core machine, over
+CI's 120), and stands open in `signoff/pending` as `ci_time`. The clean-clone run of 1729ca7
+took 18,663 s on an earlier machine of this kind, where the six gate-level reg runs at 20 uA,
+with a controller of about the same size, took 580-1096 s against 891-1322 s here; the two
+totals do not compare one for one, and the cuts of this step (the controller's power deck
+3.5 us long, no controller power run in the yield, no mismatch samples in the model's
+agreement, efficiency at 5 uA out of CI, the saturating counter) were not timed apart on
+this machine. The time of each run of that CI run, from
+`tools/cpu_table.py` on its `build/signoff/dasher_step` (a run's wall time, with at most eight
+runs at once on eight cores; the total is within 0.3% of CI's CPU line):
+
+| runs of | runs | seconds | largest run, s | share |
+|---|---|---|---|---|
+| spec/reg | 18 | 9378 | 1322 | 52% |
+| spec/model | 6 | 2041 | 375 | 11% |
+| spec/startup | 6 | 1723 | 346 | 10% |
+| spec/main | 6 | 1399 | 310 | 8% |
+| spec/quiescent | 2 | 1293 | 673 | 7% |
+| spec/step | 6 | 831 | 168 | 5% |
+| spec/comp | 120 | 720 | 9 | 4% |
+| spec/deadtime | 2 | 207 | 105 | 1% |
+| spec/yield | 1 | 131 | 131 | 1% |
+| spec/ctrl_flow | 1 | 62 | 62 | 0% |
+| faults | 90 | 47 | 8 | 0% |
+| spec/divider | 80 | 20 | 0 | 0% |
+| cells | 4 | 11 | 11 | 0% |
+| spec/ctrl_tb | 1 | 1 | 1 | 0% |
+| all | 343 | 17864 | | |
+
+The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 7,817 s,
+44%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`, and
+the model's converter run inside `model`) take about 7,400 s; at reltol 1e-3 they took about
+half of that in the CI run of 2cc595a, but one of them stopped there (`docs/failures.md`), so
+they run at 1e-4. Making them run at 1e-3 is the largest cut in sight.
 
 ## Layout of the repository
 

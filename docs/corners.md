@@ -18,6 +18,15 @@ row run at its own range. The figures below are each row at its own range.
 | `efficiency_5ua`, 0.45 V | at least 25% | 40.87 | 24.49 | missed at fast |
 | `efficiency_5ua`, 0.60 V | at least 25% | 41.96 | 21.91 | missed at fast |
 
+Since commit 2cc595a `make corners` also runs `efficiency_5ua` at typical (row
+`efficiency_5ua_typical`, at least 40%), which CI ran before and no longer does. On the
+present controller (saturating above counter, commit 389b904) `signoff sim` of reg at typical,
+5 uA gave 36.91% at 0.45 V and 38.42% at 0.60 V, missed; the slow and fast figures above are
+from the controller before it. A run of `make corners` on 93ab511 was stopped after its
+mismatch runs, whose extremes are those of the table above (comparator -4.41 to +6.23 mV,
+divider -1.22 to +1.76 and -2.56 to +3.33 mV; the comparator and divider did not change), and
+before its non-overlap and 5 uA runs.
+
 The fast corner's 0.60 V comparator offset (+6.23 mV of 8) is the least margin; the divider's
 0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level controller.
 A first attempt ran them at the lowest priority beside a CI run, and three hit signoff's

@@ -33,7 +33,7 @@ says model or schematic. Offsets are untrimmed.
 | VSS | supply | 0 V | ground and substrate |
 | VOUT | output | 0.45 or 0.60 V | regulated output; COUT is on chip |
 | VREF | input | 0.30 V | reference; drives a gate through an rhigh network only |
-| CLK | input | 0/VIN, 10 MHz, 0.2 ns edges | clock; the comparator samples at its falling edge. The figures assume a clock buffer's 0.2 ns edges: with 1 ns edges the controller's clock inverters draw about 0.7 uW more at fast, and the efficiency at fast, 0.60 V, 20 uA read 39.10% against 40.07% (`reg`, `signoff sim`) |
+| CLK | input | 0/VIN, 10 MHz, 0.2 ns edges | clock; the comparator samples at its falling edge. The figures assume a clock buffer's 0.2 ns edges: with 1 ns edges the controller's clock inverters draw about 0.7 uW more at fast, and the efficiency at fast, 0.60 V, 20 uA read 39.10% against 40.07% (`reg`, `signoff sim`, the controller before the saturating counter) |
 | RST_N | input | 0/VIN | active-low reset; the stage parks in its second phase |
 | RANGE | input | static 0/VIN | 0: gain 1/2, 0.45 V; 1: gain 2/3, 0.60 V |
 | PGOOD | output | 0/VIN | high at the first `above` decision after reset, low after 8 `below` decisions in a row (the longest run in regulation at 40 uA is 3) |
@@ -53,7 +53,7 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit 1729ca7 (2026-12-24, exit 0, SIGNOFF OPEN: see the README).
+Clean-clone `.ci/run` of commit 205572e (2026-12-24, exit 0, SIGNOFF OPEN: see the README).
 "Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
 "schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
 block runs. The project's rows ran at typical in that run; `docs/corners.md` gives them at slow
@@ -64,10 +64,10 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 | mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.26 | 9.40 | mV | extracted, row `mean_output` |
 | output ripple, peak to peak | 40 uA, every corner | 15.5 | 34.9 | mV | extracted, row `ripple` |
 | output ripple, peak to peak | 20 uA, fast, 0.45 V | | 40.1 | mV | extracted, `reg` (no row; sparse sampling) |
-| efficiency | 20 uA, all input power, every corner | 40.07 (fast, 0.60 V) | 57.82 | % | extracted, row `efficiency` |
-| efficiency | 20 uA, typical | 52.37 / 52.87 | | % | extracted |
-| efficiency | 5 uA, typical | 35.14 / 37.14 | | % | extracted, row `efficiency_5ua` (missed) |
-| quiescent input power | sink off, chain idle, typical | 3.62 / 4.91 | | uW | extracted, row `quiescent` |
+| efficiency | 20 uA, all input power, every corner | 40.30 (fast, 0.60 V) | 57.99 | % | extracted, row `efficiency` |
+| efficiency | 20 uA, typical | 52.90 / 53.21 | | % | extracted |
+| efficiency | 5 uA, typical | 36.91 / 38.42 | | % | extracted, `signoff sim` on 389b904 (row `efficiency_5ua`, `make corners`, missed) |
+| quiescent input power | sink off, chain idle, typical | 3.29 / 4.59 | | uW | extracted, row `quiescent` |
 | undershoot | 1 to 40 uA in 10 ns, every corner | 7.4 | 26.3 | mV | extracted, row `undershoot` |
 | recovery into +/- 25 mV | same step | 0 | 0.52 | us | extracted, row `recovery` |
 | start-up into +/- 25 mV | 1.08 V ramp, 40 uA | 2.16 | 3.66 | us | extracted, row `startup` |
@@ -79,9 +79,9 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 | model against transistors, mean output | 20 uA, every corner | 0.15 | 3.54 | mV | model, row `model_agreement` |
 | regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | 100 | | % | model, row `yield_model` |
 | comparator energy a decision | 1 mV overdrive, slow / typical / fast | 0.083 | 0.375 | pJ | model bench (`blk_comp_delay`), 0.148 at typical |
-| controller power, idle | skipping, slow / typical / fast | 1.58 | 3.14 | uW | model bench, 2.01 at typical |
-| controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.314 | | ns | OpenROAD run (setup: the latches' time borrowing) |
-| controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.101 | | ns | OpenROAD run |
+| controller power, idle | skipping, slow / typical / fast | 1.29 | 2.67 | uW | model bench, 1.65 at typical |
+| controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.320 | | ns | OpenROAD run (setup: the latches' time borrowing) |
+| controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.103 | | ns | OpenROAD run |
 
 ## Curves
 
@@ -123,8 +123,9 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 ## Open items
 
 `signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
-targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW),
-efficiency at 5 uA (35.14 / 37.14% at typical against 40%, 24.49 / 21.91% at fast against 25%),
-COUT's leakage (3.4 uA at ff, 85 C, 0.60 V), the controller's size and idle power, the
-divider's kickback, CI's time, the crossings and the curves. The efficiency row at fast,
-0.60 V is met by 0.07 points and only with the CLK edge above.
+targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW at
+0.60 V), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 24.49 / 21.91% at fast
+against 25% on the controller before the saturating counter), COUT's leakage (3.4 uA at ff,
+85 C, 0.60 V), the controller's size and idle power, the divider's kickback, CI's time, the
+crossings and the curves. The efficiency row at fast, 0.60 V is met by 0.30 points, with the
+CLK edge above.
