@@ -416,4 +416,9 @@ Each design failure met on the way, with its cause and fix, by block.
   RTL runs: reg at slow, 0.45 V, 40 uA stopped with "timestep too small" at 6.81 us, 9 ns
   after a CLK fall, cause unrecorded, which voided the mean-output and ripple rows there
   (SIGNOFF FAIL). Not kept: every run is back at 1e-4, at which all of them ran in every CI
-  run so far. reltol 3e-4 let the two gate-level runs through but saved only about 5%.
+  run so far. reltol 3e-4 let the two gate-level runs through but saved only about 5%. The
+  stop repeats alone (`signoff sim` at 1e-3: the same instant), and the same deck with the
+  d_cosim bridge's delay at 10 ps instead of 1 ps ran through at 1e-3 in 200 s of CPU (mean
+  error 9.477 against 9.398 mV, ripple 18.752 against 18.776 mV at 1e-4), which makes a
+  10 ps delay with 1e-3 the next thing to try on every RTL run; with the dac_bridge's edges
+  at 200 ps instead of 50 ps (delay 1 ps) it ran through as well (9.478 mV, 18.753 mV).
