@@ -84,15 +84,22 @@ EFF_LOADS = (2e-6, 5e-6, 10e-6, 20e-6, 40e-6)
 
 
 def measured_efficiency(eff_run, corner, vset, iload):
-    folder = os.path.join(eff_run, "spec", "reg",
-                          f"{corner}_ctrl_gates_1_iload_{iload:g}_vset_{vset:g}")
+    """The run's efficiency, or None where its 10 us window holds no whole pump cycle (a
+    light load at which pumps are more than 10 us apart); the caller says so."""
+    # signoff names the folder after the --at values as it prints them (ctrl_gates 1 or 1.0)
+    names = [f"{corner}_ctrl_gates_{g}_iload_{iload:g}_vset_{vset:g}" for g in ("1", "1.0")]
+    folders = [os.path.join(eff_run, "spec", "reg", n) for n in names]
+    folders = [f for f in folders if os.path.isdir(f)]
+    if len(folders) != 1:
+        fail(f"expected one run folder of {names[0]} (or with 1.0) in {eff_run}")
     try:
-        d = dsmeas.load_wrdata(os.path.join(folder, "wave.dat"))
+        d = dsmeas.load_wrdata(os.path.join(folders[0], "wave.dat"))
         res = dsmeas.bench_reg(d, vset, 0.3e-6, 10.3e-6)
     except dsmeas.MeasureError as e:
         fail(str(e))
     if "eff_pct" not in res:
-        fail(f"{folder}: no whole pump cycle in the window")
+        print(f"plots.py: {folders[0]}: no whole pump cycle in the window, no point drawn")
+        return None
     return res["eff_pct"]
 
 
@@ -110,6 +117,7 @@ def efficiency(run, eff_run, out):
             eff = [100 * conv.simulate(i)["eff"][0] for i in loads]
             ax.plot(loads * 1e6, eff, "-", color=COLOURS[corner], label=f"{corner}, model")
             pts = [(i * 1e6, measured_efficiency(eff_run, corner, vset, i)) for i in EFF_LOADS]
+            pts = [p for p in pts if p[1] is not None]
             ax.plot(*zip(*pts), "o", color=COLOURS[corner], label=f"{corner}, extracted")
         ax.axhline(40, color="k", ls="--", lw=0.8)
         ax.set_title(f"{vset:.2f} V range")

@@ -51,8 +51,7 @@ at every corner, and all four faults are caught. What is open stands in `signoff
   0.45 V);
 - the project's row `efficiency_5ua`, which no longer runs in CI (`make corners`): 36.91 /
   38.42% at typical against 40% (`signoff sim` on 389b904);
-- the controller's size and idle power, COUT's leakage, CI's time, the crossings and the
-  curves.
+- the controller's size and idle power, COUT's leakage, CI's time and the crossings.
 
 The locked efficiency row holds at fast, 0.60 V with 0.30 points to spare (40.30%), with CLK
 driven by 0.2 ns edges (with the 1 ns edges of earlier runs the same run of an earlier

@@ -25,7 +25,9 @@ present controller (saturating above counter, commit 389b904) `signoff sim` of r
 from the controller before it. A run of `make corners` on 93ab511 was stopped after its
 mismatch runs, whose extremes are those of the table above (comparator -4.41 to +6.23 mV,
 divider -1.22 to +1.76 and -2.56 to +3.33 mV; the comparator and divider did not change), and
-before its non-overlap and 5 uA runs.
+before its non-overlap and 5 uA runs. `make eff-curve` on fb2f8c5 (the netlists of the CI
+run of 205572e) gave efficiency at 5 uA at fast of 25.60% (0.45 V, met) and 22.47% (0.60 V,
+missed against 25%), and at typical 36.91 / 38.42%; slow was not rerun.
 
 The fast corner's 0.60 V comparator offset (+6.23 mV of 8) is the least margin; the divider's
 0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level controller.

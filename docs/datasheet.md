@@ -85,10 +85,13 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 
 ## Curves
 
-The curves below are those of the signed-off design (run of 8c101f9) and are not yet redrawn
-for this one: `make eff-curve` (efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, with the
-gate-level controller) and `make plots` have not been run on it. They stand in
-`signoff/pending` as `datasheet_curves`.
+The curves below come from the clean-clone CI run of 205572e (mean output, start-up, load
+step, and the model's efficiency lines from its model tables) and from `make eff-curve` on
+fb2f8c5, whose netlists are those of 205572e (the efficiency points: the extracted core with
+the gate-level controller at 2, 5, 10, 20 and 40 uA, typical and fast), drawn by
+`tools/plots.py` (`make plots`). At 2 uA in the 0.45 V range the 10 us window holds no whole
+pump cycle at typical or fast, so those two points are not drawn. Efficiency at 5 uA at fast:
+25.60% (0.45 V) and 22.47% (0.60 V).
 
 ![Mean output error against load](mean_output.png)
 
@@ -124,8 +127,8 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 `signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
 targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW at
-0.60 V), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 24.49 / 21.91% at fast
-against 25% on the controller before the saturating counter), COUT's leakage (3.4 uA at ff,
-85 C, 0.60 V), the controller's size and idle power, the divider's kickback, CI's time, the
-crossings and the curves. The efficiency row at fast, 0.60 V is met by 0.30 points, with the
+0.60 V), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 22.47% at fast, 0.60 V against
+25%), COUT's leakage (3.4 uA at ff,
+85 C, 0.60 V), the controller's size and idle power, the divider's kickback, CI's time and the
+crossings. The efficiency row at fast, 0.60 V is met by 0.30 points, with the
 CLK edge above.
