@@ -73,32 +73,33 @@ def test_incomplete_table_fails():
         dsmodel.Converter(t)
 
 
-def test_table_without_controller_power():
-    """The yield's table has no controller power: the mean output is the same, the model
-    gives no efficiency, and a table meant for efficiency still needs the power."""
+def lean_converter(keys, **lean):
+    """The synthetic table without keys: a Converter that needs them refuses it, one told to
+    do without them builds; returns that one and the full table's run at 20 uA."""
     t = table.read(os.path.join(CASES, "model_table.txt"))
     full = dsmodel.Converter(t).simulate(20e-6)
-    for k in dsmodel.REQUIRED_POWER:
+    for k in keys:
         del t[k]
     with pytest.raises(dsmodel.ModelError):
         dsmodel.Converter(t)
-    lean = dsmodel.Converter(t, power=False).simulate(20e-6)
+    return dsmodel.Converter(t, **lean), full
+
+
+def test_table_without_controller_power():
+    """The yield's table has no controller power: the mean output is the same and the model
+    gives no efficiency."""
+    conv, full = lean_converter(dsmodel.REQUIRED_POWER, power=False)
+    lean = conv.simulate(20e-6)
     assert lean["mean"][0] == full["mean"][0]
     assert np.isnan(lean["eff"][0])
 
 
 def test_table_without_mismatch_sigmas():
     """The agreement's table has no sigmas: the mean output is the same, and no yield."""
-    t = table.read(os.path.join(CASES, "model_table.txt"))
-    full = dsmodel.Converter(t).simulate(20e-6)
-    for k in dsmodel.REQUIRED_MISMATCH:
-        del t[k]
+    conv, full = lean_converter(dsmodel.REQUIRED_MISMATCH, mismatch=False)
+    assert conv.simulate(20e-6)["mean"][0] == full["mean"][0]
     with pytest.raises(dsmodel.ModelError):
-        dsmodel.Converter(t)
-    lean = dsmodel.Converter(t, mismatch=False)
-    assert lean.simulate(20e-6)["mean"][0] == full["mean"][0]
-    with pytest.raises(dsmodel.ModelError):
-        dsmodel.draws(lean, 10, 1)
+        dsmodel.draws(conv, 10, 1)
 
 
 def test_equal_samples_guard_fires():

@@ -130,7 +130,7 @@ converter run simulates:
 | run | controller | why |
 |---|---|---|
 | `reg` at 5 and 20 uA, `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
-| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a fifth of the CPU time of a gate-level one |
+| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time of a gate-level one (reg at 40 uA 311-428 s against 891-1322 s at 20 uA in the CI run of 205572e) |
 
 The model's `agree` and `yield` runs leave out the block runs that their figures do not use
 (the mismatch samples and the controller's power run respectively).
