@@ -371,8 +371,10 @@ Third step
      - the model's efficiency reads below the transistors' (typical, 0.45 V, 20 uA)
      - low
      - none yet: efficiency is not an agreement row; the datasheet labels the model's curve
-     - ``model`` bench (``model_eff_pct``) against row ``efficiency``: 46.6 against 50.9% at typical, 0.45 V; 36.0 against 41.2% at fast, 0.45 V
-     - open
+     - ``make model-eff`` (``eff_diff_pts``; the ``model`` bench printed ``model_eff_pct``
+       until CI's agreement left out the controller's power run): 46.6 against 50.9% at
+       typical, 0.45 V and 36.0 against 41.2% at fast, 0.45 V when found
+     - closed by V4
 
 
 Third round: the signed-off design and the plan of the overhead cut
@@ -431,8 +433,8 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        sink drawing 22.3 uA for 20 uA (E1). The sink is now exact and the model takes its copy
        gain and the inverter chain from ``model/decks/load.sp``
      - ``make model-eff`` (model and transistors side by side at 20 uA, every corner and
-       range); CI run: the model bench's ``model_eff_pct`` beside reg's ``eff_pct``, 0.5-1.74
-       points apart at every corner and range
+       range); CI's model bench printed ``model_eff_pct`` beside reg's ``eff_pct`` (0.5-1.74
+       points apart) until its agreement left out the controller's power run
      - closed: ``make model-eff`` on 726b902 gives model minus transistors of -1.74 (fast,
        0.45 V) to +1.01 points (slow, 0.60 V), within 2 at every corner and range
    * - V5

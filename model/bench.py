@@ -2,11 +2,12 @@
 """The model's command bench: block runs at the sign-off's corner and range, the parameter
 table they give, and the model's figures.
 
-    .venv/bin/python model/bench.py agree    block runs, the model at 20 uA, the whole converter at 20 uA
-                                    on transistors, agree_mv = |model - transistors| mean output
-                                    (no mismatch samples)
-    .venv/bin/python model/bench.py yield    block runs (no controller power run) and 2000 mismatch draws of the model at 1, 20 and
-                                    40 uA: yield_pct within 25 mV of the setpoint at every load
+    .venv/bin/python model/bench.py agree    block runs (no mismatch samples, no controller power run),
+                                    the model at 20 uA, the whole converter at 20 uA on
+                                    transistors, agree_mv = |model - transistors| mean output
+    .venv/bin/python model/bench.py yield    block runs (no controller power run) and 2000 mismatch
+                                    draws of the model at 1, 20 and 40 uA: yield_pct within
+                                    25 mV of the setpoint at every load
     .venv/bin/python model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
                                     converter's on transistors (reg, gate-level controller)
     .venv/bin/python model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
@@ -193,13 +194,14 @@ def main(argv):
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
         vin = float(spice.env("SIGNOFF_VDD"))
-        # the yield needs the mismatch samples and not the controller's power; the agreement
-        # and the efficiency need the power and not the samples
-        power = mode != "yield"
-        t = block_runs(vset, vin, power=power, mismatch=not power)
+        # the yield needs the mismatch samples, the efficiency the controller's power, and the
+        # agreement (mean output, which the controller's supply current does not move) neither
+        power = mode == "eff"
+        mismatch = mode == "yield"
+        t = block_runs(vset, vin, power=power, mismatch=mismatch)
         table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t,
                     f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}")
-        conv = dsmodel.Converter(t, power=power, mismatch=not power)
+        conv = dsmodel.Converter(t, power=power, mismatch=mismatch)
         figures = block_figures(conv, t)
         if mode == "agree":
             res = conv.simulate(20e-6)
@@ -208,7 +210,6 @@ def main(argv):
             figures.update({
                 "model_mean_mv": model_mean * 1e3,
                 "model_ripple_mv": float(res["ripple"][0]) * 1e3,
-                "model_eff_pct": float(res["eff"][0]) * 100,
                 "model_decisions_per_us": float(res["sample_rate"][0]) * 1e-6,
                 "transistor_mean_mv": tr_mean * 1e3,
                 "transistor_cycles": cycles,

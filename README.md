@@ -132,8 +132,9 @@ converter run simulates:
 | `reg` at 5 and 20 uA, `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
 | `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time of a gate-level one (reg at 40 uA 311-428 s against 891-1322 s at 20 uA in the CI run of 205572e) |
 
-The model's `agree` and `yield` runs leave out the block runs that their figures do not use
-(the mismatch samples and the controller's power run respectively).
+The model's `agree` and `yield` runs leave out the block runs that their figures do not use:
+`agree` (the mean output) needs neither the mismatch samples nor the controller's power run,
+`yield` needs no power run.
 
 `reg.sp` picks the top level by its load (`ctrl_gates`), and every converter run prints which
 it took. The gate-level netlist carries an estimated wire load on each net (1 fF and 0.5 fF a

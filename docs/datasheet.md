@@ -112,8 +112,10 @@ from the parked state at VOUT held 10 mV either side of the setpoint, its two ph
 times, the capacitance at VOUT, the divider's ratio and the comparator's offset, energy and noise,
 and the controller's power. `model/bench.py` makes every block run at the sign-off corner and
 range and runs the whole converter at 20 uA for 6.3 us to compare the mean output over whole
-pump cycles (`agree`); for the yield it makes its own mismatch samples instead of the
-controller's power run (10 comparator offsets, 40 divider ratios, seeds from 1001). The comparator's noise is an estimate: the integrated input-referred `.noise` of the
+pump cycles (`agree`, without the controller's power run and the mismatch samples, which
+the mean output does not use); for the yield it makes its own mismatch samples (10 comparator
+offsets, 40 divider ratios, seeds from 1001) and for the efficiency (`make model-eff`) the
+controller's power run. The comparator's noise is an estimate: the integrated input-referred `.noise` of the
 comparator at its balanced point with CLK at mid-rail, from 1 kHz to half the inverse of its
 decision time. The yield draws offsets and ratios from the block runs' spreads and comparator
 noise at every cycle.

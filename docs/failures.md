@@ -422,3 +422,8 @@ Each design failure met on the way, with its cause and fix, by block.
   error 9.477 against 9.398 mV, ripple 18.752 against 18.776 mV at 1e-4), which makes a
   10 ps delay with 1e-3 the next thing to try on every RTL run; with the dac_bridge's edges
   at 200 ps instead of 50 ps (delay 1 ps) it ran through as well (9.478 mV, 18.753 mV).
+  Tried next (`signoff sim` of reg at 1 and 40 uA, both ranges, three corners, on 88fda81 with
+  the delay at 10 ps in reg, startup, step and main and 1e-3 for the RTL runs): eleven of the
+  twelve ran through, but reg at typical, 0.45 V, 40 uA stopped with "timestep too small" at
+  3.31 us. A stop moves from run to run with the settings, as at 1e-4 before trtol = 1, so
+  1e-3 is not kept for any run. Status: open (ci_time in signoff/pending).
