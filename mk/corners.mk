@@ -22,7 +22,7 @@ corners: ctrl layout
 
 eff-curve: ctrl layout
 	@mkdir -p build/eff
-	signoff sim $(CORNERS_CFG) reg --corner typical,fast --at vset=0.45,0.6 \
+	signoff sim $(CORNERS_CFG) curve --corner typical,fast --at vset=0.45,0.6 \
 	  --at iload=2e-6,5e-6,10e-6,20e-6,40e-6 --at ctrl_gates=1 \
 	  --out build/eff/run > build/eff/eff.txt 2>&1 || { cat build/eff/eff.txt; exit 1; }
 	cat build/eff/eff.txt

@@ -2,8 +2,9 @@
 #   make yield-all   the yield's 2000 draws in both ranges at every corner (build/yield/), for the
 #                    datasheet; too long for CI, which runs the slow corner's 0.45 V range
 #   make plots       the datasheet's curves (docs/*.png) from the last `signoff run` of
-#                    signoff/dasher_step.toml (build/signoff/dasher_step/) and the last
-#                    `make eff-curve` (build/eff/run/)
+#                    signoff/dasher_step.toml (build/signoff/dasher_step/), the last
+#                    `make eff-curve` (build/eff/run/) and the last `make model-eff`
+#                    (build/model_eff/run/, the model's tables with the controller's power)
 .PHONY: yield-all plots
 yield-all: ctrl layout
 	@mkdir -p build/yield
@@ -12,4 +13,4 @@ yield-all: ctrl layout
 	cat build/yield/yield.txt
 
 plots:
-	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run docs
+	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run build/model_eff/run docs

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""The datasheet's curves from one `signoff run` of signoff/dasher_step.toml and one
-`make eff-curve`.
+"""The datasheet's curves from one `signoff run` of signoff/dasher_step.toml, one
+`make eff-curve` and one `make model-eff`.
 
-usage: plots.py RUN_FOLDER EFF_FOLDER OUT_FOLDER
-       (RUN_FOLDER: build/signoff/dasher_step, EFF_FOLDER: build/eff/run)
+usage: plots.py RUN_FOLDER EFF_FOLDER MODEL_EFF_FOLDER OUT_FOLDER
+       (build/signoff/dasher_step, build/eff/run, build/model_eff/run)
 
 Reads RUN/spec/values.csv (the rows' figures), the start-up and load-step waveforms that the
-runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat), the model's parameter
-tables (RUN/spec/model/*/params.txt) and the efficiency runs' waveforms
-(EFF/spec/reg/*/wave.dat), and writes mean_output.png, efficiency.png, startup.png and
-step.png. A missing or unreadable input stops the script.
+runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat), the efficiency runs'
+waveforms (EFF/spec/curve/*/wave.dat) and the model's parameter tables with the controller's
+power (MODEL_EFF/spec/model_eff/*/params.txt; the CI run's agreement has no power run), and
+writes mean_output.png, efficiency.png, startup.png and step.png. A missing or unreadable
+input stops the script.
 """
 import csv
 import os
@@ -88,7 +89,7 @@ def measured_efficiency(eff_run, corner, vset, iload):
     light load at which pumps are more than 10 us apart); the caller says so."""
     # signoff names the folder after the --at values as it prints them (ctrl_gates 1 or 1.0)
     names = [f"{corner}_ctrl_gates_{g}_iload_{iload:g}_vset_{vset:g}" for g in ("1", "1.0")]
-    folders = [os.path.join(eff_run, "spec", "reg", n) for n in names]
+    folders = [os.path.join(eff_run, "spec", "curve", n) for n in names]
     folders = [f for f in folders if os.path.isdir(f)]
     if len(folders) != 1:
         fail(f"expected one run folder of {names[0]} (or with 1.0) in {eff_run}")
@@ -103,14 +104,15 @@ def measured_efficiency(eff_run, corner, vset, iload):
     return res["eff_pct"]
 
 
-def efficiency(run, eff_run, out):
+def efficiency(model_run, eff_run, out):
     loads = np.array([1, 2, 3, 5, 7, 10, 15, 20, 25, 30, 35, 40]) * 1e-6
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for ax, vset in zip(axes, RANGES):
         for corner in EFF_CORNERS:
-            path = os.path.join(run, "spec", "model", f"{corner}_vset_{vset:g}", "params.txt")
+            path = os.path.join(model_run, "spec", "model_eff", f"{corner}_vset_{vset:g}",
+                                "params.txt")
             try:
-                # the agreement's block runs: the controller's power, no mismatch sigmas
+                # the efficiency's block runs: the controller's power, no mismatch sigmas
                 conv = dsmodel.Converter(table.read(path), mismatch=False)
             except (table.TableError, dsmodel.ModelError) as e:
                 fail(str(e))
@@ -147,15 +149,15 @@ def waveforms(run, bench, title, out):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         fail(__doc__)
-    run, eff_run, out = argv[1:4]
+    run, eff_run, model_run, out = argv[1:5]
     rows = read_values(os.path.join(run, "spec", "values.csv"))
     for needed in ("mean_output",):
         if needed not in rows:
             fail(f"values.csv has no row {needed}")
     mean_output(rows, out)
-    efficiency(run, eff_run, out)
+    efficiency(model_run, eff_run, out)
     waveforms(run, "startup", "start-up at 40 uA", out)
     waveforms(run, "step", "load step 1 to 40 uA", out)
     return 0

@@ -175,7 +175,8 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 - The controller's power cell by cell at typical: `make ctrl-cells`
 - The time of each run of a signoff run folder, summed by bench (the CPU table below):
   `.venv/bin/python tools/cpu_table.py build/signoff/dasher_step`
-- The datasheet's curves from the last `signoff run` and `make eff-curve`: `make plots`
+- The datasheet's curves from the last `signoff run`, `make eff-curve` and `make model-eff`:
+  `make plots`
 - The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
 - The crossings, outside CI: `make crossings` (`docs/crossings.md`)
 
