@@ -442,8 +442,9 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
      - medium
      - ``make crossings`` runs reg at 1, 20 and 40 uA (efficiency at 20 uA, gate-level
        controller) at every crossing
-     - ``make crossings``
-     - open: not rerun yet on this design (listed ``crossings``)
+     - ``make crossings`` on 6ede81a (docs/crossings.md): every figure recorded, efficiency at
+       20 uA at every crossing
+     - open: efficiency 39.35% at fast_slow_passives, 0.60 V, 20 uA (listed ``crossings``)
    * - V6
      - B5 read "closed ... fits 120 minutes on 2 cores"; CI's CPU line left out a failing
        configuration
@@ -587,8 +588,9 @@ so until then.
      - the overhead cut's fast target; the controller now idles at 2.67 uW at fast (3.14
        before) and efficiency at fast, 0.60 V, 20 uA reads 40.30% (``signoff sim`` on
        389b904), but COUT still leaks 3.4 uA there
-     - ``make crossings`` (efficiency at 20 uA at every crossing)
-     - open: crossings not rerun on this design (listed ``crossings``)
+     - ``make crossings`` on 6ede81a: 39.35% (0.60 V) and 41.26% (0.45 V) at
+       fast_slow_passives, 20 uA
+     - open: still under 40% at that crossing (listed ``crossings``)
    * - W3
      - efficiency at fast, 0.60 V, 20 uA depends on CLK's edge (40.07% with 0.2 ns, 39.10%
        with 1 ns): the CLK pin drives five cells' clock inputs
@@ -603,7 +605,8 @@ so until then.
      - medium
      - drawn core: ripple within 40 mV at every load, a row on the efficiency runs at 20 uA
        and a recorded run at the worst load (P3)
-     - ``reg`` at fast, 0.45 V, 20 uA (``signoff sim`` on 389b904: 40.139 mV)
+     - ``reg`` at fast, 0.45 V, 20 uA (``signoff sim`` on 389b904: 40.139 mV); ``make
+       crossings`` on 6ede81a: 39.72 mV at fast_cold_high, 0.45 V, 20 uA
      - open
    * - W5
      - the setup slack rows read exactly 0 (latch time borrowing)

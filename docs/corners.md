@@ -18,6 +18,19 @@ row run at its own range. The figures below are each row at its own range.
 | `efficiency_5ua`, 0.45 V | at least 25% | 40.87 | 24.49 | missed at fast |
 | `efficiency_5ua`, 0.60 V | at least 25% | 41.96 | 21.91 | missed at fast |
 
+The table above is the run on da91f03. On the present controller (saturating above counter,
+commit 389b904) the 5 uA rows read:
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| `efficiency_5ua_typical` / `efficiency_5ua`, 0.45 V | 40% typical, 25% slow and fast | 36.91 | 42.43 | 25.60 | missed at typical |
+| `efficiency_5ua_typical` / `efficiency_5ua`, 0.60 V | 40% typical, 25% slow and fast | 38.42 | 42.89 | 22.47 | missed at typical and fast |
+
+Typical: `signoff sim` of reg on 389b904. Fast: `make eff-curve` on fb2f8c5 (the netlists of
+the CI run of 205572e). Slow: `signoff sim benches/corners.toml reg --corner slow --at
+iload=5e-6` on 6ede81a (same netlists), 5.15 and 6.48 uW in, 6.1 and 7.4 decisions a
+microsecond.
+
 Since commit 2cc595a `make corners` also runs `efficiency_5ua` at typical (row
 `efficiency_5ua_typical`, at least 40%), which CI ran before and no longer does. On the
 present controller (saturating above counter, commit 389b904) `signoff sim` of reg at typical,
@@ -27,7 +40,8 @@ mismatch runs, whose extremes are those of the table above (comparator -4.41 to 
 divider -1.22 to +1.76 and -2.56 to +3.33 mV; the comparator and divider did not change), and
 before its non-overlap and 5 uA runs. `make eff-curve` on fb2f8c5 (the netlists of the CI
 run of 205572e) gave efficiency at 5 uA at fast of 25.60% (0.45 V, met) and 22.47% (0.60 V,
-missed against 25%), and at typical 36.91 / 38.42%; slow was not rerun.
+missed against 25%), and at typical 36.91 / 38.42%; slow followed on 6ede81a (42.43 / 42.89%,
+met).
 
 The fast corner's 0.60 V comparator offset (+6.23 mV of 8) is the least margin; the divider's
 0.60 V tap at fast uses 3.33 of its 3.6 mV. The four runs at 5 uA use the gate-level controller.
