@@ -113,7 +113,8 @@ First review of the plan
      - medium
      - only the grant path is clocked every cycle; comparator energy budget 0.15 pJ
      - rows ``quiescent``, ``efficiency``; the ``model`` bench prints the split at every corner
-       and range (comparator, controller idle and a pump, drivers a pump, divider, VOUT leakage)
+       and range (comparator, drivers a pump, divider, VOUT leakage), ``make model-eff`` the
+       controller's idle power and energy a pump beside them
      - partly: comparator 0.355 pJ a decision (0.214-0.572 pJ over the corners) against
        0.15 pJ, listed ``comparator_energy``; quiescent 6.51 uW of 8; efficiency 41.2% at fast
    * - B5
@@ -124,7 +125,7 @@ First review of the plan
      - CI run: CPU seconds printed at the end of CI's log
      - open: 12,632 core-seconds in the CI run of 321e600, 26,407 in that of 8c101f9 after
        PGOOD's logic, 18,663 in that of 1729ca7, 18,207 in that of 205572e on a slower
-       machine; see V2
+       machine, 15,327 in that of dc47373; see V2
 
 Second review of the plan
 -------------------------
@@ -380,7 +381,7 @@ Third step
 Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
-Figures come from the clean-clone CI run named in the README (commit 205572e) unless a row names
+Figures come from the clean-clone CI run named in the README (commit dc47373) unless a row names
 another run. Rows D1 and D5 belong to the third range, which is not built yet.
 
 .. list-table::
@@ -410,12 +411,14 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        on its supply current (``reg`` at 1 and 40 uA, ``step``, ``startup``, ``main``, the
        model's run); project rows at typical in CI, their corners as ``make corners``; a
        3.5 us controller power deck; the model's agreement without mismatch samples and its
-       yield without the controller's power run; efficiency at 5 uA (unmet) out of CI. Tried
-       and not kept: reltol 1e-3 for the RTL runs (half their time, but one stopped)
+       yield without the controller's power run; efficiency at 5 uA (unmet) out of CI; the
+       agreement without the controller's power run too. Tried and not kept: reltol 1e-3 for
+       the RTL runs (half their time, but one stopped, with the d_cosim delay at 1 ps and at
+       10 ps), a 5 ns step cap (the gate-level runs stopped at a CLK edge)
      - CI run: CPU line at the end of its log; the README's table of each run's time
        (``tools/cpu_table.py``)
-     - open (listed ``ci_time``): 18,207 core-seconds on this machine; the eight gate-level
-       converter runs take 7,817 s, the RTL ones about 7,400 s
+     - open (listed ``ci_time``): 15,327 core-seconds in the CI run of dc47373; the eight
+       gate-level converter runs take 6,467 s, the RTL ones 6,627 s
    * - V3
      - efficiency at fast, 20 uA had 1.2 points of margin
      - medium
@@ -435,8 +438,10 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
      - ``make model-eff`` (model and transistors side by side at 20 uA, every corner and
        range); CI's model bench printed ``model_eff_pct`` beside reg's ``eff_pct`` (0.5-1.74
        points apart) until its agreement left out the controller's power run
-     - closed: ``make model-eff`` on 726b902 gives model minus transistors of -1.74 (fast,
-       0.45 V) to +1.01 points (slow, 0.60 V), within 2 at every corner and range
+     - closed: ``make model-eff`` on 726b902 gave model minus transistors of -1.74 (fast,
+       0.45 V) to +1.01 points (slow, 0.60 V); on db082d7, with the saturating-counter
+       controller, -1.74 (fast, 0.45 V) to +1.07 points (slow, 0.60 V), within 2 at every
+       corner and range
    * - V5
      - crossings were made before PGOOD's logic and had no efficiency
      - medium
@@ -616,7 +621,8 @@ so until then.
      - drawn core, not built yet
      - open
    * - W6
-     - CI took 18,298 core-seconds, about 150 minutes on 2 cores
+     - CI took 18,298 core-seconds, about 150 minutes on 2 cores (15,327 in the CI run of
+       dc47373, about 128 minutes)
      - medium
      - the overhead cut's section 3; see V2
      - as V2

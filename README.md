@@ -42,7 +42,7 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: not signed off.** The clean-clone `.ci/run` of commit 205572e (2026-12-24, empty
+**Status: not signed off.** The clean-clone `.ci/run` of commit dc47373 (2026-12-24, empty
 HOME, an environment of PATH alone, TERM unset) exited 0: SIGNOFF OPEN for
 `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn blocks. Every locked row is met
 at every corner, and all four faults are caught. What is open stands in `signoff/pending`:
@@ -50,8 +50,12 @@ at every corner, and all four faults are caught. What is open stands in `signoff
   typical, 0.45 V against 56%; quiescent 3.29 / 4.59 uW at typical against 3.5 uW (met at
   0.45 V);
 - the project's row `efficiency_5ua`, which no longer runs in CI (`make corners`): 36.91 /
-  38.42% at typical against 40% (`signoff sim` on 389b904);
-- the controller's size and idle power, COUT's leakage, CI's time and the crossings.
+  38.42% at typical against 40% (`signoff sim` on 389b904), 22.47% at fast, 0.60 V against
+  25% (`docs/corners.md`);
+- the controller's size and idle power, COUT's leakage and CI's time (15,327 core-seconds
+  against 12,000);
+- the crossings (`make crossings` on 6ede81a): efficiency at 20 uA 39.35% at fast transistors
+  with slow passives, 0.60 V, under the efficiency row's 40% (`docs/crossings.md`).
 
 The locked efficiency row holds at fast, 0.60 V with 0.30 points to spare (40.30%), with CLK
 driven by 0.2 ns edges (with the 1 ns edges of earlier runs the same run of an earlier
@@ -92,10 +96,11 @@ run).
 | Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.5946 | uW | typical vset=0.6 | 3.2897 | 4.5946 | missed on the schematic |
 
 The `model` bench (same run) gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at
-typical), the controller 1.29-2.67 uW idle (1.65 uW at typical, 2.01 before the saturating
-counter), and the model's efficiency at 20 uA within 2 points of the reg bench's at every
-corner and range: 52.06 against 52.90% at typical, 0.45 V, 40.35 against 42.10% at fast,
-0.45 V (the widest gap, 1.75 points), 39.62 against 40.30% at fast, 0.60 V. Offsets are
+typical). `make model-eff` on db082d7 (outside CI, since CI's agreement needs no controller
+power run) gives the controller 1.29-2.67 uW idle (1.65 uW at typical, 2.01 before the
+saturating counter) and the model's efficiency at 20 uA within 2 points of the reg bench's at
+every corner and range: 52.06 against 52.90% at typical, 0.45 V, 40.35 against 42.10% at
+fast, 0.45 V (the widest gap, 1.74 points), 39.62 against 40.30% at fast, 0.60 V. Offsets are
 untrimmed. `reg` prints the comparator's decisions
 per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA. With sparse sampling the ripple
 at 20 uA reaches 40.1 mV at fast, 0.45 V, above the 34.9 mV at 40 uA that the ripple row holds
@@ -130,7 +135,7 @@ converter run simulates:
 | run | controller | why |
 |---|---|---|
 | `reg` at 5 and 20 uA, `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
-| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time of a gate-level one (reg at 40 uA 311-428 s against 891-1322 s at 20 uA in the CI run of 205572e) |
+| `reg` at 1 and 40 uA, `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time of a gate-level one (reg at 40 uA 207-367 s against 723-1070 s at 20 uA in the CI run of dc47373) |
 
 The model's `agree` and `yield` runs leave out the block runs that their figures do not use:
 `agree` (the mean output) needs neither the mismatch samples nor the controller's power run,
@@ -184,43 +189,48 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 2512 s (42 min) for the clean-clone `.ci/run` of 205572e on this machine's 8 cores,
-exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 33 s for `make`,
-17,818 s for `signoff/dasher_step.toml`, 252 s and 104 s for the drawn blocks, 18,207 s in all.
-That is over the 12,000 core-seconds aimed at (about 152 minutes on a 2-core machine, over
-CI's 120), and stands open in `signoff/pending` as `ci_time`. The clean-clone run of 1729ca7
-took 18,663 s on an earlier machine of this kind, where the six gate-level reg runs at 20 uA,
-with a controller of about the same size, took 580-1096 s against 891-1322 s here; the two
-totals do not compare one for one, and the cuts of this step (the controller's power deck
-3.5 us long, no controller power run in the yield, no mismatch samples in the model's
-agreement, efficiency at 5 uA out of CI, the saturating counter) were not timed apart on
-this machine. The time of each run of that CI run, from
-`tools/cpu_table.py` on its `build/signoff/dasher_step` (a run's wall time, with at most eight
-runs at once on eight cores; the total is within 0.3% of CI's CPU line):
+CI time: 2159 s (36 min) for the clean-clone `.ci/run` of dc47373 on this machine's 8 cores,
+exit 0, with the machine otherwise idle but for about a minute of one core's short block runs
+in its first ten minutes. CI prints the CPU time of each step: 30 s for `make`, 15,014 s for `signoff/dasher_step.toml`, 205 s and 78 s for the drawn blocks, 15,327 s in all.
+That is over the 12,000 core-seconds aimed at (about 128 minutes on a 2-core machine, over
+CI's 120), and stands open in `signoff/pending` as `ci_time`. Against the run of 205572e
+(18,207 s, same netlists and figures) the model's agreement no longer makes the controller's
+power run (the `model` runs took 1,101 s against 2,041 s), and the gate-level decks ran faster:
+the six gate-level reg runs at 20 uA took 723-1071 s against 891-1322 s, the two quiescent runs
+545 and 591 s against 620 and 673 s. Run times of the same deck on this kind of machine thus
+move by 10-25% between runs, either way (the start-up runs took 1,940 s here against
+1,723 s), and a total read once is no more precise than that. The time of
+each run of the CI run of dc47373, from `tools/cpu_table.py` on its
+`build/signoff/dasher_step` (a run's wall time, with at most eight runs at once on eight
+cores; the total reads 2% above CI's CPU line for that configuration, 15,014 s):
 
 | runs of | runs | seconds | largest run, s | share |
 |---|---|---|---|---|
-| spec/reg | 18 | 9378 | 1322 | 52% |
-| spec/model | 6 | 2041 | 375 | 11% |
-| spec/startup | 6 | 1723 | 346 | 10% |
-| spec/main | 6 | 1399 | 310 | 8% |
-| spec/quiescent | 2 | 1293 | 673 | 7% |
-| spec/step | 6 | 831 | 168 | 5% |
-| spec/comp | 120 | 720 | 9 | 4% |
-| spec/deadtime | 2 | 207 | 105 | 1% |
-| spec/yield | 1 | 131 | 131 | 1% |
-| spec/ctrl_flow | 1 | 62 | 62 | 0% |
-| faults | 90 | 47 | 8 | 0% |
-| spec/divider | 80 | 20 | 0 | 0% |
-| cells | 4 | 11 | 11 | 0% |
+| spec/reg | 18 | 7824 | 1071 | 51% |
+| spec/startup | 6 | 1940 | 377 | 13% |
+| spec/main | 6 | 1444 | 304 | 9% |
+| spec/quiescent | 2 | 1136 | 591 | 7% |
+| spec/model | 6 | 1101 | 216 | 7% |
+| spec/step | 6 | 749 | 151 | 5% |
+| spec/comp | 120 | 715 | 10 | 5% |
+| spec/deadtime | 2 | 183 | 93 | 1% |
+| spec/yield | 1 | 114 | 114 | 1% |
+| spec/ctrl_flow | 1 | 53 | 53 | 0% |
+| faults | 90 | 30 | 5 | 0% |
+| spec/divider | 80 | 22 | 0 | 0% |
+| cells | 4 | 10 | 9 | 0% |
 | spec/ctrl_tb | 1 | 1 | 1 | 0% |
-| all | 343 | 17864 | | |
+| all | 343 | 15321 | | |
 
-The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 7,817 s,
-44%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`, and
-the model's converter run inside `model`) take about 7,400 s; at reltol 1e-3 they took about
-half of that in the CI run of 2cc595a, but one of them stopped there (`docs/failures.md`), so
-they run at 1e-4. Making them run at 1e-3 is the largest cut in sight.
+The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 6,467 s,
+42%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`) take
+6,627 s, and the model's converter runs are inside its 1,101 s. At reltol 1e-3 the RTL runs
+took about half as long, but a different one of them stopped with "timestep too small" at
+each try, with the d_cosim bridge's delay at 1 ps (CI run of 2cc595a) and at 10 ps
+(`docs/failures.md`), so every run stays at 1e-4. The gate-level runs are bounded by the
+controller's transistors: per time point they cost about three times an RTL run (43,536 points
+in 1000 s against 40,477 in 311 s, typical, 0.45 V, CI run of 205572e), and a 5 ns step cap in
+place of 1 ns stopped both gate-level runs tried at a CLK edge (fast, 20 uA).
 
 ## Layout of the repository
 

@@ -53,7 +53,8 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit 205572e (2026-12-24, exit 0, SIGNOFF OPEN: see the README).
+Clean-clone `.ci/run` of commit dc47373 (2026-12-24, exit 0, SIGNOFF OPEN: see the README),
+whose figures equal those of the run of 205572e (same netlists).
 "Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
 "schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
 block runs. The project's rows ran at typical in that run; `docs/corners.md` gives them at slow
@@ -79,7 +80,7 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 | model against transistors, mean output | 20 uA, every corner | 0.15 | 3.54 | mV | model, row `model_agreement` |
 | regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | 100 | | % | model, row `yield_model` |
 | comparator energy a decision | 1 mV overdrive, slow / typical / fast | 0.083 | 0.375 | pJ | model bench (`blk_comp_delay`), 0.148 at typical |
-| controller power, idle | skipping, slow / typical / fast | 1.29 | 2.67 | uW | model bench, 1.65 at typical |
+| controller power, idle | skipping, slow / typical / fast | 1.29 | 2.67 | uW | `make model-eff` on db082d7, 1.65 at typical |
 | controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.320 | | ns | OpenROAD run (setup: the latches' time borrowing) |
 | controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.103 | | ns | OpenROAD run |
 

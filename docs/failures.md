@@ -426,4 +426,9 @@ Each design failure met on the way, with its cause and fix, by block.
   the delay at 10 ps in reg, startup, step and main and 1e-3 for the RTL runs): eleven of the
   twelve ran through, but reg at typical, 0.45 V, 40 uA stopped with "timestep too small" at
   3.31 us. A stop moves from run to run with the settings, as at 1e-4 before trtol = 1, so
-  1e-3 is not kept for any run. Status: open (ci_time in signoff/pending).
+  1e-3 is not kept for any run. A larger step cap was tried as well (tstep, which the
+  converter decks also use as the largest internal step, 5 ns in place of 1 ns, `signoff sim`
+  of reg with `--at tstep=5e-9` on 88fda81): the RTL runs at typical, 0.45 V, 1 and 40 uA
+  gave the same figures to 0.01 mV in 12% less time, but both gate-level runs tried (fast,
+  20 uA, both ranges) stopped with "timestep too small, trouble with node vin" at a CLK edge
+  (0.85 and 3.15 us). Not kept. Status: open (ci_time in signoff/pending).
