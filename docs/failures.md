@@ -432,3 +432,21 @@ Each design failure met on the way, with its cause and fix, by block.
   gave the same figures to 0.01 mV in 12% less time, but both gate-level runs tried (fast,
   20 uA, both ranges) stopped with "timestep too small, trouble with node vin" at a CLK edge
   (0.85 and 3.15 us). Not kept. Status: open (ci_time in signoff/pending).
+- **Looser step control stopped the converter runs again.** To bring CI's time down, the
+  whole-converter decks were tried with a larger charge tolerance in ngspice's truncation-error
+  estimate (chgtol 1e-13 against its default 1e-14), alone and with a 2 ns step cap, both set
+  in benches/converter.inc. Profiled on 2 us of reg at typical, 0.45 V (copies of the signoff
+  deck with `rusage`): at 20 uA with the gate-level controller 91% of the time is device
+  evaluation, and the run took 125 s (10,397 time points) as it stands, 73 s with chgtol 1e-13,
+  56 s with the 2 ns cap as well, 91 s with trtol 3 (input energy within 0.09%, output energy
+  within 1e-6 of the run as it stands); at 40 uA with the RTL controller 35.7, 25.6 and 18.1 s,
+  and trtol 3 changed nothing there. But `signoff sim` of reg, quiescent, step, startup, main
+  and model at the three corners stopped with "timestep too small, trouble with node vin" in
+  10 of the 44 runs with both changes (six gate-level, four RTL), and in 5 of the 33 that had
+  finished with chgtol alone when that try was stopped (four gate-level reg runs at 20 uA, at
+  fast and slow, and step at slow, 0.45 V); trtol 3 with chgtol 1e-13 stopped at 0.81 us in the
+  2 us copy. The stops come 5-10 ns after a CLK fall, where the comparator decides, at a CLK
+  rise, or on RST_N's rise, and a stop repeats at any smaller step: a quiescent copy that
+  stopped at 275.7 ns spent 1,212 Newton iterations on its last point, from a last accepted
+  point with every node within the rails. Not kept: every run stays at ngspice's chgtol and the
+  1 ns cap. Status: open (ci_time in signoff/pending).
