@@ -414,7 +414,10 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        yield without the controller's power run; efficiency at 5 uA (unmet) out of CI; the
        agreement without the controller's power run too. Tried and not kept: reltol 1e-3 for
        the RTL runs (half their time, but one stopped, with the d_cosim delay at 1 ps and at
-       10 ps), a 5 ns step cap (the gate-level runs stopped at a CLK edge)
+       10 ps), a 5 ns step cap (the gate-level runs stopped at a CLK edge), a charge
+       tolerance of 1e-13 in the truncation-error estimate, alone and with a 2 ns cap (about
+       half a run's time, but 5 of 33 and 10 of 44 converter runs stopped with "timestep too
+       small", ``signoff sim`` of the converter benches at three corners, 08fede2 with the change)
      - CI run: CPU line at the end of its log; the README's table of each run's time
        (``tools/cpu_table.py``)
      - open (listed ``ci_time``): 15,327 core-seconds in the CI run of dc47373; the eight
