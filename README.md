@@ -230,7 +230,11 @@ each try, with the d_cosim bridge's delay at 1 ps (CI run of 2cc595a) and at 10 
 (`docs/failures.md`), so every run stays at 1e-4. The gate-level runs are bounded by the
 controller's transistors: per time point they cost about three times an RTL run (43,536 points
 in 1000 s against 40,477 in 311 s, typical, 0.45 V, CI run of 205572e), and a 5 ns step cap in
-place of 1 ns stopped both gate-level runs tried at a CLK edge (fast, 20 uA).
+place of 1 ns stopped both gate-level runs tried at a CLK edge (fast, 20 uA). A charge tolerance of
+1e-13 in ngspice's truncation-error estimate (its default 1e-14) took 42% off a 2 us copy of a
+gate-level run and 28% off an RTL one, but stopped 5 of the 33 converter runs that had finished
+at the three corners with "timestep too small", and 10 of 44 with a 2 ns step cap as well
+(`docs/failures.md`).
 
 ## Layout of the repository
 
