@@ -125,7 +125,7 @@ First review of the plan
      - CI run: CPU seconds printed at the end of CI's log
      - open: 12,632 core-seconds in the CI run of 321e600, 26,407 in that of 8c101f9 after
        PGOOD's logic, 18,663 in that of 1729ca7, 18,207 in that of 205572e on a slower
-       machine, 15,327 in that of dc47373; see V2
+       machine, 15,327 in that of dc47373, 14,495 in that of 7dc413a; see V2
 
 Second review of the plan
 -------------------------
@@ -381,7 +381,7 @@ Third step
 Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
-Figures come from the clean-clone CI run named in the README (commit dc47373) unless a row names
+Figures come from the clean-clone CI run named in the README (commit 7dc413a) unless a row names
 another run. Rows D1 and D5 belong to the third range, which is not built yet.
 
 .. list-table::
@@ -420,8 +420,9 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
        small", ``signoff sim`` of the converter benches at three corners, 08fede2 with the change)
      - CI run: CPU line at the end of its log; the README's table of each run's time
        (``tools/cpu_table.py``)
-     - open (listed ``ci_time``): 15,327 core-seconds in the CI run of dc47373; the eight
-       gate-level converter runs take 6,467 s, the RTL ones 6,627 s
+     - open (listed ``ci_time``): 14,495 core-seconds in the CI run of 7dc413a (15,327 in
+       that of dc47373, same netlists); the eight gate-level converter runs take 8,227 s of
+       wall time, the RTL ones 6,234 s
    * - V3
      - efficiency at fast, 20 uA had 1.2 points of margin
      - medium
@@ -624,8 +625,8 @@ so until then.
      - drawn core, not built yet
      - open
    * - W6
-     - CI took 18,298 core-seconds, about 150 minutes on 2 cores (15,327 in the CI run of
-       dc47373, about 128 minutes)
+     - CI took 18,298 core-seconds, about 150 minutes on 2 cores (14,495 in the CI run of
+       7dc413a, about 121 minutes)
      - medium
      - the overhead cut's section 3; see V2
      - as V2

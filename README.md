@@ -42,7 +42,7 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: not signed off.** The clean-clone `.ci/run` of commit dc47373 (2026-12-24, empty
+**Status: not signed off.** The clean-clone `.ci/run` of commit 7dc413a (2026-12-25, empty
 HOME, an environment of PATH alone, TERM unset) exited 0: SIGNOFF OPEN for
 `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn blocks. Every locked row is met
 at every corner, and all four faults are caught. What is open stands in `signoff/pending`:
@@ -52,7 +52,7 @@ at every corner, and all four faults are caught. What is open stands in `signoff
 - the project's row `efficiency_5ua`, which no longer runs in CI (`make corners`): 36.91 /
   38.42% at typical against 40% (`signoff sim` on 389b904), 22.47% at fast, 0.60 V against
   25% (`docs/corners.md`);
-- the controller's size and idle power, COUT's leakage and CI's time (15,327 core-seconds
+- the controller's size and idle power, COUT's leakage and CI's time (14,495 core-seconds
   against 12,000);
 - the crossings (`make crossings` on 6ede81a): efficiency at 20 uA 39.35% at fast transistors
   with slow passives, 0.60 V, under the efficiency row's 40% (`docs/crossings.md`).
@@ -189,42 +189,42 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 2159 s (36 min) for the clean-clone `.ci/run` of dc47373 on this machine's 8 cores,
-exit 0, with the machine otherwise idle but for about a minute of one core's short block runs
-in its first ten minutes. CI prints the CPU time of each step: 30 s for `make`, 15,014 s for `signoff/dasher_step.toml`, 205 s and 78 s for the drawn blocks, 15,327 s in all.
-That is over the 12,000 core-seconds aimed at (about 128 minutes on a 2-core machine, over
-CI's 120), and stands open in `signoff/pending` as `ci_time`. Against the run of 205572e
-(18,207 s, same netlists and figures) the model's agreement no longer makes the controller's
-power run (the `model` runs took 1,101 s against 2,041 s), and the gate-level decks ran faster:
-the six gate-level reg runs at 20 uA took 723-1071 s against 891-1322 s, the two quiescent runs
-545 and 591 s against 620 and 673 s. Run times of the same deck on this kind of machine thus
-move by 10-25% between runs, either way (the start-up runs took 1,940 s here against
-1,723 s), and a total read once is no more precise than that. The time of
-each run of the CI run of dc47373, from `tools/cpu_table.py` on its
+CI time: 2272 s (38 min) for the clean-clone `.ci/run` of 7dc413a on this machine's 8 cores,
+exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 25 s for `make`,
+14,201 s for `signoff/dasher_step.toml`, 197 s and 72 s for the drawn blocks, 14,495 s in all.
+That is over the 12,000 core-seconds aimed at (about 121 minutes on a 2-core machine, over
+CI's 120), and stands open in `signoff/pending` as `ci_time`. The netlists and every figure are
+those of the CI run of dc47373 (15,327 s; the commits between them changed documents and the
+pending list only), and of 205572e (18,207 s): run times of the same deck on this kind of
+machine move by 10-25% between runs, either way (the six gate-level reg runs at 20 uA took
+933-1365 s here, 723-1071 s in the run of dc47373 and 891-1322 s in that of 205572e; the
+start-up runs 1,631 s here against 1,940 s), and a total read once is no more precise than
+that. The time of each run of the CI run of 7dc413a, from `tools/cpu_table.py` on its
 `build/signoff/dasher_step` (a run's wall time, with at most eight runs at once on eight
-cores; the total reads 2% above CI's CPU line for that configuration, 15,014 s):
+cores; the total reads 16% above CI's CPU line for that configuration, 14,201 s, against 2%
+in the run of dc47373):
 
 | runs of | runs | seconds | largest run, s | share |
 |---|---|---|---|---|
-| spec/reg | 18 | 7824 | 1071 | 51% |
-| spec/startup | 6 | 1940 | 377 | 13% |
-| spec/main | 6 | 1444 | 304 | 9% |
-| spec/quiescent | 2 | 1136 | 591 | 7% |
-| spec/model | 6 | 1101 | 216 | 7% |
-| spec/step | 6 | 749 | 151 | 5% |
-| spec/comp | 120 | 715 | 10 | 5% |
-| spec/deadtime | 2 | 183 | 93 | 1% |
-| spec/yield | 1 | 114 | 114 | 1% |
-| spec/ctrl_flow | 1 | 53 | 53 | 0% |
-| faults | 90 | 30 | 5 | 0% |
-| spec/divider | 80 | 22 | 0 | 0% |
-| cells | 4 | 10 | 9 | 0% |
+| spec/reg | 18 | 9596 | 1365 | 58% |
+| spec/startup | 6 | 1631 | 317 | 10% |
+| spec/quiescent | 2 | 1315 | 659 | 8% |
+| spec/main | 6 | 1249 | 269 | 8% |
+| spec/model | 6 | 1007 | 200 | 6% |
+| spec/step | 6 | 670 | 142 | 4% |
+| spec/comp | 120 | 615 | 7 | 4% |
+| spec/deadtime | 2 | 144 | 73 | 1% |
+| spec/yield | 1 | 103 | 103 | 1% |
+| spec/ctrl_flow | 1 | 59 | 59 | 0% |
+| faults | 90 | 28 | 5 | 0% |
+| spec/divider | 80 | 15 | 0 | 0% |
+| cells | 4 | 9 | 8 | 0% |
 | spec/ctrl_tb | 1 | 1 | 1 | 0% |
-| all | 343 | 15321 | | |
+| all | 343 | 16443 | | |
 
-The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 6,467 s,
-42%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`) take
-6,627 s, and the model's converter runs are inside its 1,101 s. At reltol 1e-3 the RTL runs
+The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 8,227 s,
+50%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`) take
+6,234 s, and the model's converter runs are inside its 1,007 s. At reltol 1e-3 the RTL runs
 took about half as long, but a different one of them stopped with "timestep too small" at
 each try, with the d_cosim bridge's delay at 1 ps (CI run of 2cc595a) and at 10 ps
 (`docs/failures.md`), so every run stays at 1e-4. The gate-level runs are bounded by the

@@ -53,8 +53,8 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit dc47373 (2026-12-24, exit 0, SIGNOFF OPEN: see the README),
-whose figures equal those of the run of 205572e (same netlists).
+Clean-clone `.ci/run` of commit 7dc413a (2026-12-25, exit 0, SIGNOFF OPEN: see the README),
+whose figures equal those of the runs of dc47373 and 205572e (same netlists).
 "Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
 "schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
 block runs. The project's rows ran at typical in that run; `docs/corners.md` gives them at slow
