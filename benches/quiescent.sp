@@ -3,8 +3,9 @@
 .param vrail={vdd} vin0={vdd} tup=1n tclk=50n trst=275n
 .param il0=0 tl1=1n il1=0 tl2=2n il2=0 vch=0 tch=200n
 .param tstep=1n tstop=10.3u
-* VOUT starts 15 mV low, under the trip of either tap, so the window holds one keep-alive pump;
-* the next is tens of us away, so the figure is an upper bound
+* VOUT starts 15 mV low, under the trip of either tap, so the window opens with a keep-alive
+* pump. At 0.45 V the next is beyond the window; at 0.60 V VOUT droops back to the trip inside
+* it and a second pump follows (8.55 us in the CI run of 7dc413a). The figure is an upper bound
 .param idroop=0 voff=-15m
 * the controller's supply current counts: gate level
 .param ctrl_gates=1
