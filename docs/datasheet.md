@@ -90,9 +90,9 @@ The curves below come from the clean-clone CI run of 205572e (mean output, start
 step, and the model's efficiency lines from its model tables) and from `make eff-curve` on
 fb2f8c5, whose netlists are those of 205572e (the efficiency points: the extracted core with
 the gate-level controller at 2, 5, 10, 20 and 40 uA, typical and fast), drawn by
-`tools/plots.py` (`make plots`). `make eff-curve` on 08fede2 (the same netlists) ran whole again: at fast, 5 uA it gave
-25.604 / 22.470% as on fb2f8c5, and at 20 uA the CI run's 52.895% (typical, 0.45 V) and
-42.098 / 40.298% (fast). At 2 uA in the 0.45 V range the 10 us window holds no whole
+`tools/plots.py` (`make plots`). `make eff-curve` on 08fede2 (the same netlists) ran whole
+again: at fast, 5 uA it gave 25.604 / 22.470% as on fb2f8c5, and at 20 uA the CI run's
+52.895% (typical, 0.45 V) and 42.098 / 40.298% (fast). At 2 uA in the 0.45 V range the 10 us window holds no whole
 pump cycle at typical or fast, so those two points are not drawn. Efficiency at 5 uA at fast:
 25.60% (0.45 V) and 22.47% (0.60 V).
 

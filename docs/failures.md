@@ -438,8 +438,8 @@ Each design failure met on the way, with its cause and fix, by block.
   in benches/converter.inc. Profiled on 2 us of reg at typical, 0.45 V (copies of the signoff
   deck with `rusage`): at 20 uA with the gate-level controller 91% of the time is device
   evaluation, and the run took 125 s (10,397 time points) as it stands, 73 s with chgtol 1e-13,
-  56 s with the 2 ns cap as well, 91 s with trtol 3 (input energy within 0.09%, output energy
-  within 1e-6 of the run as it stands); at 40 uA with the RTL controller 35.7, 25.6 and 18.1 s,
+  56 s with the 2 ns cap as well, 91 s with trtol 3 (input energy at most 0.09% higher, output
+  energy within 0.001% of the run as it stands); at 40 uA with the RTL controller 35.7, 25.6 and 18.1 s,
   and trtol 3 changed nothing there. But `signoff sim` of reg, quiescent, step, startup, main
   and model at the three corners stopped with "timestep too small, trouble with node vin" in
   10 of the 44 runs with both changes (six gate-level, four RTL), and in 5 of the 33 that had
