@@ -17,7 +17,7 @@ XPBUF PGOOD PGOOD_A VIN VSS sg13g2_buf_1
 XCBUF CMPCLK CMPCLK_A VIN VSS sg13g2_buf_1
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
 XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
-XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_power_stage
+XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B VSS ds_power_stage
 XDIV  VIN VSS VOUT RANGE FB ds_divider
 XCMP  VIN VSS CMPCLK VREF FB BELOW ds_comparator
 

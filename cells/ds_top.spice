@@ -3,7 +3,8 @@
 XCTRL VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK ds_ctrl
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
 XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
-XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_power_stage
+* G9T on VSS: S9's bootstrap idles until ds_drivers decodes gain 1/3 (signoff/pending)
+XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B VSS ds_power_stage
 XDIV  VIN VSS VOUT RANGE FB ds_divider
 XCMP  VIN VSS CMPCLK VREF FB BELOW ds_comparator
 

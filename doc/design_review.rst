@@ -382,7 +382,8 @@ Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
 Figures come from the clean-clone CI run named in the README (commit 7dc413a) unless a row names
-another run. Rows D1 and D5 belong to the third range, which is not built yet.
+another run. Rows D1 and D5 belong to the third range, which is being built: S9's bootstrap is
+in the stage, the rest is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -473,9 +474,17 @@ another run. Rows D1 and D5 belong to the third range, which is not built yet.
    * - D1
      - a bootstrap of S9 referred to B1 overstresses its gate at gain 1/3
      - high
-     - third range, not built yet
-     - third range, not built yet
-     - open
+     - S9B, an NMOS beside S9, with its gate bootstrapped from T2, S9B's lower node: CB
+       (0.22 pF) charges to VIN in phi2 and sits between T2 and the gate in phi1; the gate's
+       pull-down is cascoded and the PMOS on CB's top plate have an n-well of their own
+       (``cells/ds_power_stage.spice``, drawn in ``layout/ds_power_stage.py``)
+     - row ``s9_stress`` (benches/boot.sp, at most 1.35 V, every corner) and
+       ``pump_current_third`` (at least 25 uA at slow) in ``signoff/ds_power_stage.toml``;
+       the layout fault ``boot_on_b1`` (the bootstrap on B1, caught by LVS). ``signoff run
+       signoff/ds_power_stage.toml`` on the working tree of the commit that adds them: peak
+       1.034 / 0.929 / 1.128 V at typical, slow and fast; 48.2 uA at slow
+     - open: the drivers do not decode gain 1/3 yet, so no converter run (start-up's stress)
+       exists (listed ``drivers_gain_third``, ``third_range_rows``)
    * - D2
      - sparse sampling that starts within a 40 uA run hides a crossing for three cycles
      - high

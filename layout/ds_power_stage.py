@@ -117,6 +117,7 @@ SWITCHES = [  # name, kind, w, ng, outer strips, inner strips, gate
     ("S5P", "pmos", 32, 4, "VOUT", "T1", "G5B"),
     ("S7", "nmos", 28, 4, "VSS", "B1", "G7"),
     ("S9", "nmos", 10, 2, "T2", "B1", "G9"),
+    ("S9B", "nmos", 4, 2, "T2", "B1", "GB"),  # gate from the bootstrap, east of the row
     ("S8", "nmos", 28, 4, "VSS", "B2", "G8"),
     ("S6", "nmos", 8, 2, "VOUT", "T2", "G6"),
     ("S4P", "pmos", 48, 6, "VOUT", "B2", "G4B"),
@@ -124,6 +125,8 @@ SWITCHES = [  # name, kind, w, ng, outer strips, inner strips, gate
     ("S2", "pmos", 16, 4, "VIN", "T2", "G2"),
 ]
 stubs = []  # (x0, x1, y0, net)
+GB_TRACK = (0.55, 1.25)  # Metal3, under the row's gate pins, from S9B to the bootstrap
+gb_from = []
 
 
 def switch(kind, w, ng, outer, inner, gate, x):
@@ -139,9 +142,14 @@ def switch(kind, w, ng, outer, inner, gate, x):
     rect(GATPOLY, x + 0.34, y - 0.74, x + gate_x1, y - 0.12)
     cuts(CONT[0], x + 0.41, y - 0.60, x + gate_x1 - 0.07, y - 0.44, 0.16, 0.18)
     metal(1, x + 0.30, y - 1.45, x + gate_x1 + 0.04, y - 0.38)
-    metal(2, x + 0.30, 0.0, x + gate_x1 + 0.04, y - 0.38)
     via(1, x + 0.30, y - 1.45, x + gate_x1 + 0.04, y - 0.70)
-    label(2, gate, x + 0.30, 0.0, x + gate_x1 + 0.04, 0.5)
+    if gate == "GB":  # no pin: down to the GB track on Metal3
+        metal(2, x + 0.30, GB_TRACK[0], x + gate_x1 + 0.04, y - 0.38)
+        via(2, x + 0.30, GB_TRACK[0], x + gate_x1 + 0.04, GB_TRACK[1])
+        gb_from.append(x + 0.30)
+    else:
+        metal(2, x + 0.30, 0.0, x + gate_x1 + 0.04, y - 0.38)
+        label(2, gate, x + 0.30, 0.0, x + gate_x1 + 0.04, 0.5)
 
     # outer strips: Metal1 bar north of the fingers, Metal2 stub to the bus (2 um: 4 mA)
     a0, a1 = width - 3.0, width - 1.0
@@ -206,6 +214,111 @@ x = MID - total / 2
 for (name, kind, w, ng, outer, inner, gate), (west, east) in zip(SWITCHES, extents):
     switch(kind, w, ng, outer, inner, gate, x - west)
     x += east - west + 2.0
+
+# S9's bootstrap (gain 1/3), east of the row: small devices in a line at BOOT_Y, each terminal
+# a Metal2 column up to its net's Metal3 track (or to the bus, for VSS, VIN and T2), GB's down
+# to GB_TRACK; the PMOS on CT in a well of their own on CT, the inverter's PMOS in one on VIN
+BOOT_X, BOOT_Y = x + 4.0, 2.0
+BOOT_TRACK = {"CT": (5.0, 5.5), "CBN": (6.0, 6.5), "X": (7.0, 7.5), "GY": (8.0, 8.5),
+              "G9TB": (9.0, 9.5), "G9T": (10.0, 10.5)}
+columns = []  # (x0, x1, y0, y1, net): Metal2 from the device, y1 its north end
+
+
+def small(kind, w, l, drain, gate, source, x):
+    """one single-finger device at x; source strip west, drain east, gate contact south"""
+    y = BOOT_Y
+    place(pcell(kind, w=f"{w}u", l=f"{l}u", ng=1), x, y)
+    s1 = 0.07 + l + 0.38
+    top_ = y + max(w, 0.3) + 0.05
+    for net, x0 in ((source, x - 0.08), (drain, x + s1)):
+        metal(1, x0, y - 0.05, x0 + 0.31, top_)
+        via(1, x0, y - 0.05, x0 + 0.31, top_)
+        columns.append((x0, x0 + 0.31, y - 0.05, top_, net))
+    c = x + 0.34 + l / 2
+    half = max(l, 0.30) / 2
+    rect(GATPOLY, x + 0.34, y - 0.30, x + 0.34 + l, y - 0.12)
+    rect(GATPOLY, c - half, y - 0.66, c + half, y - 0.30)
+    cuts(CONT[0], c - 0.08, y - 0.56, c + 0.08, y - 0.40, 0.16, 0.18)
+    gx = x + s1 + 0.54
+    metal(1, c - 0.13, y - 0.66, gx + 0.31, y - 0.35)
+    via(1, gx, y - 0.66, gx + 0.31, y - 0.35)
+    columns.append((gx, gx + 0.31, y - 0.66, y - 0.35, gate))
+    return gx + 0.31
+
+
+def tap(kind, net, x):
+    """a 1 x 1 um substrate (ptap1) or well (ntap1) tie at x"""
+    place(pcell(kind, w="1u", l="1u"), x, BOOT_Y)
+    via(1, x + 0.30, BOOT_Y + 0.03, x + 0.61, BOOT_Y + 0.97)
+    columns.append((x + 0.30, x + 0.61, BOOT_Y + 0.03, BOOT_Y + 0.97, net))
+
+
+bx = BOOT_X
+tap("ptap1", "VSS", bx)
+bx += 2.5
+for w, l, d, gate, src in ((1, 0.13, "GY", "G9TB", "VSS"),   # MN3
+                           (1, 0.13, "GB", "VIN", "GY"),     # MN2, the cascode
+                           (2, 0.13, "CBN", "G9TB", "VSS"),  # MN1
+                           (2, 0.13, "CBN", "GB", "T2"),     # MN4
+                           (1, 0.13, "X", "G9T", "CBN"),     # MN5
+                           (0.3, 0.13, "G9TB", "G9T", "VSS")):  # the inverter's NMOS
+    bx = small("nmos", w, l, d, gate, src, bx) + 0.9
+tap("ptap1", "VSS", bx + 0.6)
+bx += 4.0
+well = bx
+bx = small("pmos", 0.6, 0.13, "G9TB", "G9T", "VIN", bx) + 1.2
+tap("ntap1", "VIN", bx)
+rect(NWELL, well - 0.7, BOOT_Y - 0.9, bx + 1.5, BOOT_Y + 1.5)
+bx += 5.0
+well = bx
+for w, l, d, gate, src in ((1, 0.13, "CT", "GB", "VIN"),    # MP1
+                           (2, 0.13, "GB", "X", "CT"),      # MP2
+                           (0.3, 0.5, "X", "GB", "CT")):    # MP3
+    bx = small("pmos", w, l, d, gate, src, bx) + 0.9
+tap("ntap1", "CT", bx + 0.3)
+rect(NWELL, well - 0.7, BOOT_Y - 0.9, bx + 1.8, BOOT_Y + 2.9)
+
+# CB: 12 x 12 um MIM, bottom plate (Metal5) on CBN through a Metal5 tab on its west side, top
+# plate (TopMetal1) on CT through a Metal5 island east of it
+cx, cy = bx + 6.0, 4.0
+place(pcell("cmim", w="12u", l="12u"), cx, cy)
+metal(5, cx - 3.0, 5.6, cx, 6.9)
+metal(4, cx - 3.0, 5.8, cx - 0.5, 6.7)
+via(3, cx - 3.0, 6.0, cx - 0.5, 6.5)
+via(4, cx - 3.0, 5.8, cx - 0.5, 6.7)
+metal(6, cx + 0.33, cy + 0.33, cx + 16.8, cy + 5.0)
+stack(3, 5, cx + 13.4, cy + 0.9, cx + 16.0, cy + 4.4)
+metal(3, cx + 13.4, BOOT_TRACK["CT"][0], cx + 16.0, cy + 4.4)
+via(5, cx + 13.4, cy + 0.9, cx + 16.0, cy + 4.4, space=0.5)
+ends = {"CT": cx + 16.0, "CBN": cx - 0.5}
+
+# columns: to the buses, to the tracks above, or down to GB's track; G9T's pin at y = 0 on the
+# inverter's gate column
+pin_g9t = [c for c in columns if c[4] == "G9T"][-2]
+reach = {}
+for x0, x1, y0, y1, net in columns:
+    if net in NET_TRACK:
+        stubs.append((x0, x1, y0, net))
+    elif net == "GB":
+        metal(2, x0, GB_TRACK[0], x1, y1)
+        via(2, x0, GB_TRACK[0], x1, GB_TRACK[1])
+        gb_from.append(x1)
+    else:
+        t0, t1 = BOOT_TRACK[net]
+        metal(2, x0, y0, x1, t1)
+        via(2, x0, t0, x1, t1)
+        reach.setdefault(net, []).append((x0, x1))
+for net, spans_ in reach.items():
+    t0, t1 = BOOT_TRACK[net]
+    metal(3, min(a for a, _ in spans_), t0, max(ends.get(net, 0.0), max(b for _, b in spans_)), t1)
+metal(3, min(gb_from), GB_TRACK[0], max(gb_from), GB_TRACK[1])
+metal(2, pin_g9t[0], 0.0, pin_g9t[1], pin_g9t[3])
+label(2, "G9T", pin_g9t[0], 0.0, pin_g9t[1], 0.5)
+# the internal nets by name, for the benches that probe them
+for net in ("GB", "CT", "CBN", "X"):
+    t0, t1 = BOOT_TRACK.get(net, GB_TRACK)
+    x0 = [c for c in columns if c[4] == net][0][0]
+    top.add(gdstk.Label(net.lower(), (g(x0 + 0.15), g((t0 + t1) / 2)), layer=METAL[3], texttype=25))
 
 # buses and the stubs that reach them
 spans = {}

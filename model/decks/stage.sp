@@ -22,7 +22,7 @@ VSO hold vout 0
 
 XNOV vdrv 0 gclk phi1 phi2 ds_nonoverlap
 XDRV vdrv 0 phi1 phi2 range g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_drivers
-XPWR vstg vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_power_stage
+XPWR vstg vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b 0 ds_power_stage
 
 .ic v(xpwr.t1)={vlo} v(xpwr.b1)={park} v(xpwr.t2)={vset > 0.5 ? park : vlo} v(xpwr.b2)=0
 

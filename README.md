@@ -23,7 +23,7 @@ RANGE ─┴──────────────┴──── ds_compara
 
 | block | file | what it is |
 |---|---|---|
-| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
+| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (idle until the drivers decode gain 1/3, pin G9T on VSS in ds_top), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
 | ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE decode and tapered drivers; ground switches S7/S8 close first; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |
@@ -119,7 +119,7 @@ yet, which CI prints.
 | configuration | kind | what it holds |
 |---|---|---|
 | `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
-| `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; row `pump_current` (at least 48 uA at slow in the 0.60 V range) |
+| `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; rows `pump_current` (at least 48 uA at slow in the 0.60 V range), `pump_current_third` (at least 25 uA at slow in the gain 1/3 connection) and `s9_stress` (S9B's peak VGS and VGD at most 1.35 V, every corner; `benches/boot.sp`); the layout fault `boot_on_b1` |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
 Each drawn block's configuration also lists the other drawn block with its layout, since its
