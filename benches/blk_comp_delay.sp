@@ -22,7 +22,7 @@ ROS vos vout 100
 VRNG range 0 0
 
 * device under test
-XDIV vdec 0 vout range fb ds_divider
+XDIV vdec 0 vout 0 range fb ds_divider
 XDUT vin 0 clk inp fb below ds_comparator
 XLD below_b below vdec 0 sg13g2_inv_1   ; the controller's input, on the rail, not counted
 

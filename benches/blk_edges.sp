@@ -21,8 +21,8 @@ VGC gsrc 0 pulse(0 {vdd} 10n 1n 1n 49n 200n)
 RGC gsrc gclk 100
 
 XNO vin 0 gclk phi1 phi2 ds_nonoverlap
-XDR vin 0 phi1 phi2 rng g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_drivers
-XPS vinp vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b 0 ds_power_stage
+XDR vin 0 phi1 phi2 0 rng g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_drivers
+XPS vinp vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_power_stage
 
 * parked phi2 charge: both capacitors across VOUT (range 0), or stacked with B1 = T2 = VOUT/2
 .ic v(xps.t1)={vo} v(xps.b1)={0.5*range*vo} v(xps.t2)={vo*(1 - 0.5*range)} v(xps.b2)=0

@@ -23,10 +23,10 @@ RO1 vs1 vout1 100
 VR0 rng0 0 0
 VR1 rng1 0 {vdd}
 
-XDIV0 vin 0 vout0 rng0 fb0 ds_divider
+XDIV0 vin 0 vout0 0 rng0 fb0 ds_divider
 XCMP0 vin 0 clk inp0 fb0 below0 ds_comparator
 XLD0 bb0 below0 vin 0 sg13g2_inv_1
-XDIV1 vin 0 vout1 rng1 fb1 ds_divider
+XDIV1 vin 0 vout1 0 rng1 fb1 ds_divider
 XCMP1 vin 0 clk inp1 fb1 below1 ds_comparator
 XLD1 bb1 below1 vin 0 sg13g2_inv_1
 

@@ -1,7 +1,8 @@
 * comp: ds_comparator offset through ds_divider, FB falling through VREF
 .param vset=0.45
 .param range={vset > 0.5 ? 1 : 0}
-.param rtap={range > 0.5 ? 43/85 : 58/85}
+.param range1={vset < 0.4 ? 1 : 0}   ; RANGE1: gain 1/3, FB = VOUT
+.param rtap={range1 > 0.5 ? 1 : range > 0.5 ? 43/85 : 58/85}
 .csparam rtap={rtap}
 
 * FB about VREF: +32 to +8 mV in the first 0.3 us, +8 to -8 mV at 0.5 mV a cycle, then 1, 4
@@ -34,9 +35,11 @@ ROS vos vout 100
 COUT vout 0 700p
 VRNG rngs 0 {range*vdd}
 RRNG rngs range 100
+VRNG1 rng1s 0 {range1*vdd}
+RRNG1 rng1s range1 100
 
 * device under test
-XDIV vin 0 vout range fb ds_divider
+XDIV vin 0 vout range1 range fb ds_divider
 XDUT vin 0 clk inp fb below ds_comparator
 XLD below_b below vin 0 sg13g2_inv_1
 

@@ -4,6 +4,7 @@
 * the sink's reference il0, il1 at tl1, il2 at tl2, the chain's swing vch from tch, and
 * tstep, tstop, and ctrl_gates (1: the gate-level controller, 0: the RTL one through d_cosim).
 .param rng={vset > 0.5 ? vrail : 0}
+.param rng1={vset < 0.4 ? vrail : 0}     ; pins RANGE1 (node range1) and RANGE0 (node range): 00 at 0.45 V, 01 at 0.60 V, 10 at 0.30 V
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam ctrl_gates={ctrl_gates}
@@ -23,6 +24,8 @@ VRSTS rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vrail})
 RRST rsts rst_n 100
 VRNGS rngs 0 pwl(0 {vin0/vrail*rng} {tup} {rng})
 RRNG rngs range 100
+VRNG1S rng1s 0 pwl(0 {vin0/vrail*rng1} {tup} {rng1})
+RRNG1 rng1s range1 100
 
 * load
 VBL bl 0 1.2
@@ -44,6 +47,7 @@ CEOUT eout 0 1p
 
 .control
 save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
++ v(xdut.xpwr.gb) v(xdut.xpwr.t2)
 tran $&tstep $&tstop
 let vo = v(vout)
 let vi = v(vin)
@@ -53,8 +57,11 @@ let b2 = v(xdut.xpwr.b2)
 let ein = v(ein)
 let eout = v(eout)
 let cmpclk = v(xdut.cmpclk)
+* S9B's gate, source and drain (design review D1)
+let gb = v(xdut.xpwr.gb)
+let t2 = v(xdut.xpwr.t2)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat vo vi phi1 b1 b2 ein eout cmpclk
+wrdata wave.dat vo vi phi1 b1 b2 ein eout cmpclk gb t2
 echo "ctrl_gates = $&ctrl_gates"
 .endc

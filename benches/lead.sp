@@ -16,8 +16,8 @@ VRNG rsrc 0 {range*vdd}
 RRNG rsrc rng 1k
 .include $ROOT/benches/phases.inc
 
-XDR vin 0 phi1 phi2 rng g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_drivers
-XPS vinp vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b 0 ds_power_stage
+XDR vin 0 phi1 phi2 0 rng g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_drivers
+XPS vinp vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_power_stage
 * parked phi2 charge: both capacitors across VOUT, or stacked with B1 = T2 = VOUT/2
 .ic v(xps.t1)={vo} v(xps.b1)={0.5*range*vo} v(xps.t2)={vo*(1 - 0.5*range)} v(xps.b2)=0
 

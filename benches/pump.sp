@@ -17,8 +17,8 @@ RRNG rng range 100
 VOUT hold 0 {vhold}
 VSO hold vout 0
 
-XDR vin 0 phi1 phi2 range g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_drivers
-XP vin vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b 0 ds_power_stage
+XDR vin 0 phi1 phi2 0 range g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_drivers
+XP vin vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_power_stage
 
 * parked phi2 state, so the window sees no start-up transient
 .ic v(xp.t1)={vhold} v(xp.b1)={half} v(xp.t2)={vset > 0.5 ? half : vhold} v(xp.b2)=0

@@ -14,8 +14,8 @@
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/init.inc
 .if (ctrl_gates == 1)
-XDUT vin 0 vout vref clk rst_n range pgood ds_top
+XDUT vin 0 vout vref clk rst_n range1 range pgood ds_top
 .else
-XDUT vin 0 vout vref clk rst_n range pgood ds_top_cosim
+XDUT vin 0 vout vref clk rst_n range1 range pgood ds_top_cosim
 .endif
 .end

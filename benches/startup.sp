@@ -11,5 +11,5 @@
 .include $ROOT/benches/top_cosim.inc
 .include $ROOT/benches/load.inc
 .include $ROOT/benches/converter.inc
-XDUT vin 0 vout vref clk rst_n range pgood ds_top_cosim
+XDUT vin 0 vout vref clk rst_n range1 range pgood ds_top_cosim
 .end

@@ -7,7 +7,7 @@
 .model ds_adcb adc_bridge(in_low={0.5*vrail-0.001} in_high={0.5*vrail+0.001} rise_delay=10p fall_delay=10p)
 .model ds_dacb dac_bridge(out_low=0 out_high={vrail} out_undef={0.5*vrail} t_rise=50p t_fall=50p)
 
-.subckt ds_top_cosim VIN VSS VOUT VREF CLK RST_N RANGE PGOOD
+.subckt ds_top_cosim VIN VSS VOUT VREF CLK RST_N RANGE1 RANGE0 PGOOD
 * controller: din = {below, rst_n, clk}, dout = {cmpclk, pgood, gclk}, real buffers drive the outputs
 ACTIN [BELOW RST_N CLK] [D_BELOW D_RST_N D_CLK] ds_adcb
 ACTRL [D_BELOW D_RST_N D_CLK] [D_CMPCLK D_PGOOD D_GCLK] ds_ctrl_vl
@@ -16,9 +16,9 @@ XGBUF GCLK GCLK_A VIN VSS sg13g2_buf_1
 XPBUF PGOOD PGOOD_A VIN VSS sg13g2_buf_1
 XCBUF CMPCLK CMPCLK_A VIN VSS sg13g2_buf_1
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
-XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
-XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B VSS ds_power_stage
-XDIV  VIN VSS VOUT RANGE FB ds_divider
+XDRV  VIN VSS PHI1 PHI2 RANGE1 RANGE0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B G9T ds_drivers
+XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B G9T ds_power_stage
+XDIV  VIN VSS VOUT RANGE1 RANGE0 FB ds_divider
 XCMP  VIN VSS CMPCLK VREF FB BELOW ds_comparator
 
 * wire estimates for the nets that no drawn cell holds
@@ -42,4 +42,5 @@ CWG9 G9 VSS 5f
 CWG3B G3B VSS 5f
 CWG4B G4B VSS 5f
 CWG5B G5B VSS 5f
+CWG9T G9T VSS 10f                    ; 60 um of Metal2 along the switch row to the bootstrap
 .ends ds_top_cosim

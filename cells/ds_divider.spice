@@ -1,5 +1,5 @@
 * ds_divider: compensated rhigh feedback divider with a tap for each range
-.subckt ds_divider VIN VSS VOUT RANGE FB
+.subckt ds_divider VIN VSS VOUT RANGE1 RANGE0 FB
 * Each segment has a cap_cmim across it in inverse proportion to its resistance (equal R*C),
 * so FB follows a VOUT step at once and holds the comparator's kick. The two caps at the taps
 * are corrected for the other capacitance there (cx0, cx1), so the division at high frequency
@@ -114,10 +114,21 @@ CWFB FB VSS 5f        ; 50 um of Metal2 from the mux
 * tap mux
 * The input pair dumps about 50 fC on FB when its channel forms; the NMOS hands it to the
 * tap's 5 pF within 0.3 ns. The PMOS halves stay nearly off at 0.30 V and complete the gates
-* should a tap move up. ds_comparator repeats this gate on INP.
-XINV RANGEB RANGE VIN VSS sg13g2_inv_1  ; static
-MN0 n58 RANGEB FB VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; T0 when RANGE=0; 1.5 kohm at slow
-MP0 n58 RANGE FB VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; T0 partner
-MN1 n43 RANGE FB VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; T1 when RANGE=1
-MP1 n43 RANGEB FB VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; T1 partner
+* should a tap move up. ds_comparator repeats this gate on INP. At gain 1/3 (RANGE1 RANGE0 =
+* 10) FB is VOUT itself through a third gate of the same size, so the kick meets the same gate.
+* Decode, static: S12 selects T0 (00 and 11), S23 T1 (01), S13 VOUT (10); SxxB the complements.
+XNR1 NR1 RANGE1 VIN VSS sg13g2_inv_1
+XNR0 NR0 RANGE0 VIN VSS sg13g2_inv_1
+XD23 S23B RANGE0 NR1 VIN VSS sg13g2_nand2_1
+XD13 S13B RANGE1 NR0 VIN VSS sg13g2_nand2_1
+XI23 S23 S23B VIN VSS sg13g2_inv_1
+XI13 S13 S13B VIN VSS sg13g2_inv_1
+XD12 S12 S23B S13B VIN VSS sg13g2_and2_1
+XI12 S12B S12 VIN VSS sg13g2_inv_1
+MN0 n58 S12 FB VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; T0 at gain 1/2; 1.5 kohm at slow
+MP0 n58 S12B FB VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; T0 partner
+MN1 n43 S23 FB VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    ; T1 at gain 2/3
+MP1 n43 S23B FB VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; T1 partner
+MN2 VOUT S13 FB VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; VOUT at gain 1/3, as the tap gates
+MP2 VOUT S13B FB VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; VOUT partner
 .ends ds_divider

@@ -1,11 +1,10 @@
 * ds_top: Dasher-Step, the whole converter
-.subckt ds_top VIN VSS VOUT VREF CLK RST_N RANGE PGOOD
+.subckt ds_top VIN VSS VOUT VREF CLK RST_N RANGE1 RANGE0 PGOOD
 XCTRL VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK ds_ctrl
 XNOV  VIN VSS GCLK PHI1 PHI2 ds_nonoverlap
-XDRV  VIN VSS PHI1 PHI2 RANGE G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B ds_drivers
-* G9T on VSS: S9's bootstrap idles until ds_drivers decodes gain 1/3 (signoff/pending)
-XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B VSS ds_power_stage
-XDIV  VIN VSS VOUT RANGE FB ds_divider
+XDRV  VIN VSS PHI1 PHI2 RANGE1 RANGE0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B G9T ds_drivers
+XPWR  VIN VOUT VSS G1 G2 G3 G4 G5 G6 G7 G8 G9 G3B G4B G5B G9T ds_power_stage
+XDIV  VIN VSS VOUT RANGE1 RANGE0 FB ds_divider
 XCMP  VIN VSS CMPCLK VREF FB BELOW ds_comparator
 
 * wire estimates for the nets that no drawn cell holds
@@ -29,4 +28,5 @@ CWG9 G9 VSS 5f
 CWG3B G3B VSS 5f
 CWG4B G4B VSS 5f
 CWG5B G5B VSS 5f
+CWG9T G9T VSS 10f                    ; 60 um of Metal2 along the switch row to the bootstrap
 .ends ds_top

@@ -90,38 +90,48 @@ def nand(name, a, b, y, w=0.4):
             dict(name=name + "a", n=(w, 0.13), p=(w, 0.13), g=a, nl=mid, nr=y, pl="VIN", pr=y)]
 
 
-# left to right: the final stages' outputs meet the power stage's switches in its own order
+# left to right: the range decode, then the final stages' outputs in the power stage's order of
+# switches, G9T (S9's bootstrap, east of the row) last
 COLUMNS = (
-    inv("RB", 0.3, 0.3, "RANGE", "RB")
+    inv("NR1", 0.3, 0.3, "RANGE1", "NR1")
+    + inv("NR0", 0.3, 0.3, "RANGE0", "NR0")
+    + nand("N23", "RANGE0", "NR1", "N23")
+    + inv("R23", 0.3, 0.3, "N23", "R23")
+    + nand("N13", "RANGE1", "NR0", "N13")
+    + inv("R13", 0.3, 0.3, "N13", "R13")
     + nand("K1", "PHI1", "VIN", "K1")
     + inv("P1", 0.3, 0.6, "K1", "P1")
     + inv("G1", 0.3, 0.6, "P1", "G1")
-    + inv("G3", 0.3, 0.6, "K1", "G3")
-    + nand("K1R", "PHI1", "RANGE", "K1R")
+    + nand("K1T", "PHI1", "N13", "K1T")
+    + inv("G3", 0.3, 0.6, "K1T", "G3")
+    + nand("K1R", "PHI1", "R23", "K1R")
     + inv("Q1", 0.4, 0.8, "K1R", "Q1")
     + inv("G3B", 0.6, 1.2, "Q1", "G3B")
     + [dict(name="DLr", n=(0.15, 2.0), p=None, g="VIN", nl="VSS", nr="DLs", pl=None, pr=None),
        dict(name="DL", n=(0.3, 0.13), p=(0.6, 0.13), g="PHI2", nl="DLs", nr="DL", pl="VIN", pr="DL"),
        dict(name="DLc", n=(0.5, 0.5), p=None, g="DL", nl="VSS", nr="VSS", pl=None, pr=None)]
     + inv("DD", 0.15, 0.3, "DL", "PHI2D")
-    + nand("K9", "PHI2D", "RANGE", "K9")
+    + nand("K9", "PHI2D", "R23", "K9")
     + inv("Q5", 0.3, 0.6, "K9", "Q5")
     + nand("K5", "PHI2D", "VIN", "K5")
     + inv("G5", 0.3, 0.6, "K5", "G5")
     + inv("G5B", 0.4, 0.8, "Q5", "G5B")
-    + nand("K2B", "PHI2", "RB", "K2B")
+    + nand("K2B", "PHI2", "N23", "K2B")
     + inv("G7", 0.8, 1.6, "K2B", "G7")
     + inv("G9", 0.3, 0.6, "K9", "G9")
     + nand("K2", "PHI2", "VIN", "K2")
     + inv("G8", 0.8, 1.6, "K2", "G8")
-    + nand("K6", "PHI2D", "RB", "K6")
+    + nand("K6", "PHI2D", "N23", "K6")
     + inv("G6", 0.3, 0.6, "K6", "G6")
     + inv("G4B", 0.6, 1.2, "Q1", "G4B")
     + inv("G4", 0.3, 0.6, "K1", "G4")
-    + inv("G2", 0.3, 0.6, "P1", "G2")
+    + inv("P2", 0.3, 0.6, "K1T", "P2")
+    + inv("G2", 0.3, 0.6, "P2", "G2")
+    + nand("K9T", "PHI1", "R13", "K9T")
+    + inv("G9T", 0.3, 0.6, "K9T", "G9T")
 )
-OUTPUTS = ["G1", "G2", "G3", "G4", "G5", "G6", "G7", "G8", "G9", "G3B", "G4B", "G5B"]
-INPUTS = ["PHI1", "PHI2", "RANGE"]
+OUTPUTS = ["G1", "G2", "G3", "G4", "G5", "G6", "G7", "G8", "G9", "G3B", "G4B", "G5B", "G9T"]
+INPUTS = ["PHI1", "PHI2", "RANGE1", "RANGE0"]
 LOCAL = ["DL"]                     # joined on Metal1 in the gap: its wiring would outweigh the delay capacitor
 
 

@@ -7,7 +7,9 @@
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
 #   make model-eff   the model's efficiency beside the transistors' at 20 uA, every corner and range
 #   make ctrl-cells  the controller's power cell by cell at typical (model/ctrl_cells.py)
-.PHONY: corners eff-curve model-eff ctrl-cells
+#   make corners-third  the third range's rows (gain 1/3, 0.30 V) at slow and fast
+#                    (benches/third.toml)
+.PHONY: corners eff-curve model-eff ctrl-cells corners-third
 CORNERS_CFG := benches/corners.toml
 
 corners: ctrl layout
@@ -39,3 +41,9 @@ ctrl-cells: ctrl
 	  --out build/ctrl_cells/run > build/ctrl_cells/ctrl_cells.txt 2>&1 || { cat build/ctrl_cells/ctrl_cells.txt; exit 1; }
 	grep -v " = " build/ctrl_cells/run/spec/ctrl_cells/typical/command.log
 	cat build/ctrl_cells/ctrl_cells.txt
+
+corners-third: ctrl layout
+	@mkdir -p build/corners
+	signoff sim benches/third.toml reg step startup --corner slow,fast \
+	  --out build/corners/third > build/corners/third.txt 2>&1 || { cat build/corners/third.txt; exit 1; }
+	cat build/corners/third.txt

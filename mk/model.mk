@@ -1,16 +1,23 @@
 # The model: its tests run with `make test`; its two command benches run in sign-off.
 #   make yield-all   the yield's 2000 draws in both ranges at every corner (build/yield/), for the
 #                    datasheet; too long for CI, which runs the slow corner's 0.45 V range
+#   make yield-third the same in the third range (gain 1/3, 0.30 V, 1 and 20 uA)
 #   make plots       the datasheet's curves (docs/*.png) from the last `signoff run` of
 #                    signoff/dasher_step.toml (build/signoff/dasher_step/), the last
 #                    `make eff-curve` (build/eff/run/) and the last `make model-eff`
 #                    (build/model_eff/run/, the model's tables with the controller's power)
-.PHONY: yield-all plots
+.PHONY: yield-all yield-third plots
 yield-all: ctrl layout
 	@mkdir -p build/yield
 	signoff sim $(SIGNOFF_CFG) yield --corner typical,slow,fast --at vset=0.45,0.6 \
 	  --out build/yield/run > build/yield/yield.txt 2>&1 || { cat build/yield/yield.txt; exit 1; }
 	cat build/yield/yield.txt
+
+yield-third: ctrl layout
+	@mkdir -p build/yield
+	signoff sim $(SIGNOFF_CFG) yield --corner typical,slow,fast --at vset=0.3 \
+	  --out build/yield/third > build/yield/third.txt 2>&1 || { cat build/yield/third.txt; exit 1; }
+	cat build/yield/third.txt
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run build/model_eff/run docs

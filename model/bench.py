@@ -37,6 +37,7 @@ COMP_SAMPLES = 10       # comparator offsets, about 5 s each
 DIVIDER_SAMPLES = 40    # divider ratios, an operating point each
 YIELD_DRAWS = 2000
 YIELD_LOADS = (1e-6, 20e-6, 40e-6)
+YIELD_LOADS_THIRD = (1e-6, 20e-6)   # gain 1/3 serves 1-20 uA
 WINDOW = 0.025
 SEED0 = 1001            # first mismatch seed; sample k uses SEED0 + k
 
@@ -47,7 +48,7 @@ def block_runs(vset, vin, power=True, mismatch=True):
     mismatch, the divider's and comparator's mismatch samples are left out: only the yield's
     draws use their sigmas."""
     t = {"vin": vin, "vset": vset}
-    rtap = 43 / 85 if vset > 0.5 else 58 / 85
+    rtap = 1.0 if vset < 0.4 else 43 / 85 if vset > 0.5 else 58 / 85   # gain 1/3: FB = VOUT
 
     stage = spice.run("stage", os.path.join(DECKS, "stage.sp"), {"vset": vset},
                       ["cnode_pf", "pump_lo_pc", "pump_hi_pc", "ph1_frac", "t1_ns", "t2_ns",
@@ -194,6 +195,9 @@ def main(argv):
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
         vin = float(spice.env("SIGNOFF_VDD"))
+        # the load of the agreement and the efficiency: 20 uA unless the row names one (the
+        # third range's agreement is at 10 uA)
+        iload = float(os.environ.get("SIGNOFF_ILOAD", "20e-6"))
         # the yield needs the mismatch samples, the efficiency the controller's power, and the
         # agreement (mean output, which the controller's supply current does not move) neither
         power = mode == "eff"
@@ -204,9 +208,9 @@ def main(argv):
         conv = dsmodel.Converter(t, power=power, mismatch=mismatch)
         figures = block_figures(conv, t)
         if mode == "agree":
-            res = conv.simulate(20e-6)
+            res = conv.simulate(iload)
             model_mean = float(res["mean"][0])
-            tr_mean, cycles = converter_mean(vset, 20e-6)
+            tr_mean, cycles = converter_mean(vset, iload)
             figures.update({
                 "model_mean_mv": model_mean * 1e3,
                 "model_ripple_mv": float(res["ripple"][0]) * 1e3,
@@ -216,10 +220,10 @@ def main(argv):
                 "agree_mv": abs(model_mean - tr_mean) * 1e3,
             })
         elif mode == "eff":
-            res = conv.simulate(20e-6)
-            tr = converter_efficiency(vset, 20e-6)
+            res = conv.simulate(iload)
+            tr = converter_efficiency(vset, iload)
             if "eff_pct" not in tr:
-                raise dsmeas.MeasureError("the 20 uA run holds no whole pump cycle")
+                raise dsmeas.MeasureError(f"the {iload * 1e6:g} uA run holds no whole pump cycle")
             figures.update({
                 "model_eff_pct": float(res["eff"][0]) * 100,
                 "transistor_eff_pct": tr["eff_pct"],
@@ -232,7 +236,8 @@ def main(argv):
                 "transistor_mean_mv": tr["vout_mean_v"] * 1e3,
             })
         else:
-            pct, worst = dsmodel.regulation_yield(conv, YIELD_LOADS, WINDOW, YIELD_DRAWS, SEED0)
+            loads = YIELD_LOADS_THIRD if vset < 0.4 else YIELD_LOADS
+            pct, worst = dsmodel.regulation_yield(conv, loads, WINDOW, YIELD_DRAWS, SEED0)
             figures.update({"yield_pct": pct, "worst_error_mv": float(
                 worst[abs(worst).argmax()]) * 1e3, "draws": YIELD_DRAWS})
         show(figures)

@@ -81,6 +81,7 @@ def test_reg_figures():
     assert r["eff_pct"] == pytest.approx(50.0, rel=1e-3)
     assert r["vb_min_mv"] == pytest.approx(-70.0, abs=1e-6)
     assert r["decisions_per_us"] == pytest.approx(2.5)
+    assert r["s9_stress_v"] == pytest.approx(1.03, abs=1e-9)
     r6 = dsmeas.bench_reg(d, 0.47, 0.3e-6, 10.3e-6)
     assert r6["vout_err_mv"] == pytest.approx(20.0, abs=0.1)
 
@@ -89,7 +90,7 @@ def test_reg_figures():
 def test_worst_bottom_plate_either_order(b1, b2, worst):
     t = np.linspace(0, 22e-6, 101)
     d = {"time": t, "vo": np.full_like(t, 0.45), "b1": np.full_like(t, b1),
-         "b2": np.full_like(t, b2)}
+         "b2": np.full_like(t, b2), "gb": t * 0, "t2": t * 0}
     assert dsmeas.bench_startup(d, 0.45, 0.025)["vb_min_mv"] == pytest.approx(worst)
     assert dsmeas.bench_step(d, 0.45, 4e-6, 3e-6, 0.025)["vb_min_mv"] == pytest.approx(worst)
 
@@ -97,11 +98,13 @@ def test_worst_bottom_plate_either_order(b1, b2, worst):
 def test_startup_settle():
     r = dsmeas.bench_startup(case("startup.dat"), 0.45, 0.025)
     assert r["settle_us"] == pytest.approx(6.125, abs=0.01)
+    assert r["s9_stress_v"] == pytest.approx(0.12, abs=1e-9)
 
 
 def test_startup_that_never_settles_fails():
     t = np.linspace(0, 22e-6, 101)
-    d = {"time": t, "vo": np.linspace(0, 0.3, 101), "b1": t * 0, "b2": t * 0}
+    d = {"time": t, "vo": np.linspace(0, 0.3, 101), "b1": t * 0, "b2": t * 0, "gb": t * 0,
+         "t2": t * 0}
     with pytest.raises(dsmeas.MeasureError):
         dsmeas.bench_startup(d, 0.45, 0.025)
 

@@ -197,6 +197,12 @@ def _col(d, name):
     return d[name]
 
 
+def s9_stress(d):
+    """S9B's peak VGS (gate over T2) and VGD (gate over B1) over the whole run, volts"""
+    gb = _col(d, "gb")
+    return float(max(np.max(gb - _col(d, "t2")), np.max(gb - _col(d, "b1"))))
+
+
 def bench_reg(d, vset, t0, t1):
     t = d["time"]
     vout = _col(d, "vo")
@@ -223,6 +229,7 @@ def bench_reg(d, vset, t0, t1):
     falls = falling_edges(t, _col(d, "cmpclk"), thr)
     out["decisions_per_us"] = np.count_nonzero((falls >= t0) & (falls < t1)) / ((t1 - t0) * 1e6)
     out["pin_uw"] = energy(t, ein, t0, t1) / (t1 - t0) * 1e-6
+    out["s9_stress_v"] = s9_stress(d)
     return out
 
 
@@ -239,7 +246,7 @@ def bench_startup(d, vset, band):
     vout = _col(d, "vo")
     st = settle_time(t, vout, vset, band, 0.0)
     bmin = min(_col(d, "b1").min(), _col(d, "b2").min())
-    return {"settle_us": st * 1e6, "vb_min_mv": bmin * 1e3}
+    return {"settle_us": st * 1e6, "vb_min_mv": bmin * 1e3, "s9_stress_v": s9_stress(d)}
 
 
 def bench_quiescent(d, t0, t1):

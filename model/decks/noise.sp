@@ -5,6 +5,7 @@
 * .noise needs the default solver: with KLU it returns no data.
 .option sparse
 .param range={vset > 0.5 ? 1 : 0}
+.param range1={vset < 0.4 ? 1 : 0}   ; RANGE1: gain 1/3
 .param fn=77e6 vt=0.44
 .csparam vdd={vdd}
 .csparam fn={fn}
@@ -16,7 +17,9 @@ RREF vrs inp 10k
 VOS vout 0 {vt} ac 1
 VRNG rngs 0 {range*vdd}
 RRNG rngs range 100
-XDIV vin 0 vout range fb ds_divider
+VRNG1 rng1s 0 {range1*vdd}
+RRNG1 rng1s range1 100
+XDIV vin 0 vout range1 range fb ds_divider
 XDUT vin 0 clk inp fb below ds_comparator
 
 * start the operating point at equal latch nodes

@@ -2,6 +2,7 @@
 * Four GCLK pulses 400 ns apart, so each pump starts from the parked state; pumps 2 and 4 are
 * measured, each against the quiet current just before it. VOUT steps in pump 3's parked phase.
 .param range={vset > 0.5 ? 1 : 0}
+.param range1={vset < 0.4 ? 1 : 0}   ; RANGE1: gain 1/3, parked as gain 1/2
 .param vlo={vset - 0.01} vhi={vset + 0.01}
 .param park={vset > 0.5 ? vlo/2 : 0}
 .csparam vdd={vdd}
@@ -15,14 +16,16 @@ VGCK gck 0 pulse(0 {vdd} 200n 1n 1n 49n 400n)
 RGCK gck gclk 100
 VRNG rngs 0 {range*vdd}
 RRNG rngs range 100
+VRNG1 rng1s 0 {range1*vdd}
+RRNG1 rng1s range1 100
 
 * output held by a source; VSO senses the current into it
 VHOLD hold 0 pwl(0 {vlo} 1100n {vlo} 1101n {vhi}) ac 1
 VSO hold vout 0
 
 XNOV vdrv 0 gclk phi1 phi2 ds_nonoverlap
-XDRV vdrv 0 phi1 phi2 range g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b ds_drivers
-XPWR vstg vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b 0 ds_power_stage
+XDRV vdrv 0 phi1 phi2 range1 range g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_drivers
+XPWR vstg vout 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g3b g4b g5b g9t ds_power_stage
 
 .ic v(xpwr.t1)={vlo} v(xpwr.b1)={park} v(xpwr.t2)={vset > 0.5 ? park : vlo} v(xpwr.b2)=0
 

@@ -83,10 +83,15 @@ def pump_train():
     pin = np.where(phi1 > 0.6, 100e-6, 0.0)
     pout = np.full_like(t, 5e-6)
     vout = 0.45 + 0.01 * np.sin(2 * np.pi * t / 1e-6)
+    # S9B's gate at 1.0 V and T2 at 0.2 V in phi1, both at 0 otherwise: VGS peaks at 0.8 V,
+    # VGD (over B1 at -0.03 V) at 1.03 V
+    gb = np.where(phi1 > 0.6, 1.0, 0.0)
+    t2 = np.where(phi1 > 0.6, 0.2, 0.0)
     write("pump_train.dat", {"time": t, "vo": vout, "pin": pin, "pout": pout,
                              "phi1": phi1, "vi": np.full_like(t, 1.2),
                              "b1": np.full_like(t, -0.03), "b2": np.full_like(t, -0.07),
-                             "ein": meter(t, pin), "eout": meter(t, pout), "cmpclk": cmpclk})
+                             "ein": meter(t, pin), "eout": meter(t, pout), "cmpclk": cmpclk,
+                             "gb": gb, "t2": t2})
 
 
 def meter(t, p):
@@ -116,8 +121,9 @@ def startup():
     # band above 0.475 V from 5.75 us to 6.125 us) and stays at 0.46 V: settles at 6.125 us.
     t = np.linspace(0, 22e-6, 2201)
     v = np.interp(t, [0, 5e-6, 6e-6, 6.5e-6, 22e-6], [0, 0.46, 0.48, 0.46, 0.46])
+    # S9B idle: its gate, T2 and B1 at 0 but B1's -0.12 V, so the stress reads 0.12 V
     write("startup.dat", {"time": t, "vo": v, "b1": np.full_like(t, -0.12),
-                          "b2": np.zeros_like(t)})
+                          "b2": np.zeros_like(t), "gb": np.zeros_like(t), "t2": np.zeros_like(t)})
 
 
 def garbled():

@@ -2,8 +2,9 @@
 
 Dasher-Step is a step-down switched-capacitor converter IP on IHP SG13G2 for the near-threshold
 logic of a battery-less biosensor tag. From a harvested 1.08-1.32 V rail it holds 0.45 V (gain
-1/2, RANGE = 0) or 0.60 V (gain 2/3, RANGE = 1) within 25 mV at 1-40 uA, 0-85 C, with a 0.30 V
-reference and a 10 MHz clock. The power stage is the reconfigurable series-parallel stage of
+1/2, RANGE1 RANGE0 = 00 or 11) or 0.60 V (gain 2/3, 01) within 25 mV at 1-40 uA, 0-85 C, with a
+0.30 V reference and a 10 MHz clock; a third range (gain 1/3, 10) holds 0.30 V at 1-20 uA for
+sub-threshold logic that idles. The power stage is the reconfigurable series-parallel stage of
 nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
 capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
 transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
@@ -15,19 +16,19 @@ sample finds the output low.
  VIN ──┬──────────────┬───────────────┬──────────────┐
        │              │               │              │
  CLK ─►│ ds_ctrl ──gclk──► ds_nonoverlap ─φ1,φ2──► ds_drivers ─G1..G9,G3B..G5B─► ds_power_stage ─► VOUT
-RST_N─►│ (SV → sg13g2 ▲  │ cmpclk                    ▲ RANGE                        CF1, CF2, COUT
+RST_N─►│ (SV → sg13g2 ▲  │ cmpclk                    ▲ RANGE1, RANGE0               CF1, CF2, COUT
        │   cells)     │  ▼ below                     │                              │
-RANGE ─┴──────────────┴──── ds_comparator ◄─ fb ── ds_divider ◄── VOUT ─────────────┘
- VREF (0.30 V) ──────────────► (+ input)          (RANGE picks the tap)
+RNG1,0─┴──────────────┴──── ds_comparator ◄─ fb ── ds_divider ◄── VOUT ─────────────┘
+ VREF (0.30 V) ──────────────► (+ input)          (RANGE1, RANGE0 pick the tap)
 ```
 
 | block | file | what it is |
 |---|---|---|
-| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (idle until the drivers decode gain 1/3, pin G9T on VSS in ds_top), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
-| ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE decode and tapered drivers; ground switches S7/S8 close first; drawn |
+| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (pin G9T), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
+| ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE1 RANGE0 decode of the three gains and tapered drivers; ground switches S7/S8 close first; G9T for S9's bootstrap; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |
-| ds_divider | `cells/ds_divider.spice` | compensated rhigh divider, one tap a range, tap mux |
+| ds_divider | `cells/ds_divider.spice` | compensated rhigh divider, one tap a range, tap mux (VOUT itself at gain 1/3) |
 | ds_ctrl | `rtl/ds_ctrl.sv` | reset synchroniser, grant through an sg13g2_lgcp_1 clock gate, ripple counters of the `above` and `below` runs, the comparator's clock CMPCLK (CLK OR a skip latched while CLK is high) and PGOOD; Yosys maps it to sg13g2_stdcell SPICE, Verilator builds it for d_cosim, `flow/ctrl/` takes it through the stock OpenROAD flow |
 | model | `model/` | the converter cycle by cycle from block runs at the same corner, with its yield (`docs/datasheet.md`) |
 | ds_top | `cells/ds_top.spice` | the only parent level |

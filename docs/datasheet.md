@@ -31,11 +31,11 @@ says model or schematic. Offsets are untrimmed.
 |---|---|---|---|
 | VIN | supply | 1.08-1.32 V | input rail; also supplies the drivers, comparator, controller and divider mux |
 | VSS | supply | 0 V | ground and substrate |
-| VOUT | output | 0.45 or 0.60 V | regulated output; COUT is on chip |
+| VOUT | output | 0.45, 0.60 or 0.30 V | regulated output; COUT is on chip |
 | VREF | input | 0.30 V | reference; drives a gate through an rhigh network only |
 | CLK | input | 0/VIN, 10 MHz, 0.2 ns edges | clock; the comparator samples at its falling edge. The figures assume a clock buffer's 0.2 ns edges: with 1 ns edges the controller's clock inverters draw about 0.7 uW more at fast, and the efficiency at fast, 0.60 V, 20 uA read 39.10% against 40.07% (`reg`, `signoff sim`, the controller before the saturating counter) |
 | RST_N | input | 0/VIN | active-low reset; the stage parks in its second phase |
-| RANGE | input | static 0/VIN | 0: gain 1/2, 0.45 V; 1: gain 2/3, 0.60 V |
+| RANGE1, RANGE0 | input | static 0/VIN | 00 (and 11): gain 1/2, 0.45 V; 01: gain 2/3, 0.60 V; 10: gain 1/3, 0.30 V, 1-20 uA |
 | PGOOD | output | 0/VIN | high at the first `above` decision after reset, low after 8 `below` decisions in a row (the longest run in regulation at 40 uA is 3) |
 
 ## Operating conditions
