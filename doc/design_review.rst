@@ -382,8 +382,8 @@ Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
 Figures come from the clean-clone CI run named in the README (commit 7dc413a) unless a row names
-another run. Rows D1 and D5 belong to the third range, which is being built: S9's bootstrap is
-in the stage, the rest is listed in ``signoff/pending``.
+another run. Rows D1 and D5 belong to the third range, built since (gain 1/3 at 0.30 V); their
+figures name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -477,14 +477,16 @@ in the stage, the rest is listed in ``signoff/pending``.
      - S9B, an NMOS beside S9, with its gate bootstrapped from T2, S9B's lower node: CB
        (0.22 pF) charges to VIN in phi2 and sits between T2 and the gate in phi1; the gate's
        pull-down is cascoded and the PMOS on CB's top plate have an n-well of their own
-       (``cells/ds_power_stage.spice``, drawn in ``layout/ds_power_stage.py``)
-     - row ``s9_stress`` (benches/boot.sp, at most 1.35 V, every corner) and
-       ``pump_current_third`` (at least 25 uA at slow) in ``signoff/ds_power_stage.toml``;
-       the layout fault ``boot_on_b1`` (the bootstrap on B1, caught by LVS). ``signoff run
-       signoff/ds_power_stage.toml`` on the working tree of the commit that adds them: peak
-       1.034 / 0.929 / 1.128 V at typical, slow and fast; 48.2 uA at slow
-     - open: the drivers do not decode gain 1/3 yet, so no converter run (start-up's stress)
-       exists (listed ``drivers_gain_third``, ``third_range_rows``)
+       (``cells/ds_power_stage.spice``, drawn in ``layout/ds_power_stage.py``); ds_drivers
+       drives its G9T in phi1 at gain 1/3 only
+     - rows ``s9_stress`` (benches/boot.sp, at most 1.35 V at every corner) and
+       ``pump_current_third`` (at least 25 uA at slow) in ``signoff/ds_power_stage.toml``; the
+       layout fault ``boot_on_b1`` (the bootstrap on B1, caught by LVS); ``reg`` and
+       ``startup`` print ``s9_stress_v``, row ``third_s9_stress`` (start-up, typical in CI;
+       slow and fast in ``make corners-third``). ``signoff run signoff/ds_power_stage.toml`` on
+       27cbe88: 1.034 / 0.929 / 1.128 V at typical, slow and fast, 48.2 uA at slow;
+       ``signoff sim`` of startup at typical, 0.30 V, 20 uA on 77efa8d: 0.932 V
+     - closed
    * - D2
      - sparse sampling that starts within a 40 uA run hides a crossing for three cycles
      - high
@@ -512,9 +514,16 @@ in the stage, the rest is listed in ``signoff/pending``.
    * - D5
      - gain 1/3 efficiency at 10 uA leaves no overhead margin
      - medium
-     - third range, not built yet
-     - third range, not built yet
-     - open
+     - not built: the partial S4-S6 drive. S4N, S5N and S6 hold 44 fF of gate (build/tables/
+       cgate.txt, tt) of the about 165 fF that a gain 1/3 pump switches, so halving them saves
+       about 0.03 pJ of the drivers' 0.50 pJ a pump (model block run, typical, 0.30 V), 0.05 uW
+       at 10 uA, against 2.14 uW for the gate-level controller and 1.35 uW for the comparator,
+       which decides 9.1 times a microsecond since a pump every 6.2 cycles never starts the
+       skipping
+     - row ``third_efficiency`` (typical in CI, slow and fast in ``make corners-third``):
+       30.09% against 45% (``signoff sim`` of reg at typical, 0.30 V, 10 uA on 77efa8d; 38.27%
+       with the RTL controller)
+     - open (listed ``third_efficiency``, ``drivers_partial_s4_s6``)
    * - E1
      - the benches' sink (a diode-connected NMOS mirror) drew 7-35% more than its reference:
        22.3 uA for 20 uA at typical, 0.45 V, 25.0 uA at fast, 0.60 V; every signed-off

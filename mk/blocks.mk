@@ -4,7 +4,8 @@
 #   make crossings   -> build/crossings/{reg,blocks}.txt, reg (1, 20 and 40 uA) and the block
 #                       benches at the crossings (benches/crossings.toml; not in `all`, recorded in
 #                       docs/crossings.md)
-.PHONY: blocks crossings
+#   make crossings-third -> build/crossings/third.txt, reg at 0.30 V (gain 1/3), 1 and 20 uA
+.PHONY: blocks crossings crossings-third
 
 BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider
 comma := ,
@@ -26,3 +27,12 @@ crossings: ctrl layout
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/blocks \
 	  > build/crossings/blocks.txt 2>&1 || { cat build/crossings/blocks.txt; exit 1; }
 	cat build/crossings/reg.txt build/crossings/blocks.txt
+
+# the third range (gain 1/3) at each crossing, 1 and 20 uA; the RTL controller, since only
+# VOUT is judged (the third range's efficiency row is at 10 uA)
+crossings-third: ctrl layout
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml reg --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --at vset=0.3 --at iload=1e-6,2e-5 --at ctrl_gates=0 --out build/crossings/third \
+	  > build/crossings/third.txt 2>&1 || { cat build/crossings/third.txt; exit 1; }
+	cat build/crossings/third.txt

@@ -58,7 +58,11 @@ def block_runs(vset, vin, power=True, mismatch=True):
 
     div = spice.run("divider", os.path.join(DECKS, "divider.sp"), {"vset": vset},
                     ["ratio", "idiv_ua"])
-    if mismatch:
+    if mismatch and vset < 0.4:
+        # gain 1/3: FB is VOUT through the mux gate, which carries no current, so the
+        # resistors' mismatch does not reach FB
+        t["divider.ratio_sigma"] = 0.0
+    elif mismatch:
         ratios = [spice.run(f"divider_s{k}", os.path.join(DECKS, "divider.sp"),
                             {"vset": vset}, ["ratio"], seed=SEED0 + k)["ratio"]
                   for k in range(DIVIDER_SAMPLES)]

@@ -52,3 +52,33 @@ at 0.45 V (two whole pump cycles, 10.7 uW in, 4.6 decisions a microsecond) and 2
 (14.9 uW in), under the 25% row: at ff and 85 C the controller idles at 3.1 uW, and COUT leaks
 0.9 uA at 0.45 V and 3.2 uA at 0.60 V, against 2.25 and 3.0 uW delivered. Both stay in
 `signoff/pending` (`corners`, `efficiency_5ua`).
+
+## The third range (gain 1/3, 0.30 V)
+
+`make corners-third` (`benches/third.toml`) ran on ce2feb6 (77efa8d's netlists; ce2feb6 adds
+the start-up rows' reason to `benches/third.toml`) at slow and fast; the typical column is `signoff sim signoff/dasher_step.toml` of the same benches on 77efa8d,
+the runs that CI makes. Mean output and ripple take the RTL controller, efficiency the gates.
+The make target exits non-zero, since `third_efficiency` is missed; every run gave its figures.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| `third_mean_output`, 1 uA | at most 25 mV | 4.27 | 2.61 | 5.71 | met |
+| `third_mean_output`, 20 uA | at most 25 mV | 2.59 | 0.14 | 1.77 | met |
+| `third_ripple`, 20 uA | at most 40 mV | 18.67 | 14.52 | 22.50 | met |
+| `third_efficiency`, 10 uA | at least 45% | 30.09 | 31.25 | 23.49 | missed |
+| `third_undershoot`, 1 to 20 uA | at most 60 mV | 10.32 | 17.80 | 12.39 | met |
+| `third_recovery` | at most 2 us | 0 | 0 | 0 | met |
+| `third_startup`, 20 uA | at most 20 us | 2.61 | 2.51 | 2.75 | met |
+| `third_s9_stress`, start-up | at most 1.35 V | 0.932 | 0.922 | 0.937 | met |
+
+S9B's stress in the regulation runs (`reg`, not a row) peaks at 0.978 V at typical, 0.910 V at
+slow and 1.084 V at fast. At 10 uA the input is 9.97 / 9.59 / 13.72 uW (typical, slow, fast)
+for 3.0 uW out, with 9.1 / 10 / 7.3 comparator decisions a microsecond; the same typical run
+with the RTL controller reads 38.27% (7.83 uW in).
+
+`make yield-third` (the model's 2000 draws at 1 and 20 uA, 0.30 V) on the same netlists, with
+the model's bench taking the divider's sigma as 0 at gain 1/3 (the commit after ce2feb6; the
+first try stopped, since all 40 divider samples read a ratio of exactly 1): 100%
+within 25 mV at typical, slow and fast; worst draws +5.68, +4.64 and +5.01 mV. At gain 1/3 FB
+is VOUT through the mux gate, so the divider's mismatch does not enter (its sigma is 0 in the
+model); the comparator's offset sigma is 0.76 / 0.73 / 0.92 mV from 10 samples.

@@ -21,6 +21,34 @@ high. `reg` prints the comparator's decisions per microsecond. That droop adds t
 intermediate loads: 40.1 mV peak to peak at fast, 0.45 V, 20 uA, above the 34.9 mV at 40 uA,
 where every cycle is sampled (CI run of 1729ca7).
 
+## The third range
+
+With RANGE1 RANGE0 = 10 the stage runs at gain 1/3: phi1 puts CF1, CF2 and COUT in series
+across VIN, phi2 puts them in parallel, and the open-circuit output is VIN/3 (0.40 V at
+1.20 V). FB is VOUT itself, so the loop holds VOUT at the comparator's trip at VREF, 0.30 V,
+for 1-20 uA. S9 then joins B1 and T2 at 0.6-1.0 V, where neither half of it has drive, so the
+stage adds S9B, an NMOS whose gate a 0.22 pF capacitor lifts to T2 plus about 0.8 VIN in phi1;
+S9B's VGS and VGD peak at 1.13 V at fast (1.32 V input) on the stage's own bench. The other
+two ranges do not use it.
+
+| parameter | condition | typical | slow | fast | unit | source |
+|---|---|---|---|---|---|---|
+| mean output error | 1 uA / 20 uA | 4.27 / 2.59 | 2.61 / 0.14 | 5.71 / 1.77 | mV | extracted, row `third_mean_output` |
+| output ripple, peak to peak | 20 uA | 18.67 | 14.52 | 22.50 | mV | extracted, row `third_ripple` |
+| efficiency | 10 uA, all input power | 30.09 | 31.25 | 23.49 | % | extracted, row `third_efficiency` (45%, missed) |
+| undershoot | 1 to 20 uA in 10 ns | 10.32 | 17.80 | 12.39 | mV | extracted, row `third_undershoot` |
+| start-up into +/- 25 mV | 1.08 V ramp, 20 uA | 2.61 | 2.51 | 2.75 | us | extracted, row `third_startup` |
+| S9B's peak VGS, VGD | start-up, 20 uA | 0.932 | 0.922 | 0.937 | V | extracted, row `third_s9_stress` |
+| pumping current | VOUT held at 0.275 V, every cycle | 79.0 | 48.2 | 114.4 | uA | extracted stage, `benches/boot.sp` (row `pump_current_third` at slow) |
+| model against transistors, mean output | 10 uA | 0.23 | | | mV | model, row `third_model_agreement` |
+| regulation yield within 25 mV | 2000 draws at 1 and 20 uA | 100 | 100 | 100 | % | model, `make yield-third` |
+
+Typical: `signoff sim` of each row's runs on 77efa8d (the model's on the same netlists); slow
+and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
+`signoff run signoff/ds_power_stage.toml` on 27cbe88. At 10 uA the controller, sampling every
+cycle, draws 2.1 uW and the comparator 1.35 uW of the 9.97 uW input at typical; the range's
+efficiency target is listed in `signoff/pending`.
+
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
 says model or schematic. Offsets are untrimmed.

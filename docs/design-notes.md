@@ -20,12 +20,29 @@ typical, 846 pF at fast (cap_wcs) and 763 pF at slow (cap_bcs). The MOS part lea
 ff, 85 C, 0.60 V, which the quiescent, 1 uA and efficiency rows carry.
 
 The layout (`layout/ds_power_stage.py`, 480 x 414.5 um) puts the switch row on the south edge
-with the gate pins in the order G1 G3 G3B G5 G5B G7 G9 G8 G6 G4B G4 G2, so the drawn drivers
-abut it. CF1 and CF2 are identical 1 x 4 arrays mirrored about the cell's axis with equal
-wiring to their switches. Every NMOS has a p+ ring on VSS and every PMOS a well tap on VIN.
+with the gate pins in the order G1 G3 G3B G5 G5B G7 G9 G8 G6 G4B G4 G2 (G9T further east, at
+S9's bootstrap), so the drawn drivers abut it. CF1 and CF2 are identical 1 x 4 arrays mirrored about the cell's axis with equal
+wiring to their switches. Every switch NMOS has a p+ ring on VSS and every switch PMOS a well tap on VIN.
 The north edge holds only COUT, which keeps switching plates away from the comparator and
 divider. Straps are sized for the peak pin currents of `benches/pump.sp` at fast (4.2 mA)
 against the kit's current density; each strap's width and current are written in the script.
+
+### S9's bootstrap (gain 1/3)
+
+At gain 1/3 phi1 puts CF1, CF2 and COUT in series across VIN (S1, S9, S4N) and phi2 puts them
+in parallel (S5N, S6, S7, S8). S9's nodes then sit at 0.6-1.02 V, where its NMOS half with the
+gate at VIN has about VOUT of drive. S9B, a 4 um NMOS beside S9, takes its gate from a
+bootstrap referred to T2, its lower node: CB (12 x 12 um MIM, 0.22 pF) charges to VIN through
+MP1 and MN1 in phi2; when G9T rises, MN5 pulls X down, MP2 joins CB's top plate to GB and MN4
+(gated by GB) puts CB's bottom plate on T2. GB reaches T2 + 0.81 VIN at the end of phi1 on the
+extracted stage (the rest of CB's charge goes into GB's load, about 50 um of Metal3 and the
+gates on it), so S9B's VGS stays under VIN and its VGD too, since B1 >= T2. GB rises above VIN
+(1.86 V at fast), so its pull-down is cascoded (MN2, gate on VIN) and the three PMOS on CT sit
+in an n-well on CT. The group is drawn east of the switch row; GB runs on Metal3 under the row's
+gate pins to S9B. `benches/boot.sp` drives the stage's gates in the gain 1/3 pattern itself:
+the rows `s9_stress` (at most 1.35 V, every corner) and `pump_current_third` (at least 25 uA
+at slow, VOUT at 0.275 V) of `signoff/ds_power_stage.toml` read it, and the layout fault
+`boot_on_b1` draws MN4's source on B1, the slip of design review D1, which LVS catches.
 
 ## ds_drivers
 
@@ -34,10 +51,16 @@ the paths of a phase see equal delay. The final stages are sized for about 0.5 n
 into their switch's gate. The late phase-2 gates start from PHI2 through an edge-selective
 delay (a starving NMOS with its gate at VIN into a 3 fF MOS capacitor), so G7 and G8 rise
 first while the turn-off of S5, S6 and S9 is hardly delayed. The layout
-(`layout/ds_drivers.py`, 39.6 x 12.0 um) is one NMOS row and one PMOS row with the nets on
+(`layout/ds_drivers.py`) is one NMOS row and one PMOS row with the nets on
 Metal3 tracks at twice the minimum pitch. The delay node is joined locally between the rows,
 since its wiring would otherwise outweigh its capacitor. The row `ground_lead` holds the lead
 at 0.25 ns or more: G7 and G8 must be fully on before the first late switch conducts.
+
+RANGE1 and RANGE0 are decoded once, statically, into R23 (gain 2/3) and N13 (low at gain
+1/3); 00 and 11 are gain 1/2. At gain 1/3 the phase-1 lines of S2 and S3 come from their own
+NAND2 with N13 (K1T), S4N's and S1's stay on K1, and G9T is a NAND2 of PHI1 and R13 with a
+minimum inverter; the phase-2 lines of S6 and S7 follow N23, so they serve gains 1/2 and 1/3.
+The decode adds 26 devices to the drawn cell (53.5 x 13.6 um, 92 devices).
 
 ## ds_nonoverlap
 
@@ -76,6 +99,11 @@ kick. The
 unit is four times the area of the first cut's 0.5 x 8.7 um, which halves the ratio's sigma:
 rows `divider_ratio_045` and `divider_ratio_060` hold mean +/- 3 sigma of the ratio error at
 VOUT within 0.6% of the setpoint.
+
+At gain 1/3 (RANGE1 RANGE0 = 10) FB is VOUT itself through a third gate of the mux, of the
+same size as the tap gates, so the comparator's kick meets the same gate in every range and
+the replica on the comparator's INP still matches. The decode is eight static sg13g2 cells
+(inverters, NAND2s and an AND2).
 
 ## ds_ctrl
 
