@@ -1,8 +1,10 @@
 * boot: the stage pumping every cycle at 10 MHz in the gain 1/3 connection (phi1: S1, S9B, S4N;
-* phi2: S5N, S6, S7, S8), its gates driven by the bench until ds_drivers decodes gain 1/3.
+* phi2: S5N, S6, S7, S8), its gates driven by the bench, so the stage is judged alone (the
+* converter runs take ds_drivers' gain 1/3 decode).
 * Two copies of the stage share the gate drive: XPS starts with empty flying capacitors and VOUT
 * held at 0 (start-up, where D1's stress is largest), XPR parked in its phi2 state with VOUT held
-* at vhold (the third range's pumping current). Prints S9B's peak VGS and VGD over both copies.
+* at vhold (the third range's pumping current). Prints S9B's peak VGS and VGD over both copies,
+* and the largest voltage across any terminal pair of the bootstrap's devices.
 .param vhold=0.275
 .param tph=5n tper=100n
 
@@ -47,7 +49,9 @@ VSO hold voutr 0
 .ic v(xps.t1)=0 v(xps.b1)=0 v(xps.t2)=0 v(xps.b2)=0
 + v(xpr.t1)={vhold} v(xpr.b1)=0 v(xpr.t2)={vhold} v(xpr.b2)=0
 
-.save i(vso) v(vin) v(xps.gb) v(xps.t2) v(xps.b1) v(xpr.gb) v(xpr.t2) v(xpr.b1)
+.save i(vso) v(vin) v(sg9t) v(rg9t)
++ v(xps.gb) v(xps.t2) v(xps.b1) v(xps.ct) v(xps.cbn) v(xps.x) v(xps.gy) v(xps.g9tb)
++ v(xpr.gb) v(xpr.t2) v(xpr.b1) v(xpr.ct) v(xpr.cbn) v(xpr.x) v(xpr.gy) v(xpr.g9tb)
 .control
 tran 0.2n 1.5u
 * S9B's gate against its source (T2) and its drain (B1), over the whole run
@@ -65,6 +69,169 @@ let gbmax = vecmax(v(xps.gb))
 let gbmaxr = vecmax(v(xpr.gb))
 if gbmaxr > gbmax
   let gbmax = gbmaxr
+end
+* the bootstrap's own devices: the largest voltage between any two terminals of S9B, MP1-MP3,
+* MN1-MN5 (gate, drain, source), over both copies
+let boot_vmax = 0
+let vp = vecmax(abs(v(xps.gb) - v(xps.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gb) - v(xps.b1)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.b1) - v(xps.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gb) - v(vin)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gb) - v(xps.ct)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.ct) - v(vin)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.x) - v(xps.ct)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.x) - v(xps.gb)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(sg9t) - v(xps.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(sg9t) - v(xps.x)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.x) - v(xps.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gb) - v(xps.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.cbn) - v(xps.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.g9tb) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.g9tb) - v(xps.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.cbn) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(vin) - v(xps.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gb) - v(xps.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.g9tb) - v(xps.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xps.gy) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(xpr.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(xpr.b1)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.b1) - v(xpr.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(vin)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(xpr.ct)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.ct) - v(vin)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.x) - v(xpr.ct)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.x) - v(xpr.gb)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(rg9t) - v(xpr.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(rg9t) - v(xpr.x)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.x) - v(xpr.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(xpr.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.cbn) - v(xpr.t2)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.g9tb) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.g9tb) - v(xpr.cbn)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.cbn) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(vin) - v(xpr.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gb) - v(xpr.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.g9tb) - v(xpr.gy)))
+if vp > boot_vmax
+  let boot_vmax = vp
+end
+let vp = vecmax(abs(v(xpr.gy) - 0))
+if vp > boot_vmax
+  let boot_vmax = vp
 end
 * the pumping current over five whole cycles from 1 us
 meas tran iout avg i(vso) from=1u to=1.5u
@@ -85,6 +252,7 @@ echo "s9_vgs = $&s9_vgs"
 echo "s9_vgd = $&s9_vgd"
 echo "s9_stress = $&s9_stress"
 echo "gb_max = $&gb_max"
+echo "boot_vmax = $&boot_vmax"
 echo "iout_ua = $&iout_ua"
 echo "boot_ratio = $&boot_ratio"
 .endc

@@ -485,7 +485,8 @@ figures name their own runs.
        ``startup`` print ``s9_stress_v``, row ``third_s9_stress`` (start-up, typical in CI;
        slow and fast in ``make corners-third``). ``signoff run signoff/ds_power_stage.toml`` on
        27cbe88: 1.034 / 0.929 / 1.128 V at typical, slow and fast, 48.2 uA at slow;
-       ``signoff sim`` of startup at typical, 0.30 V, 20 uA on 77efa8d: 0.932 V
+       ``signoff sim`` of startup at typical, 0.30 V, 20 uA on 77efa8d: 0.932 V; the
+       bootstrap's own devices: T1 below
      - closed
    * - D2
      - sparse sampling that starts within a 40 uA run hides a crossing for three cycles
@@ -659,3 +660,43 @@ so until then.
        image's interpreter: equal
      - closed
 
+
+
+The third range as built
+------------------------
+
+Findings of the third range's own runs (T1-T2), measured on the extracted stage and core; each
+row names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - T1
+     - the bootstrap's own devices see more than 1.35 V for tens of picoseconds: at fast
+       (1.32 V), MN5's gate over CB's bottom plate reaches 1.39 V for 55 ps at G9T's first
+       rise, with the bottom plate kicked to -0.10 V, and the bootstrap's inverter output
+       overshoots VIN to 1.37 V (Miller charge from G9T's edge)
+     - low
+     - none yet: S9B itself stays within 1.13 V; edges of this kind reach every CMOS gate of
+       the design that switches a load, and the limit for such a transient is not set in the
+       project
+     - ``boot`` prints ``boot_vmax``, the largest voltage across any terminal pair of the
+       bootstrap's devices: 1.303 / 1.211 / 1.393 V at typical, slow and fast (``signoff run
+       signoff/ds_power_stage.toml`` on the commit that adds it); the 55 ps and -0.10 V from an
+       analysis copy of its fast deck with measures added (not committed)
+     - open
+   * - T2
+     - the third range's efficiency at 10 uA misses its 45% row: 30.09% at typical,
+       23.49% at fast; the controller samples every cycle, since a pump every 6.2 cycles is
+       under the eight ``above`` decisions that start the skipping
+     - medium
+     - none yet (see D5); listed with its split
+     - row ``third_efficiency`` (CI at typical; ``make corners-third``)
+     - open (listed ``third_efficiency``)

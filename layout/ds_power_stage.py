@@ -315,7 +315,7 @@ metal(3, min(gb_from), GB_TRACK[0], max(gb_from), GB_TRACK[1])
 metal(2, pin_g9t[0], 0.0, pin_g9t[1], pin_g9t[3])
 label(2, "G9T", pin_g9t[0], 0.0, pin_g9t[1], 0.5)
 # the internal nets by name, for the benches that probe them
-for net in ("GB", "CT", "CBN", "X"):
+for net in ("GB", "CT", "CBN", "X", "GY", "G9TB"):
     t0, t1 = BOOT_TRACK.get(net, GB_TRACK)
     x0 = [c for c in columns if c[4] == net][0][0]
     top.add(gdstk.Label(net.lower(), (g(x0 + 0.15), g((t0 + t1) / 2)), layer=METAL[3], texttype=25))

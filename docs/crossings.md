@@ -101,6 +101,33 @@ decides 1 mV in 9.54 ns at slow_hot_low (10 ns budget); the non-overlap is 1.33 
 fast_cold_high (1 ns); FB follows 93.6% of a VOUT step at once at the 0.60 V tap at
 fast_slow_passives (97.0% at the 0.45 V tap), the crossing whose efficiency misses above.
 
+## The third range
+
+Command: `make crossings-third`, that is `signoff sim benches/crossings.toml reg --corner
+slow_cold_high,fast_hot_low,fast_cold_high,slow_hot_low,slow_fast_passives,fast_slow_passives
+--at vset=0.3 --at iload=1e-6,2e-5 --at ctrl_gates=0`, on bf791db (2026-12-25): gain 1/3, the
+RTL controller, since only VOUT is judged (the third range's efficiency row is at 10 uA; the
+efficiency column here leaves out the controller's supply current and is no row's). Limits:
+mean error 25 mV, ripple 40 mV at 20 uA, S9B's stress 1.35 V.
+
+| crossing | load (uA) | mean error (mV) | ripple (mV) | efficiency, RTL controller (%) | S9B's peak VGS, VGD (V) | lowest bottom plate (mV) |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 1 | 6.61 | 12.45 | | 1.053 | -23.5 |
+| slow_cold_high | 20 | 2.62 | 23.30 | 40.99 | 1.055 | -23.7 |
+| fast_hot_low | 1 | 2.05 | 5.36 | | 0.893 | -28.3 |
+| fast_hot_low | 20 | 0.40 | 11.86 | 39.01 | 0.894 | -28.5 |
+| fast_cold_high | 1 | 6.53 | 12.95 | | 1.090 | -30.0 |
+| fast_cold_high | 20 | 2.58 | 22.70 | 38.34 | 1.091 | -30.3 |
+| slow_hot_low | 1 | 2.31 | 5.57 | | 0.896 | -23.3 |
+| slow_hot_low | 20 | 0.30 | 14.06 | 41.35 | 0.896 | -23.5 |
+| slow_fast_passives | 1 | 2.84 | 6.07 | | 0.948 | -23.8 |
+| slow_fast_passives | 20 | 0.38 | 14.46 | 44.49 | 0.949 | -24.1 |
+| fast_slow_passives | 1 | 4.61 | 11.50 | | 1.042 | -29.9 |
+| fast_slow_passives | 20 | 1.52 | 20.47 | 33.69 | 1.043 | -30.1 |
+
+Every figure holds its limit with more than 2 mV to spare; the largest mean error is 6.61 mV
+(slow_cold_high, 1 uA), the largest ripple 23.30 mV, the largest stress 1.091 V.
+
 ## What the crossings found
 
 On 6ede81a (the tables above): the efficiency at fast_slow_passives, 20 uA (39.35% at 0.60 V,
