@@ -689,7 +689,7 @@ row names its run.
        project
      - ``boot`` prints ``boot_vmax``, the largest voltage across any terminal pair of the
        bootstrap's devices: 1.303 / 1.211 / 1.393 V at typical, slow and fast (``signoff run
-       signoff/ds_power_stage.toml`` on the commit that adds it); the 55 ps and -0.10 V from an
+       signoff/ds_power_stage.toml`` on af3d791); the 55 ps and -0.10 V from an
        analysis copy of its fast deck with measures added (not committed)
      - open
    * - T2

@@ -42,7 +42,9 @@ in an n-well on CT. The group is drawn east of the switch row; GB runs on Metal3
 gate pins to S9B. `benches/boot.sp` drives the stage's gates in the gain 1/3 pattern itself:
 the rows `s9_stress` (at most 1.35 V, every corner) and `pump_current_third` (at least 25 uA
 at slow, VOUT at 0.275 V) of `signoff/ds_power_stage.toml` read it, and the layout fault
-`boot_on_b1` draws MN4's source on B1, the slip of design review D1, which LVS catches.
+`boot_on_b1` draws MN4's source on B1, the slip of design review D1, which LVS catches. The
+bench also prints `boot_vmax`, the largest voltage across any terminal pair of the bootstrap's
+devices: 1.39 V at fast, for 55 ps at G9T's first rise (design review T1, open).
 
 ## ds_drivers
 
