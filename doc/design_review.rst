@@ -521,7 +521,8 @@ figures name their own runs.
        at 10 uA, against 2.14 uW for the gate-level controller and 1.35 uW for the comparator,
        which decides 9.1 times a microsecond since a pump every 6.2 cycles never starts the
        skipping
-     - row ``third_efficiency`` (typical in CI, slow and fast in ``make corners-third``):
+     - row ``third_efficiency`` (every corner in ``make corners-third``, not in CI for CI's
+       time):
        30.09% against 45% (``signoff sim`` of reg at typical, 0.30 V, 10 uA on 77efa8d; 38.27%
        with the RTL controller)
      - open (listed ``third_efficiency``, ``drivers_partial_s4_s6``)
@@ -698,5 +699,6 @@ row names its run.
        under the eight ``above`` decisions that start the skipping
      - medium
      - none yet (see D5); listed with its split
-     - row ``third_efficiency`` (CI at typical; ``make corners-third``)
+     - row ``third_efficiency`` (``make corners-third``; the clean-clone CI of e1efb32 ran it
+       at typical)
      - open (listed ``third_efficiency``)

@@ -7,8 +7,9 @@
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
 #   make model-eff   the model's efficiency beside the transistors' at 20 uA, every corner and range
 #   make ctrl-cells  the controller's power cell by cell at typical (model/ctrl_cells.py)
-#   make corners-third  the third range's rows (gain 1/3, 0.30 V) at slow and fast
-#                    (benches/third.toml)
+#   make corners-third  the third range's rows (gain 1/3, 0.30 V) at slow and fast, and
+#                    its efficiency row at typical too (benches/third.toml), each row at its
+#                    own corners
 .PHONY: corners eff-curve model-eff ctrl-cells corners-third
 CORNERS_CFG := benches/corners.toml
 
@@ -44,6 +45,6 @@ ctrl-cells: ctrl
 
 corners-third: ctrl layout
 	@mkdir -p build/corners
-	signoff sim benches/third.toml reg step startup --corner slow,fast \
+	signoff sim benches/third.toml reg step startup \
 	  --out build/corners/third > build/corners/third.txt 2>&1 || { cat build/corners/third.txt; exit 1; }
 	cat build/corners/third.txt

@@ -119,7 +119,7 @@ yet, which CI prints.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the third range's rows `third_mean_output`, `third_ripple`, `third_efficiency`, `third_undershoot`, `third_recovery`, `third_startup`, `third_s9_stress` and `third_model_agreement` at typical; the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
+| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the third range's rows `third_mean_output`, `third_ripple`, `third_undershoot`, `third_recovery`, `third_startup`, `third_s9_stress` and `third_model_agreement` at typical (its efficiency row runs in `make corners-third`); the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
 | `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; rows `pump_current` (at least 48 uA at slow in the 0.60 V range), `pump_current_third` (at least 25 uA at slow in the gain 1/3 connection) and `s9_stress` (S9B's peak VGS and VGD at most 1.35 V, every corner; `benches/boot.sp`); the layout fault `boot_on_b1` |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
@@ -135,7 +135,7 @@ converter run simulates:
 
 | run | controller | why |
 |---|---|---|
-| `reg` at 5 and 20 uA (10 uA at 0.30 V), `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
+| `reg` at 5 and 20 uA (and 10 uA at 0.30 V, outside CI), `quiescent` | gate level (`build/ctrl/ds_ctrl.spice`) | the efficiency and quiescent rows count its supply current |
 | `reg` at 1 and 40 uA (1 and 20 uA at 0.30 V, the row setting `ctrl_gates = 0`), `step`, `startup`, `main`, the model's converter run | `rtl/ds_ctrl.sv` through d_cosim (`benches/top_cosim.inc`) | only VOUT is judged; a run takes about a third of the CPU time of a gate-level one (reg at 40 uA 207-367 s against 723-1070 s at 20 uA in the CI run of dc47373) |
 
 The model's `agree` and `yield` runs leave out the block runs that their figures do not use:
