@@ -381,8 +381,8 @@ Third step
 Third round: the signed-off design and the plan of the overhead cut
 -------------------------------------------------------------------
 
-Figures come from the clean-clone CI run named in the README (commit 7dc413a) unless a row names
-another run. Rows D1 and D5 belong to the third range, built since (gain 1/3 at 0.30 V); their
+Figures come from the clean-clone CI run of commit 7dc413a unless a row names another run (the
+README now names a later one). Rows D1 and D5 belong to the third range, built since (gain 1/3 at 0.30 V); their
 figures name their own runs.
 
 .. list-table::

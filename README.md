@@ -43,23 +43,29 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
-**Status: not signed off.** The clean-clone `.ci/run` of commit 7dc413a (2026-12-25, empty
+**Status: not signed off.** The clean-clone `.ci/run` of commit d34d0b1 (2026-12-25, empty
 HOME, an environment of PATH alone, TERM unset) exited 0: SIGNOFF OPEN for
 `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn blocks. Every locked row is met
-at every corner, and all four faults are caught. What is open stands in `signoff/pending`:
-- the overhead targets: efficiency at 20 uA 42.10 / 40.30% at fast against 46% and 52.90% at
-  typical, 0.45 V against 56%; quiescent 3.29 / 4.59 uW at typical against 3.5 uW (met at
+at every corner, all four faults of `signoff/dasher_step.toml` and the drawn blocks' two are
+caught, and the third range (gain 1/3, 0.30 V) meets each of its rows that CI runs. What is
+open stands in `signoff/pending`:
+- the overhead targets: efficiency at 20 uA 41.88 / 40.16% at fast against 46% and 52.77% at
+  typical, 0.45 V against 56%; quiescent 3.29 / 4.61 uW at typical against 3.5 uW (met at
   0.45 V);
 - the project's row `efficiency_5ua`, which no longer runs in CI (`make corners`): 36.91 /
   38.42% at typical against 40% (`signoff sim` on 389b904), 22.47% at fast, 0.60 V against
   25% (`docs/corners.md`);
-- the controller's size and idle power, COUT's leakage and CI's time (14,495 core-seconds
+- the third range's efficiency at 10 uA (`make corners-third`, not in CI): 30.09% at typical,
+  31.25% at slow, 23.49% at fast against 45% (`docs/corners.md`), and the drivers' partial
+  S4-S6 drive of design review D5, not built;
+- the controller's size and idle power, COUT's leakage and CI's time (19,519 core-seconds
   against 12,000);
 - the crossings (`make crossings` on 6ede81a): efficiency at 20 uA 39.35% at fast transistors
   with slow passives, 0.60 V, under the efficiency row's 40% (`docs/crossings.md`).
 
-The locked efficiency row holds at fast, 0.60 V with 0.30 points to spare (40.30%), with CLK
-driven by 0.2 ns edges (with the 1 ns edges of earlier runs the same run of an earlier
+The locked efficiency row holds at fast, 0.60 V with 0.16 points to spare (40.16%, 40.30% in
+the CI run of 7dc413a before the third range's decode and bootstrap; the change was not split
+by a run), with CLK driven by 0.2 ns edges (with the 1 ns edges of earlier runs the same run of an earlier
 controller read about a point lower, `docs/failures.md`). The table below is that run's
 `build/signoff/dasher_step/spec/table.md`; ds_power_stage and ds_drivers are drawn, so the
 whole-converter rows simulate their **extracted** netlists with the other blocks at
@@ -68,17 +74,17 @@ run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.398 | mV | slow iload=4e-05 vset=0.45 | 0.26433 | 9.398 | met on the schematic |
-| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.907 | mV | fast iload=4e-05 vset=0.45 | 15.485 | 34.907 | met on the schematic |
-| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 40.298 | % | fast iload=2e-05 vset=0.6 | 40.298 | 57.991 | met on the schematic |
-| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 4.5946 | uW | typical vset=0.6 | 3.2897 | 4.5946 | met on the schematic |
-| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.288 | mV | slow vset=0.45 | 7.4282 | 26.288 | met on the schematic |
-| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51703 | us | slow vset=0.45 | 0 | 0.51703 | met on the schematic |
-| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6587 | us | slow vset=0.6 | 2.1611 | 3.6587 | met on the schematic |
-| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | 2.501 | mV | slow, 3sigma of 40 samples | -2.2634 | 2.501 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 5.3579 | mV | typical vset=0.45 | 1.3757 | 5.3579 | met on the schematic |
-| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.1327 | mV | slow vset=0.45 | 0.81694 | 8.1327 | met on the schematic |
-| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 | 3.5406 | mV | typical vset=0.45 | 0.15042 | 3.5406 | met on the schematic |
+| Mean output error \|mean - setpoint\| at 1, 20, 40 uA, 10 us from an initialised state (extracted core) | at most 25 | 9.4302 | mV | slow iload=4e-05 vset=0.45 | 0.24553 | 9.4302 | met on the schematic |
+| Output ripple peak to peak at 40 uA (extracted core) | at most 40 | 34.81 | mV | fast iload=4e-05 vset=0.45 | 14.806 | 34.81 | met on the schematic |
+| Efficiency at 20 uA, all input power counted (extracted core) | at least 40 | 40.163 | % | fast iload=2e-05 vset=0.6 | 40.163 | 57.667 | met on the schematic |
+| Quiescent input power, sink off, chain idle (transistors) | at most 8 | 4.6114 | uW | typical vset=0.6 | 3.2948 | 4.6114 | met on the schematic |
+| Undershoot for a 1 to 40 uA load step in 10 ns (transistors) | at most 60 | 26.156 | mV | slow vset=0.45 | 7.2865 | 26.156 | met on the schematic |
+| Recovery into the window after a 1 to 40 uA load step in 10 ns (transistors) | at most 2 | 0.51714 | us | slow vset=0.45 | 0 | 0.51714 | met on the schematic |
+| Start-up from a 1.08 V input ramp into the window at 40 uA (transistors) | at most 20 | 3.6575 | us | slow vset=0.6 | 2.1608 | 3.6575 | met on the schematic |
+| Comparator offset, mean +/- 3 sigma of 40 fixed-seed mismatch samples, 1.08 V, 0 C, untrimmed (schematic transistors) | at least -10, at most 10 | 2.4764 | mV | slow, 3sigma of 40 samples | -2.0747 | 2.4764 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated (transistors) | at most 25 | 5.3279 | mV | typical vset=0.45 | 1.3901 | 5.3279 | met on the schematic |
+| Whole converter regulates at 20 uA with the RTL controller co-simulated, every corner (transistors) | at most 25 | 8.0363 | mV | slow vset=0.45 | 0.48174 | 8.0363 | met on the schematic |
+| \|model - transistors\| mean output at 20 uA, model parameters from block runs at the same corner | at most 10 | 3.6247 | mV | fast vset=0.6 | 0.20586 | 3.6247 | met on the schematic |
 | Controller self-checking bench around its reference model: failed checks | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | typical | 0 | 0 | met |
 | Controller through the kit's stock OpenROAD flow: DRC and routing violations | at most 0 | 0 | count | typical | 0 | 0 | met |
@@ -87,14 +93,21 @@ run).
 | Controller worst setup slack at the fast corner with a 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
 | Controller worst hold slack at the fast corner with a 5% derate | at least 0 | 0.1031 | ns | typical | 0.1031 | 0.1031 | met |
 | Regulation yield within 25 mV in 2000 model draws, 0.45 V range, 1.08 V (model) | at least 99 | 100 | % | slow vset=0.45 | 100 | 100 | met on the schematic (stretch) |
-| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.895 | % | typical iload=2e-05 vset=0.45 | 52.895 | 52.895 | missed on the schematic (stretch) |
-| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.1571 | mV | typical vset=0.6, 3sigma of 40 samples | -4.3036 | 5.1571 | met on the schematic |
-| Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.2828 | mV | typical vset=0.45, 3sigma of 40 samples | -1.1168 | 1.2828 | met on the schematic |
-| Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 2.5803 | mV | typical vset=0.6, 3sigma of 40 samples | -2.3956 | 2.5803 | met on the schematic |
-| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.6778 | ns | typical temp=0 | 1.6778 | 2.112 | met on the schematic |
-| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 40.298 | % | fast iload=2e-05 vset=0.6 | 40.298 | 42.098 | missed on the schematic |
-| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.895 | % | typical iload=2e-05 vset=0.45 | 52.895 | 52.895 | missed on the schematic |
-| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.5946 | uW | typical vset=0.6 | 3.2897 | 4.5946 | missed on the schematic |
+| Efficiency at 20 uA in the 0.45 V range (extracted core) | at least 60 | 52.771 | % | typical iload=2e-05 vset=0.45 | 52.771 | 52.771 | missed on the schematic (stretch) |
+| Comparator offset referred to VOUT, mean +/- 3 sigma of 40 fixed-seed samples, each range (schematic transistors) | at least -8, at most 8 | 5.4761 | mV | typical vset=0.6, 3sigma of 40 samples | -4.4445 | 5.4761 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 58/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.45 V range (schematic transistors) | at least -2.7, at most 2.7 | 1.2842 | mV | typical vset=0.45, 3sigma of 40 samples | -1.1168 | 1.2842 | met on the schematic |
+| Divider ratio error referred to VOUT against the designed tap 43/85, mean +/- 3 sigma of 40 fixed-seed samples, 0.60 V range (schematic transistors) | at least -3.6, at most 3.6 | 2.583 | mV | typical vset=0.6, 3sigma of 40 samples | -2.3981 | 2.583 | met on the schematic |
+| Non-overlap at the switch gates, last gate of one phase off to first gate of the other on, both ranges, 0 C and 85 C (extracted drivers and stage) | at least 1, at most 5 | 1.729 | ns | typical temp=0 | 1.729 | 2.2139 | met on the schematic |
+| Efficiency at 20 uA at the fast corner, both ranges, overhead target (extracted core) | at least 46 | 40.163 | % | fast iload=2e-05 vset=0.6 | 40.163 | 41.881 | missed on the schematic |
+| Efficiency at 20 uA at typical, 0.45 V range, overhead target (extracted core) | at least 56 | 52.771 | % | typical iload=2e-05 vset=0.45 | 52.771 | 52.771 | missed on the schematic |
+| Quiescent input power, sink off, chain idle, overhead target (transistors) | at most 3.5 | 4.6114 | uW | typical vset=0.6 | 3.2948 | 4.6114 | missed on the schematic |
+| Gain 1/3: mean output error \|mean - 0.30 V\| at 1 and 20 uA, 10 us from an initialised state (extracted core) | at most 25 | 4.2698 | mV | typical ctrl_gates=0 iload=1e-06 vset=0.3 | 2.5937 | 4.2698 | met on the schematic |
+| Gain 1/3: output ripple, peak to peak, at 20 uA (extracted core) | at most 40 | 18.667 | mV | typical ctrl_gates=0 iload=2e-05 vset=0.3 | 18.667 | 18.667 | met on the schematic |
+| Gain 1/3: undershoot for a 1 to 20 uA step in 10 ns (extracted core) | at most 60 | 10.321 | mV | typical il2=2e-05 vset=0.3 | 10.321 | 10.321 | met on the schematic |
+| Gain 1/3: recovery into 0.30 V +/- 25 mV after a 1 to 20 uA step in 10 ns (extracted core) | at most 2 | 0 | us | typical il2=2e-05 vset=0.3 | 0 | 0 | met on the schematic |
+| Gain 1/3: start-up at 20 uA, VIN ramped from 0 in 1 us, to within 25 mV of 0.30 V (extracted core) | at most 20 | 2.6057 | us | typical iload=2e-05 vset=0.3 | 2.6057 | 2.6057 | met on the schematic |
+| Gain 1/3: \|model - transistors\| mean output at 10 uA, model parameters from block runs at typical | at most 10 | 0.23245 | mV | typical iload=1e-05 vset=0.3 | 0.23245 | 0.23245 | met on the schematic |
+| Gain 1/3: S9B's peak VGS and VGD in the start-up run (extracted core; design review D1) | at most 1.35 | 0.9317 | V | typical iload=2e-05 vset=0.3 | 0.9317 | 0.9317 | met on the schematic |
 
 The `model` bench (same run) gives the comparator 0.083-0.375 pJ a decision (0.148 pJ at
 typical). `make model-eff` on db082d7 (outside CI, since CI's agreement needs no controller
@@ -103,8 +116,9 @@ saturating counter) and the model's efficiency at 20 uA within 2 points of the r
 every corner and range: 52.06 against 52.90% at typical, 0.45 V, 40.35 against 42.10% at
 fast, 0.45 V (the widest gap, 1.74 points), 39.62 against 40.30% at fast, 0.60 V. Offsets are
 untrimmed. `reg` prints the comparator's decisions
-per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA. With sparse sampling the ripple
-at 20 uA reaches 40.1 mV at fast, 0.45 V, above the 34.9 mV at 40 uA that the ripple row holds
+per microsecond: 10 at 40 uA, 7.3-10 at 20 uA, 3.8-5 at 1 uA (CI run of d34d0b1). With sparse
+sampling the ripple at 20 uA reaches 40.02 mV at fast, 0.45 V, above the 34.81 mV at 40 uA
+that the ripple row holds
 (`doc/design_review.rst`, E5). The project's rows at slow and fast are in `docs/corners.md`.
 
 ## Sign-off
@@ -194,42 +208,44 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
 `make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and the CPU time of the runs.
 
-CI time: 2272 s (38 min) for the clean-clone `.ci/run` of 7dc413a on this machine's 8 cores,
-exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 25 s for `make`,
-14,201 s for `signoff/dasher_step.toml`, 197 s and 72 s for the drawn blocks, 14,495 s in all.
-That is over the 12,000 core-seconds aimed at (about 121 minutes on a 2-core machine, over
-CI's 120), and stands open in `signoff/pending` as `ci_time`. The netlists and every figure are
-those of the CI run of dc47373 (15,327 s; the commits between them changed documents and the
-pending list only), and of 205572e (18,207 s): run times of the same deck on this kind of
-machine move by 10-25% between runs, either way (the six gate-level reg runs at 20 uA took
-933-1365 s here, 723-1071 s in the run of dc47373 and 891-1322 s in that of 205572e; the
-start-up runs 1,631 s here against 1,940 s), and a total read once is no more precise than
-that. The time of each run of the CI run of 7dc413a, from `tools/cpu_table.py` on its
+CI time: 2789 s (46 min) for the clean-clone `.ci/run` of d34d0b1 on this machine's 8 cores,
+exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 29 s for `make`,
+18,986 s for `signoff/dasher_step.toml`, 276 s and 228 s for the drawn blocks, 19,519 s in all.
+That is over the 12,000 core-seconds aimed at (about 163 minutes on a 2-core machine, over
+CI's 120), and stands open in `signoff/pending` as `ci_time`. The third range's runs in CI
+(`reg` at 1 and 20 uA, `step`, `startup` and the model's agreement at 0.30 V, all with the RTL
+controller) take 1,220 s of it; its gate-level efficiency run (946 s in the clean-clone CI of
+e1efb32) runs in `make corners-third` instead. The rest is the two ranges' runs, slower than
+in the CI run of 7dc413a (14,495 s then): `startup` at 0.45 and 0.60 V took 2,201 s against
+1,631 s and `comp` 978 s against 615 s, while the six gate-level reg runs at 20 uA took
+821-1212 s against 933-1365 s. Their netlists grew (the drivers' decode, the divider's third
+gate and its decode, S9's idle bootstrap), and run times of the same deck on this kind of
+machine move by 10-25% between runs; no run here splits the two, so a total read once is no
+more precise than that. The time of each run of the CI run of d34d0b1, from `tools/cpu_table.py` on its
 `build/signoff/dasher_step` (a run's wall time, with at most eight runs at once on eight
-cores; the total reads 16% above CI's CPU line for that configuration, 14,201 s, against 2%
-in the run of dc47373):
+cores; the total reads 0.2% above CI's CPU line for that configuration):
 
 | runs of | runs | seconds | largest run, s | share |
 |---|---|---|---|---|
-| spec/reg | 18 | 9596 | 1365 | 58% |
-| spec/startup | 6 | 1631 | 317 | 10% |
-| spec/quiescent | 2 | 1315 | 659 | 8% |
-| spec/main | 6 | 1249 | 269 | 8% |
-| spec/model | 6 | 1007 | 200 | 6% |
-| spec/step | 6 | 670 | 142 | 4% |
-| spec/comp | 120 | 615 | 7 | 4% |
-| spec/deadtime | 2 | 144 | 73 | 1% |
-| spec/yield | 1 | 103 | 103 | 1% |
-| spec/ctrl_flow | 1 | 59 | 59 | 0% |
-| faults | 90 | 28 | 5 | 0% |
-| spec/divider | 80 | 15 | 0 | 0% |
-| cells | 4 | 9 | 8 | 0% |
+| spec/reg | 20 | 9208 | 1212 | 48% |
+| spec/startup | 7 | 2576 | 419 | 14% |
+| spec/model | 7 | 1719 | 287 | 9% |
+| spec/main | 6 | 1544 | 334 | 8% |
+| spec/quiescent | 2 | 1325 | 693 | 7% |
+| spec/step | 7 | 1149 | 192 | 6% |
+| spec/comp | 120 | 978 | 13 | 5% |
+| spec/deadtime | 2 | 221 | 113 | 1% |
+| spec/yield | 1 | 170 | 170 | 1% |
+| spec/ctrl_flow | 1 | 56 | 56 | 0% |
+| faults | 90 | 50 | 9 | 0% |
+| spec/divider | 80 | 25 | 0 | 0% |
+| cells | 4 | 10 | 9 | 0% |
 | spec/ctrl_tb | 1 | 1 | 1 | 0% |
-| all | 343 | 16443 | | |
+| all | 348 | 19031 | | |
 
-The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 8,227 s,
-50%. The runs with the RTL controller (`reg` at 1 and 40 uA, `main`, `startup`, `step`) take
-6,234 s, and the model's converter runs are inside its 1,007 s. At reltol 1e-3 the RTL runs
+The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 7,242 s,
+38%. The runs with the RTL controller (`reg` at 1 and 40 uA and at 0.30 V, `main`, `startup`,
+`step`) take 8,559 s, and the model's converter runs are inside its 1,719 s. At reltol 1e-3 the RTL runs
 took about half as long, but a different one of them stopped with "timestep too small" at
 each try, with the d_cosim bridge's delay at 1 ps (CI run of 2cc595a) and at 10 ps
 (`docs/failures.md`), so every run stays at 1e-4. The gate-level runs are bounded by the

@@ -43,8 +43,8 @@ two ranges do not use it.
 | model against transistors, mean output | 10 uA | 0.23 | | | mV | model, row `third_model_agreement` |
 | regulation yield within 25 mV | 2000 draws at 1 and 20 uA | 100 | 100 | 100 | % | model, `make yield-third` |
 
-Typical: `signoff sim` of each row's runs on 77efa8d (the model's on the same netlists); slow
-and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
+Typical: the clean-clone CI run of d34d0b1 (efficiency: that of e1efb32, the same netlists;
+`signoff sim` on 77efa8d gave every typical figure the same); slow and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
 `signoff run signoff/ds_power_stage.toml` on 27cbe88. At 10 uA the controller, sampling every
 cycle, draws 2.1 uW and the comparator 1.35 uW of the 9.97 uW input at typical; the range's
 efficiency target is listed in `signoff/pending`.
@@ -81,8 +81,8 @@ capacitors at their worst case) and fast (ff, 1.32 V, 85 C).
 
 ## Electrical characteristics
 
-Clean-clone `.ci/run` of commit 7dc413a (2026-12-25, exit 0, SIGNOFF OPEN: see the README),
-whose figures equal those of the runs of dc47373 and 205572e (same netlists).
+Clean-clone `.ci/run` of commit d34d0b1 (2026-12-25, exit 0, SIGNOFF OPEN: see the README).
+Rows that name another run come from it.
 "Extracted" is the drawn power stage and drivers with the other blocks at transistor level;
 "schematic" is a block bench on schematic transistors; "model" is `model/` on that corner's
 block runs. The project's rows ran at typical in that run; `docs/corners.md` gives them at slow
@@ -90,22 +90,22 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 
 | parameter | condition | min | max | unit | source |
 |---|---|---|---|---|---|
-| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.26 | 9.40 | mV | extracted, row `mean_output` |
-| output ripple, peak to peak | 40 uA, every corner | 15.5 | 34.9 | mV | extracted, row `ripple` |
-| output ripple, peak to peak | 20 uA, fast, 0.45 V | | 40.1 | mV | extracted, `reg` (no row; sparse sampling) |
-| efficiency | 20 uA, all input power, every corner | 40.30 (fast, 0.60 V) | 57.99 | % | extracted, row `efficiency` |
-| efficiency | 20 uA, typical | 52.90 / 53.21 | | % | extracted |
+| mean output error, \|mean - setpoint\| | 1, 20, 40 uA, 10 us, every corner | 0.25 | 9.43 | mV | extracted, row `mean_output` |
+| output ripple, peak to peak | 40 uA, every corner | 14.8 | 34.8 | mV | extracted, row `ripple` |
+| output ripple, peak to peak | 20 uA, fast, 0.45 V | | 40.0 | mV | extracted, `reg` (no row; sparse sampling) |
+| efficiency | 20 uA, all input power, every corner | 40.16 (fast, 0.60 V) | 57.67 | % | extracted, row `efficiency` |
+| efficiency | 20 uA, typical | 52.77 / 52.96 | | % | extracted |
 | efficiency | 5 uA, typical | 36.91 / 38.42 | | % | extracted, `signoff sim` on 389b904 (row `efficiency_5ua`, `make corners`, missed) |
-| quiescent input power | sink off, chain idle, typical | 3.29 / 4.59 | | uW | extracted, row `quiescent` |
-| undershoot | 1 to 40 uA in 10 ns, every corner | 7.4 | 26.3 | mV | extracted, row `undershoot` |
+| quiescent input power | sink off, chain idle, typical | 3.29 / 4.61 | | uW | extracted, row `quiescent` |
+| undershoot | 1 to 40 uA in 10 ns, every corner | 7.3 | 26.2 | mV | extracted, row `undershoot` |
 | recovery into +/- 25 mV | same step | 0 | 0.52 | us | extracted, row `recovery` |
 | start-up into +/- 25 mV | 1.08 V ramp, 40 uA | 2.16 | 3.66 | us | extracted, row `startup` |
-| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.26 | 2.50 | mV | schematic, row `comparator_offset` |
-| comparator offset at VOUT, mean +/- 3 sigma | typical, 40 samples | -4.30 | 5.16 | mV | schematic, row `comp_offset_vout` |
+| comparator offset, mean +/- 3 sigma | slow, 1.08 V, 0 C, 40 samples | -2.07 | 2.48 | mV | schematic, row `comparator_offset` |
+| comparator offset at VOUT, mean +/- 3 sigma | typical, 40 samples | -4.44 | 5.48 | mV | schematic, row `comp_offset_vout` |
 | divider ratio error at VOUT, mean +/- 3 sigma | typical, 40 samples | -1.12 / -2.40 | 1.28 / 2.58 | mV | schematic, rows `divider_ratio_045`, `divider_ratio_060` |
-| non-overlap at the switch gates | typical, 0 C and 85 C | 1.68 | 2.11 | ns | extracted, row `nonoverlap` |
-| mean output error, RTL controller in the loop | 20 uA, every corner | 0.82 | 8.13 | mV | extracted, row `main_every_corner` |
-| model against transistors, mean output | 20 uA, every corner | 0.15 | 3.54 | mV | model, row `model_agreement` |
+| non-overlap at the switch gates | typical, 0 C and 85 C | 1.73 | 2.21 | ns | extracted, row `nonoverlap` |
+| mean output error, RTL controller in the loop | 20 uA, every corner | 0.48 | 8.04 | mV | extracted, row `main_every_corner` |
+| model against transistors, mean output | 20 uA, every corner | 0.21 | 3.62 | mV | model, row `model_agreement` |
 | regulation yield within 25 mV | 2000 draws at 1, 20, 40 uA, slow, 0.45 V | 100 | | % | model, row `yield_model` |
 | comparator energy a decision | 1 mV overdrive, slow / typical / fast | 0.083 | 0.375 | pJ | model bench (`blk_comp_delay`), 0.148 at typical |
 | controller power, idle | skipping, slow / typical / fast | 1.29 | 2.67 | uW | `make model-eff` on db082d7, 1.65 at typical |
@@ -160,8 +160,8 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 `signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
 targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW at
-0.60 V), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 22.47% at fast, 0.60 V against
+0.60 V), the third range's efficiency at 10 uA (45%), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 22.47% at fast, 0.60 V against
 25%), COUT's leakage (3.4 uA at ff,
 85 C, 0.60 V), the controller's size and idle power, the divider's kickback, CI's time and the
-crossings. The efficiency row at fast, 0.60 V is met by 0.30 points, with the
+crossings. The efficiency row at fast, 0.60 V is met by 0.16 points, with the
 CLK edge above.
