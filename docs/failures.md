@@ -450,3 +450,17 @@ Each design failure met on the way, with its cause and fix, by block.
   stopped at 275.7 ns spent 1,212 Newton iterations on its last point, from a last accepted
   point with every node within the rails. Not kept: every run stays at ngspice's chgtol and the
   1 ns cap. Status: open (ci_time in signoff/pending).
+- **The third range's first CI run failed.** The clean-clone `.ci/run` of e1efb32 exited 1
+  (SIGNOFF FAIL for dasher_step): the third range's model agreement read 0.23 mV against its
+  10 mV, and signoff took a figure that far under its limit for a unit slip. The model bench
+  prints `agree_mv` in mV, so its bench now says so (`as_printed`, d34d0b1). The same run took
+  20,221 core-seconds, 946 s of them in the third range's gate-level efficiency run at 10 uA
+  (30.09%, missed); that row moved to `make corners-third`, as `efficiency_5ua` had moved to
+  `make corners`. The CI run of d34d0b1 exited 0. Status: the row is listed
+  (`third_efficiency`), CI's time too (`ci_time`).
+- **The third range's yield stopped on its divider samples.** `make yield-third` first stopped
+  with "all 40 samples give 1": at gain 1/3 FB is VOUT through a mux gate that carries no
+  current, so the 40 mismatch samples of the divider's ratio are all exactly 1, and the model
+  bench refuses a spread of identical values. The model bench now takes the divider's sigma
+  as 0 at gain 1/3 without its samples (bf791db); the yield is 100% at every corner
+  (docs/corners.md). Status: closed.
