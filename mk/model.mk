@@ -6,7 +6,9 @@
 #                    signoff/dasher_step.toml (build/signoff/dasher_step/), the last
 #                    `make eff-curve` (build/eff/run/) and the last `make model-eff`
 #                    (build/model_eff/run/, the model's tables with the controller's power)
-.PHONY: yield-all yield-third plots
+#   make plots-third the third range's start-up and load step (docs/third_range.png) from the
+#                    last `signoff run` and the last `make corners-third`
+.PHONY: yield-all yield-third plots plots-third
 yield-all: ctrl layout
 	@mkdir -p build/yield
 	signoff sim $(SIGNOFF_CFG) yield --corner typical,slow,fast --at vset=0.45,0.6 \
@@ -21,3 +23,6 @@ yield-third: ctrl layout
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run build/model_eff/run docs
+
+plots-third:
+	$(PYTHON) tools/plots.py third build/signoff/dasher_step build/corners/third docs

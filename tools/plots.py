@@ -4,6 +4,10 @@
 
 usage: plots.py RUN_FOLDER EFF_FOLDER MODEL_EFF_FOLDER OUT_FOLDER
        (build/signoff/dasher_step, build/eff/run, build/model_eff/run)
+       plots.py third RUN_FOLDER THIRD_FOLDER OUT_FOLDER
+       (build/signoff/dasher_step, build/corners/third): the third range's start-up and load
+       step at 0.30 V, typical from the signoff run, slow and fast from `make corners-third`,
+       into third_range.png
 
 Reads RUN/spec/values.csv (the rows' figures), the start-up and load-step waveforms that the
 runs left (RUN/spec/startup/*/wave.dat, RUN/spec/step/*/wave.dat), the efficiency runs'
@@ -148,7 +152,36 @@ def waveforms(run, bench, title, out):
     fig.savefig(os.path.join(out, f"{bench}.png"), dpi=90)
 
 
+def third_wave(folder, bench, corner, case):
+    path = os.path.join(folder, "spec", bench, f"{corner}_{case}", "wave.dat")
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    return dsmeas.load_wrdata(path)
+
+
+def third_range(run, third_run, out):
+    """Start-up at 20 uA and the 1 to 20 uA step at 0.30 V, three corners."""
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for ax, bench, case, title in ((axes[0], "startup", "iload_2e-05_vset_0.3", "start-up at 20 uA"),
+                                   (axes[1], "step", "il2_2e-05_vset_0.3", "load step 1 to 20 uA")):
+        for corner in CORNERS:
+            d = third_wave(run if corner == "typical" else third_run, bench, corner, case)
+            ax.plot(d["time"] * 1e6, d["vo"], color=COLOURS[corner], lw=0.8, label=corner)
+        for edge in (0.3 - 0.025, 0.3 + 0.025):
+            ax.axhline(edge, color="k", ls="--", lw=0.8)
+        ax.set_title(f"{title}, 0.30 V range")
+        ax.set_xlabel("time (us)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "third_range.png"), dpi=90)
+
+
 def main(argv):
+    if len(argv) == 5 and argv[1] == "third":
+        third_range(argv[2], argv[3], argv[4])
+        return 0
     if len(argv) != 5:
         fail(__doc__)
     run, eff_run, model_run, out = argv[1:5]

@@ -49,6 +49,12 @@ Typical: the clean-clone CI run of d34d0b1 (efficiency: that of e1efb32, the sam
 cycle, draws 2.1 uW and the comparator 1.35 uW of the 9.97 uW input at typical; the range's
 efficiency target is listed in `signoff/pending`.
 
+![The third range: start-up at 20 uA and a 1 to 20 uA step](third_range.png)
+
+The curves: typical from the clean-clone CI run of d34d0b1, slow and fast from `make
+corners-third` on ce2feb6 (the same netlists), drawn by `make plots-third`. The dashed lines
+are 0.30 V +/- 25 mV.
+
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
 says model or schematic. Offsets are untrimmed.
