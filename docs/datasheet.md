@@ -52,7 +52,9 @@ efficiency target is listed in `signoff/pending`.
 ![The third range: start-up at 20 uA and a 1 to 20 uA step](third_range.png)
 
 The curves: typical from the clean-clone CI run of d34d0b1, slow and fast from `make
-corners-third` on ce2feb6 (the same netlists), drawn by `make plots-third`. The dashed lines
+corners-third` on ce2feb6 (the same devices and wiring: af3d791 added two net names to the
+stage's layout; the typical figures of 77efa8d and d34d0b1 agree to every printed digit), drawn
+by `make plots-third`. The dashed lines
 are 0.30 V +/- 25 mV.
 
 All figures below come from the sign-off run named in the table's heading, on the extracted
