@@ -212,7 +212,9 @@ CI time: 2789 s (46 min) for the clean-clone `.ci/run` of d34d0b1 on this machin
 exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 29 s for `make`,
 18,986 s for `signoff/dasher_step.toml`, 276 s and 228 s for the drawn blocks, 19,519 s in all.
 That is over the 12,000 core-seconds aimed at (about 163 minutes on a 2-core machine, over
-CI's 120), and stands open in `signoff/pending` as `ci_time`. The third range's runs in CI
+CI's 120), and stands open in `signoff/pending` as `ci_time`. A second clean-clone run, of
+2b51430 (since d34d0b1 only documents, the pending list's text and a plotting mode changed),
+exited 0 with the same table in 2,588 s and 18,201 core-seconds. The third range's runs in CI
 (`reg` at 1 and 20 uA, `step`, `startup` and the model's agreement at 0.30 V, all with the RTL
 controller) take 1,220 s of it; its gate-level efficiency run (946 s in the clean-clone CI of
 e1efb32) runs in `make corners-third` instead. The rest is the two ranges' runs, slower than
