@@ -117,7 +117,7 @@ CWFB FB VSS 5f        ; 50 um of Metal2 from the mux
 * should a tap move up. ds_comparator repeats this gate on INP. At gain 1/3 (RANGE1 RANGE0 =
 * 10) FB is VOUT itself through a third gate of the same size, so the kick meets the same gate.
 * Decode, static: S12 selects T0 (00 and 11), S23 T1 (01), S13 VOUT (10); SxxB the complements.
-XNR1 NR1 RANGE1 VIN VSS sg13g2_inv_1
+XNR1 NR1 RANGE1 VIN VSS sg13g2_inv_1  ; static: the smallest cells
 XNR0 NR0 RANGE0 VIN VSS sg13g2_inv_1
 XD23 S23B RANGE0 NR1 VIN VSS sg13g2_nand2_1
 XD13 S13B RANGE1 NR0 VIN VSS sg13g2_nand2_1

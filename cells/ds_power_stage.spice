@@ -43,9 +43,9 @@ XMN5 X G9T CBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XMN4 CBN GB T2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; CB's bottom plate onto T2
 XMN1 CBN G9TB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; bottom plate to VSS first, so CT - GB stays within VIN
 XMN2 GB VIN GY VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; cascode: GY stays under VIN - VT
-XMN3 GY G9TB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN3 GY G9TB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; GB's pull-down under the cascode, as wide as MN2
 XIBp G9TB G9T VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; G9T's complement
-XIBn G9TB G9T VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XIBn G9TB G9T VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; minimum: drives MN1's and MN3's gates, about 3 fF
 
 * flying capacitors
 * Bottom plate on B, which swings less than T.

@@ -58,8 +58,8 @@ def block_runs(vset, vin, power=True, mismatch=True):
 
     div = spice.run("divider", os.path.join(DECKS, "divider.sp"), {"vset": vset},
                     ["ratio", "idiv_ua"])
-    if mismatch and vset < 0.4:
-        # gain 1/3: FB is VOUT through the mux gate, which carries no current, so the
+    if mismatch and rtap == 1.0:
+        # FB is VOUT itself (gain 1/3) through the mux gate, which carries no current, so the
         # resistors' mismatch does not reach FB
         t["divider.ratio_sigma"] = 0.0
     elif mismatch:

@@ -135,11 +135,13 @@ def efficiency(model_run, eff_run, out):
     fig.savefig(os.path.join(out, "efficiency.png"), dpi=90)
 
 
-def waveforms(run, bench, title, out):
+def vout_panels(panels, path):
+    """Two panels of VOUT against time, one trace a corner, with the +/- 25 mV window; each
+    panel is (title, vset, {corner: wrdata})."""
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for ax, vset in zip(axes, RANGES):
+    for ax, (title, vset, traces) in zip(axes, panels):
         for corner in CORNERS:
-            d = wave(run, bench, corner, vset)
+            d = traces[corner]
             ax.plot(d["time"] * 1e6, d["vo"], color=COLOURS[corner], lw=0.8, label=corner)
         for edge in (vset - 0.025, vset + 0.025):
             ax.axhline(edge, color="k", ls="--", lw=0.8)
@@ -149,7 +151,12 @@ def waveforms(run, bench, title, out):
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(out, f"{bench}.png"), dpi=90)
+    fig.savefig(path, dpi=90)
+
+
+def waveforms(run, bench, title, out):
+    vout_panels([(title, vset, {c: wave(run, bench, c, vset) for c in CORNERS}) for vset in RANGES],
+                os.path.join(out, f"{bench}.png"))
 
 
 def third_wave(folder, bench, corner, case):
@@ -161,21 +168,13 @@ def third_wave(folder, bench, corner, case):
 
 def third_range(run, third_run, out):
     """Start-up at 20 uA and the 1 to 20 uA step at 0.30 V, three corners."""
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for ax, bench, case, title in ((axes[0], "startup", "iload_2e-05_vset_0.3", "start-up at 20 uA"),
-                                   (axes[1], "step", "il2_2e-05_vset_0.3", "load step 1 to 20 uA")):
-        for corner in CORNERS:
-            d = third_wave(run if corner == "typical" else third_run, bench, corner, case)
-            ax.plot(d["time"] * 1e6, d["vo"], color=COLOURS[corner], lw=0.8, label=corner)
-        for edge in (0.3 - 0.025, 0.3 + 0.025):
-            ax.axhline(edge, color="k", ls="--", lw=0.8)
-        ax.set_title(f"{title}, 0.30 V range")
-        ax.set_xlabel("time (us)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[0].legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "third_range.png"), dpi=90)
+    panels = []
+    for bench, case, title in (("startup", "iload_2e-05_vset_0.3", "start-up at 20 uA"),
+                               ("step", "il2_2e-05_vset_0.3", "load step 1 to 20 uA")):
+        traces = {c: third_wave(run if c == "typical" else third_run, bench, c, case)
+                  for c in CORNERS}
+        panels.append((title, 0.3, traces))
+    vout_panels(panels, os.path.join(out, "third_range.png"))
 
 
 def main(argv):
