@@ -9,16 +9,25 @@ module ds_ctrl (
     output logic cmpclk
 );
 
-  // `above` decisions in a row before sampling thins out to one cycle in four; the longest
-  // run at 40 uA is 6 (reg, fast, 0.45 V, 10 us), so 40 uA is sampled every cycle.
-  // `below` decisions in a row that clear pgood: the longest run in regulation at 40 uA is 3
-  // (main bench, slow, 0.60 V, 10 us). Both are 8, the ripple counters' fourth bit.
+  // After each pump the next k cycles are skipped: the comparator is held in reset and the
+  // grant is masked, since its latch still holds the `below` that granted the pump. k (0 to 3)
+  // rises when the first sample after the skip reads `above` and falls when it reads `below`,
+  // so the skip follows the load: about three cycles at light load, none near full load.
+  //
+  // One pump per crossing: the sample right after a pump sees only the pump's phase-1
+  // half-step. A pump granted by the first sample after a skip loads the skip with k as it
+  // stood before that sample lowered it, so the cycle after it is skipped too, unless the pump
+  // before it was also granted by the first sample after a skip of one cycle: two pumps in
+  // three cycles were then too few for the load, and k = 0 lets the stage pump every cycle.
+  //
+  // PGOOD falls at the eighth `below` decision in a row and rises at the next `above`. Skipped
+  // cycles take no decision, so they neither count nor break a run.
 
   // Reset synchroniser: both flops clear at once when rst_n falls, and `run` rises on the
   // second rising edge of clk after rst_n rises. The first flop takes rst_n, which is high
   // whenever the flop is out of reset, in place of a tie cell. Once run is high the flops
-  // hold still: their clock, clk OR run, stays high, which saves their clock power in every
-  // cycle. run rises just after a rising edge, so it cuts no pulse short.
+  // hold still: their clock, clk OR run, stays high. run rises just after a rising edge, so it
+  // cuts no pulse short.
   logic [1:0] rst_sync;
   logic       run, sync_clk;
   ds_clkor u_sync_clk (
@@ -32,115 +41,95 @@ module ds_ctrl (
   end
   assign run = rst_sync[1];
 
-  // grant
-  ds_clkgate u_gate (
+  // clocks
+  // Only the step clock's gate sees every clk edge. step pulses in a cycle that grants, in a
+  // skipped cycle and in the first sample after a skip, and on every edge in reset, where it
+  // clears the skip count. event pulses in a cycle that grants or in a first sample that reads
+  // `above`: at most twice a pump. gclk pulses in a cycle that grants.
+  logic [1:0] skip_left;
+  logic       skip, seen, first;
+  logic       step_clk, event_clk;
+  assign skip  = |skip_left;
+  assign first = !seen;
+
+  ds_clkgate u_step (
       .clk (clk),
-      .en  (below & run),
+      .en  (!run | skip | below | first),
+      .gclk(step_clk)
+  );
+  ds_clkgate u_event (
+      .clk (step_clk),
+      .en  (run & !skip),
+      .gclk(event_clk)
+  );
+  ds_clkgate u_grant (
+      .clk (step_clk),
+      .en  (run & below & !skip),
       .gclk(gclk)
   );
 
-  // above run
-  // The rising edges of clk since the last `below`, held clear while `below` is; a skipped
-  // cycle holds `above` and so counts. Only its first stage is clocked every cycle, and once
-  // the fourth stage has set, the third and fourth are clocked no more (the skip pattern reads
-  // the first two): in a long above run two flops toggle, not four.
-  logic [3:0] above;
-  ds_run_counter #(
-      .SATURATE(1)
-  ) u_above (
-      .clk  (clk),
-      .clr_n(run & !below),
-      .q    (above)
-  );
-
-  // below run
-  // The gclk pulses (one a grant), held clear from the first edge of an above run on, so it
-  // counts the `below` decisions in a row. The clear falls at that edge, as the model's flag
-  // rises; a ripple of the above counter can release it for a moment, but gclk has no edge then.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [3:0] below_run;  // only the last stage is read; the others count
-  /* verilator lint_on UNUSEDSIGNAL */
-  ds_run_counter #(
-      .SATURATE(0)
-  ) u_below (
-      .clk  (gclk),
-      .clr_n(run & (above == 4'd0)),
-      .q    (below_run)
-  );
-
-  // power good
-  // started sets at the first edge of the first above run after reset. When below_run[3] clears,
-  // started is already high or rises with it, so the AND never glitches low. Its clock is
-  // above[0] OR started: it rises once, and from then on stays high, so the flop is not clocked
-  // in every second cycle of an above run; above[0] rises and started follows while the clock
-  // is high, so the OR makes no short pulse.
-  logic started, started_clk;
-  ds_clkor u_started_clk (
-      .clk (above[0]),
-      .hold(started),
-      .oclk(started_clk)
-  );
-  always_ff @(posedge started_clk or negedge run) begin
-    if (!run) started <= 1'b0;
-    else      started <= 1'b1;
+  // skip count
+  // Loaded with k at a grant and counted down on step_clk, which runs on clk while the skip
+  // lasts, never on the grant that the skip masks. It has no asynchronous clear: it changes
+  // only at a rising edge, while clk holds cmpclk high, so a reset that lands in a skipped low
+  // phase leaves that phase whole. In reset step_clk is clk and the count clears at the next
+  // edge. It is read at the edge before event_clk's, so it loads the k of before the update.
+  // run clears the count here at a clock edge and the other registers at once, so the lint's
+  // rule against a net used both ways is off for it.
+  /* verilator lint_off SYNCASYNCNET */
+  logic [1:0] k;
+  always_ff @(posedge step_clk) begin
+    if (!run)      skip_left <= 2'd0;
+    else if (skip) skip_left <= skip_left - 2'd1;
+    else if (below) skip_left <= k;
+    else           skip_left <= 2'd0;
   end
-  assign pgood = started & !below_run[3];
+
+  // skip length, first-sample flag, below run and flag
+  // Clocked only on event_clk: a grant (below) or the first sample's `above`.
+  logic [2:0] below_run;
+  always_ff @(posedge event_clk or negedge run) begin
+    if (!run) begin
+      k         <= 2'd0;
+      seen      <= 1'b0;
+      below_run <= 3'd0;
+      pgood     <= 1'b0;
+    end else if (below) begin
+      if (first && k != 2'd0) k <= k - 2'd1;
+      seen      <= 1'b0;
+      below_run <= below_run + 3'd1;
+      if (below_run == 3'd7) pgood <= 1'b0;
+    end else begin
+      if (k != 2'd3) k <= k + 2'd1;
+      seen      <= 1'b1;
+      below_run <= 3'd0;
+      pgood     <= 1'b1;
+    end
+  end
+  /* verilator lint_on SYNCASYNCNET */
 
   // comparator clock
-  // after eight `above`: skip, skip, skip, sample, skip, ... (sampled at above[1:0] = 3)
-  logic skip;
-  assign skip = above[3] & !(above[1] & above[0]);
-
-  ds_cmpgate u_cmpgate (
-      .clk   (clk),
-      .skip  (skip),
-      .cmpclk(cmpclk)
+  // cmpclk = clk OR skip. skip moves only just after a rising edge, while clk is high, so
+  // cmpclk falls with clk or stays high through the whole low phase. A buffer drives the pin
+  // and the comparator's clock input.
+  logic held;
+  ds_clkor u_cmp (
+      .clk (clk),
+      .hold(skip),
+      .oclk(held)
   );
+`ifdef SYNTHESIS
+  sg13g2_buf_1 u_pin (
+      .X(cmpclk),
+      .A(held)
+  );
+`else
+  assign cmpclk = held;
+`endif
 
 endmodule
 
 /* verilator lint_off DECLFILENAME */
-// ds_run_counter: a ripple counter of clk's rising edges, held clear while clr_n is low. Each
-// stage's output clocks the next, so q[0] is clocked every edge, q[1] every second, q[2] every
-// fourth; q[3] sets at the eighth edge and stays while q[1:0] go on counting. With SATURATE,
-// q[2] stops there too: its clock, !q1 OR q3, is high when q3 rises (q1 has just fallen) and
-// stays high, so q[2] and q[3] hold still. The lint's rule against a net that is both data
-// and clock is off for that reason.
-module ds_run_counter #(
-    parameter bit SATURATE = 1'b0
-) (
-    input  logic       clk,
-    input  logic       clr_n,
-    output logic [3:0] q
-);
-  /* verilator lint_off SYNCASYNCNET */
-  logic q0, q1, q2, q3, q2_clk_n;
-  if (SATURATE) begin : g_sat
-    // q2_clk_n = q1 AND NOT q3: q2 toggles on its falling edge, as on q1's
-    assign q2_clk_n = q1 & !q3;
-  end else begin : g_free
-    assign q2_clk_n = q1;
-  end
-  always_ff @(posedge clk or negedge clr_n) begin
-    if (!clr_n) q0 <= 1'b0;
-    else        q0 <= !q0;
-  end
-  always_ff @(negedge q0 or negedge clr_n) begin
-    if (!clr_n) q1 <= 1'b0;
-    else        q1 <= !q1;
-  end
-  always_ff @(negedge q2_clk_n or negedge clr_n) begin
-    if (!clr_n) q2 <= 1'b0;
-    else        q2 <= !q2;
-  end
-  always_ff @(negedge q2 or negedge clr_n) begin
-    if (!clr_n) q3 <= 1'b0;
-    else        q3 <= 1'b1;
-  end
-  /* verilator lint_on SYNCASYNCNET */
-  assign q = {q3, q2, q1, q0};
-endmodule
-
 // ds_clkgate: latch-based clock gate, gclk = clk AND (en latched while clk is low).
 module ds_clkgate (
     input  logic clk,
@@ -160,38 +149,6 @@ module ds_clkgate (
   end
   assign gclk = clk & en_q;
 `endif
-endmodule
-
-// ds_cmpgate: cmpclk = clk OR (skip latched while clk is high). skip moves only after a
-// rising edge, while clk holds cmpclk high, so cmpclk falls with clk or stays high through the
-// whole low phase. A buffer drives the pin and the comparator's clock input.
-module ds_cmpgate (
-    input  logic clk,
-    input  logic skip,
-    output logic cmpclk
-);
-  logic skip_q, held;
-`ifdef SYNTHESIS
-  sg13g2_dlhq_1 u_latch (
-      .Q   (skip_q),
-      .D   (skip),
-      .GATE(clk)
-  );
-  sg13g2_buf_1 u_pin (
-      .X(cmpclk),
-      .A(held)
-  );
-`else
-  always_latch begin
-    if (clk) skip_q = skip;
-  end
-  assign cmpclk = held;
-`endif
-  ds_clkor u_or (
-      .clk (clk),
-      .hold(skip_q),
-      .oclk(held)
-  );
 endmodule
 
 // ds_clkor: oclk = clk OR hold, a clock held high while hold is; hold must move only while

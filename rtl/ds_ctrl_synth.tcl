@@ -2,8 +2,7 @@
 # yosys_spice.py turns it into the SPICE subcircuit. Environment: LIB (Liberty), SRC (RTL),
 # OUT (JSON path), NETLIST (optional Verilog path, for gate-level simulation). SYNTHESIS
 # selects the kit cells that the RTL names for its clock paths: sg13g2_lgcp_1 in ds_clkgate,
-# sg13g2_or2_1 in ds_clkor, sg13g2_dlhq_1 and sg13g2_buf_1 in ds_cmpgate and the latch of the
-# last decision.
+# sg13g2_or2_1 in ds_clkor and sg13g2_buf_1 on the CMPCLK pin.
 yosys -import
 set lib $::env(LIB)
 
