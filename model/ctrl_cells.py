@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The controller's power cell by cell: model/decks/ctrl.sp on the gate-level netlist with a
 0 V source in each cell's supply, so each cell's share of the idle, counting and below power
-is its own supply current. A command bench of benches/corners.toml (`make ctrl-cells`).
+is its own supply current (idle, a pump every nine cycles, always below). A command bench of benches/corners.toml (`make ctrl-cells`).
 
     .venv/bin/python model/ctrl_cells.py
 
@@ -23,7 +23,7 @@ import spice  # noqa: E402
 NETLIST = os.path.join(spice.ROOT, "build", "ctrl", "ds_ctrl.spice")
 DECK = os.path.join(HERE, "decks", "ctrl.sp")
 # the deck's windows (model/decks/ctrl.sp)
-WINDOWS = {"idle": ("1650n", "2450n"), "count": ("650n", "1250n"), "below": ("2950n", "3450n")}
+WINDOWS = {"idle": ("650n", "1250n"), "pump": ("3950n", "5750n"), "below": ("7350n", "8350n")}
 
 
 def split_netlist(text):
@@ -72,18 +72,18 @@ def main():
             meas.append(f'echo "cell_{w}_{name} = $&p_{w}_{name}"')
     deck = deck.replace("save i(vsup) v(pgood)",
                         "save i(vsup) v(pgood) " + " ".join(f"i(v.xdut.v_{n})" for n, _ in cells))
-    deck = deck.replace("let pcount_uw", "\n".join(meas) + "\nlet pcount_uw", 1)
+    deck = deck.replace("let pidle_uw", "\n".join(meas) + "\nlet pidle_uw", 1)
     body = os.path.join(folder, "ctrl_cells.sp")
     with open(body, "w") as f:
         f.write(f"* ctrl_cells\n.include {split}\n" + deck.split("\n", 1)[1])
-    fig = spice.run("ctrl_cells", body, {}, ["pidle_uw", "pcount_uw", "pbelow_uw"] +
+    fig = spice.run("ctrl_cells", body, {}, ["pidle_uw", "ppump_uw", "pbelow_uw"] +
                     [f"cell_{w}_{n}" for n, _ in cells for w in WINDOWS])
     rows = sorted(cells, key=lambda c: -fig[f"cell_idle_{c[0]}"])
-    print(f"{'cell':6} {'type':18} {'idle_uw':>8} {'count_uw':>9} {'below_uw':>9}")
+    print(f"{'cell':6} {'type':18} {'idle_uw':>8} {'pump_uw':>9} {'below_uw':>9}")
     for name, kind in rows:
         print(f"{name:6} {kind:18} " + " ".join(f"{fig[f'cell_{w}_{name}']:8.3f} "
                                                   for w in WINDOWS))
-    for w, total in (("idle", "pidle_uw"), ("count", "pcount_uw"), ("below", "pbelow_uw")):
+    for w, total in (("idle", "pidle_uw"), ("pump", "ppump_uw"), ("below", "pbelow_uw")):
         s = sum(fig[f"cell_{w}_{n}"] for n, _ in cells)
         print(f"sum_{w}_uw = {s:.6g}")
         print(f"{total} = {fig[total]:.6g}")

@@ -16,9 +16,13 @@ module ds_ctrl (
   //
   // One pump per crossing: the sample right after a pump sees only the pump's phase-1
   // half-step. A pump granted by the first sample after a skip loads the skip with k as it
-  // stood before that sample lowered it, so the cycle after it is skipped too, unless the pump
-  // before it was also granted by the first sample after a skip of one cycle: two pumps in
-  // three cycles were then too few for the load, and k = 0 lets the stage pump every cycle.
+  // stood before that sample lowered it, so the cycle after it is skipped too, unless k was
+  // already zero: only a `below` at the first sample after each of the last skips brings it
+  // there, when one pump every two cycles or fewer is too little for the load, and k = 0
+  // lets the stage pump every cycle.
+  //
+  // A reset ends the skip at the next rising edge, not at once, so that a skipped low phase is
+  // never cut short.
   //
   // PGOOD falls at the eighth `below` decision in a row and rises at the next `above`. Skipped
   // cycles take no decision, so they neither count nor break a run.
