@@ -7,10 +7,13 @@
 #   make eff-curve   efficiency at 2, 5, 10, 20 and 40 uA, typical and fast, gate-level controller
 #   make model-eff   the model's efficiency beside the transistors' at 20 uA, every corner and range
 #   make ctrl-cells  the controller's power cell by cell at typical (model/ctrl_cells.py)
+#   make load-sweep  the reg deck at 1-40 uA (ten loads), both ranges, slow and fast, RTL
+#                    controller: mean, ripple, double pumps and pumps in a row load by load
+#                    (40 runs of ~4 min; bench load_sweep, which no row reads)
 #   make corners-third  the third range's rows (gain 1/3, 0.30 V) at slow and fast, and
 #                    its efficiency row at typical too (benches/third.toml), each row at its
 #                    own corners
-.PHONY: corners eff-curve model-eff ctrl-cells corners-third
+.PHONY: corners eff-curve model-eff ctrl-cells corners-third load-sweep
 CORNERS_CFG := benches/corners.toml
 
 corners: ctrl layout
@@ -35,6 +38,16 @@ model-eff: ctrl layout
 	signoff sim $(CORNERS_CFG) model_eff --corner typical,slow,fast --at vset=0.45,0.6 \
 	  --out build/model_eff/run > build/model_eff/model_eff.txt 2>&1 || { cat build/model_eff/model_eff.txt; exit 1; }
 	cat build/model_eff/model_eff.txt
+
+SWEEP_LOADS := 1e-6 2e-6 5e-6 10e-6 15e-6 20e-6 25e-6 30e-6 35e-6 40e-6
+
+load-sweep: ctrl layout
+	@mkdir -p build/load_sweep
+	signoff sim $(CORNERS_CFG) load_sweep --corner slow,fast --at vset=0.45,0.6 \
+	  --at iload=$(subst $(space),$(comma),$(SWEEP_LOADS)) --at ctrl_gates=0 \
+	  --out build/load_sweep/run > build/load_sweep/load_sweep.txt 2>&1 \
+	  || { cat build/load_sweep/load_sweep.txt; exit 1; }
+	cat build/load_sweep/load_sweep.txt
 
 ctrl-cells: ctrl
 	@mkdir -p build/ctrl_cells

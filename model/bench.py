@@ -10,7 +10,13 @@ table they give, and the model's figures.
                                     25 mV of the setpoint at every load
     .venv/bin/python model/bench.py eff      block runs, the model's efficiency at 20 uA beside the whole
                                     converter's on transistors (reg, gate-level controller)
-    .venv/bin/python model/bench.py table FILE [LOAD_UA]   the model alone on a parameter table
+    .venv/bin/python model/bench.py sweep    block runs (no mismatch samples, no controller power run),
+                                    the model at 1-40 uA in 0.5 uA steps (1-20 uA at gain 1/3):
+                                    the worst ripple and its load, the double pumps summed over
+                                    the sweep, the worst mean error; the table load by load in
+                                    $SIGNOFF_DIR/sweep.txt
+    .venv/bin/python model/bench.py table FILE [LOAD_UA [RULE]]   the model alone on a parameter
+                                    table, under a controller rule (postpump, longrun, none)
 
 Every run that a figure uses is made here, in $SIGNOFF_DIR/runs. Mismatch samples load the
 header's _mismatch sections with seeds of their own, since a command bench's header holds the
@@ -19,6 +25,8 @@ nominal sections.
 import math
 import os
 import sys
+
+import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -39,6 +47,8 @@ YIELD_DRAWS = 2000
 YIELD_LOADS = (1e-6, 20e-6, 40e-6)
 YIELD_LOADS_THIRD = (1e-6, 20e-6)   # gain 1/3 serves 1-20 uA
 WINDOW = 0.025
+SWEEP_LOADS = 0.5e-6 * np.arange(2, 81)     # 1 to 40 uA in 0.5 uA steps
+SWEEP_CYCLES = 4000
 SEED0 = 1001            # first mismatch seed; sample k uses SEED0 + k
 
 
@@ -177,24 +187,54 @@ def block_figures(conv, t):
     return f
 
 
+def sweep_row(conv, iload):
+    """load_ua, mean_mv, ripple_mv, pumps_per_us, decisions_per_us, double_pumps at a load."""
+    res = conv.simulate(iload, cycles=SWEEP_CYCLES)
+    return (iload * 1e6, res["mean"][0] * 1e3, res["ripple"][0] * 1e3,
+            res["pump_rate"][0] * 1e-6, res["sample_rate"][0] * 1e-6,
+            round(res["double_pumps"][0] * SWEEP_CYCLES))
+
+
+def sweep(conv, path, title):
+    """The model at every load of the sweep under its default rule; the table into path."""
+    loads = SWEEP_LOADS[SWEEP_LOADS <= 20e-6] if conv.vset < 0.4 else SWEEP_LOADS
+    rows = np.array([sweep_row(conv, iload) for iload in loads])
+    np.savetxt(path, rows, fmt=["%.1f", "%.3f", "%.3f", "%.4f", "%.4f", "%d"],
+               header=f"{title}, rule {dsmodel.RULE}, {SWEEP_CYCLES} cycles a load\n"
+               "load_ua mean_mv ripple_mv pumps_per_us decisions_per_us double_pumps")
+    err = rows[:, 1] - conv.vset * 1e3
+    worst = rows[:, 2].argmax()
+    return {"worst_ripple_mv": rows[worst, 2], "worst_ripple_ua": rows[worst, 0],
+            "double_pumps": int(rows[:, 5].sum()),
+            "worst_mean_err_mv": err[np.abs(err).argmax()], "sweep_loads": len(rows)}
+
+
+def table_figures(path, load_ua, rule):
+    """The model alone on a saved parameter table at one load, under one rule."""
+    t = table.read(path)
+    # a table of the agreement holds no sigmas, one of the yield no controller power
+    conv = dsmodel.Converter(
+        t, power=all(k in t for k in dsmodel.REQUIRED_POWER),
+        mismatch=all(k in t for k in dsmodel.REQUIRED_MISMATCH))
+    res = conv.simulate(load_ua * 1e-6, cycles=SWEEP_CYCLES, rule=rule)
+    figures = {"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
+               "rout_ohm": conv.rout, "pumps_per_us": res["pump_rate"][0] * 1e-6,
+               "decisions_per_us": res["sample_rate"][0] * 1e-6,
+               "double_pumps": round(res["double_pumps"][0] * SWEEP_CYCLES),
+               "max_skip_in_row": res["max_skip_in_row"][0], "cycles": SWEEP_CYCLES}
+    if conv.power:
+        figures["eff_pct"] = res["eff"][0] * 100
+    return figures
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     try:
-        if mode == "table":
-            t = table.read(argv[2])
-            # a table of the agreement holds no sigmas, one of the yield no controller power
-            conv = dsmodel.Converter(
-                t, power=all(k in t for k in dsmodel.REQUIRED_POWER),
-                mismatch=all(k in t for k in dsmodel.REQUIRED_MISMATCH))
-            iload = float(argv[3]) * 1e-6 if len(argv) > 3 else 20e-6
-            res = conv.simulate(iload)
-            figures = {"mean_mv": res["mean"][0] * 1e3, "ripple_mv": res["ripple"][0] * 1e3,
-                       "rout_ohm": conv.rout}
-            if conv.power:
-                figures["eff_pct"] = res["eff"][0] * 100
-            show(figures)
+        if mode == "table" and len(argv) > 2:
+            load_ua = float(argv[3]) if len(argv) > 3 else 20.0
+            show(table_figures(argv[2], load_ua, argv[4] if len(argv) > 4 else dsmodel.RULE))
             return 0
-        if mode not in ("agree", "yield", "eff"):
+        if mode not in ("agree", "yield", "eff", "sweep"):
             print(__doc__, file=sys.stderr)
             return 2
         vset = float(spice.env("SIGNOFF_VSET"))
@@ -203,12 +243,13 @@ def main(argv):
         # third range's agreement is at 10 uA)
         iload = float(os.environ.get("SIGNOFF_ILOAD", "20e-6"))
         # the yield needs the mismatch samples, the efficiency the controller's power, and the
-        # agreement (mean output, which the controller's supply current does not move) neither
+        # agreement and the sweep (mean output and ripple, which the controller's supply
+        # current does not move) neither
         power = mode == "eff"
         mismatch = mode == "yield"
         t = block_runs(vset, vin, power=power, mismatch=mismatch)
-        table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t,
-                    f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}")
+        title = f"block runs at {spice.env('SIGNOFF_CORNER')}, vset {vset}"
+        table.write(os.path.join(spice.env("SIGNOFF_DIR"), "params.txt"), t, title)
         conv = dsmodel.Converter(t, power=power, mismatch=mismatch)
         figures = block_figures(conv, t)
         if mode == "agree":
@@ -239,13 +280,17 @@ def main(argv):
                 "model_mean_mv": float(res["mean"][0]) * 1e3,
                 "transistor_mean_mv": tr["vout_mean_v"] * 1e3,
             })
+        elif mode == "sweep":
+            figures.update(sweep(conv, os.path.join(spice.env("SIGNOFF_DIR"), "sweep.txt"),
+                                 title))
         else:
             loads = YIELD_LOADS_THIRD if vset < 0.4 else YIELD_LOADS
             pct, worst = dsmodel.regulation_yield(conv, loads, WINDOW, YIELD_DRAWS, SEED0)
             figures.update({"yield_pct": pct, "worst_error_mv": float(
                 worst[abs(worst).argmax()]) * 1e3, "draws": YIELD_DRAWS})
         show(figures)
-    except (spice.RunError, dsmodel.ModelError, dsmeas.MeasureError, table.TableError) as e:
+    except (spice.RunError, dsmodel.ModelError, dsmeas.MeasureError, table.TableError,
+            ValueError) as e:
         print(f"model {mode}: {e}", file=sys.stderr)
         return 1
     return 0

@@ -6,10 +6,21 @@ It decides `below` when
     r * v + n < VREF + Vos                                  (r tap ratio, Vos offset, n noise)
 
 and a decision of `below` grants one pump in the CLK-high phase that follows. The controller
-samples every cycle until it has seen ABOVE_RUN decisions of `above` in a row; from then on it
-skips SKIPS cycles before each sample (the comparator stays in reset and its latch holds
-`above`), until a sample decides `below`. A pump starts
-from the parked state and delivers the charge packet
+(rule "postpump", the RTL's) keeps k in 0..3, the cycles s still to skip and a flag f, "the
+next sample is the first after a pump's skip" (reset: k = s = 0, f = 1). A cycle is sampled
+when s = 0, and
+
+    skipped:         s' = s - 1    k' = k                          f' = (s' = 0)
+    sampled, below:  s' = k        k' = max(k - 1, 0) if f else k   f' = (s' = 0)
+    sampled, above:  s' = 0        k' = min(k + 1, 3) if f else k   f' = 0
+
+so each pump is followed by k skipped cycles (three at most), and the first sample after them
+moves k down when it pumps and up when it does not. Rule "longrun": every cycle is sampled until
+ABOVE_RUN decisions of `above` in a row; from then on SKIPS cycles are skipped before each
+sample until a sample decides `below`. Rule "none": every cycle is sampled. A skipped cycle
+holds the comparator in reset and masks the grant.
+
+A pump starts from the parked state and delivers the charge packet
 
     q(v) = q_lo + b * (v - v_lo),   b = (q_hi - q_lo) / (v_hi - v_lo) < 0
 
@@ -21,10 +32,12 @@ stage parked (COUT, the flying capacitors' parked share, the switches). Between 
 falls at (I_load + I_leak + I_div) / C.
 
 The input energy of a cycle is the comparator's energy a decision when the cycle is sampled,
-the controller's power while it samples every cycle or while it skips, the static power at VIN,
+the controller's power while it samples every cycle or while it skips (postpump: a sampled
+cycle or a skipped one; longrun: before or after the run of ABOVE_RUN), the static power at VIN,
 and for a pump the controller's grant, the stage's input charge times VIN and the drivers'
 energy. The load is what the bench's sink draws at its reference (a copy gain near 1) plus its
-inverter chain; the output energy is that current times VOUT integrated over time. The packet's output impedance at 10 MHz is R_out = -1 / (f * b).
+inverter chain; the output energy is that current times VOUT integrated over time. The
+packet's output impedance at 10 MHz is R_out = -1 / (f * b).
 """
 import math
 
@@ -33,8 +46,10 @@ import numpy as np
 FCLK = 10e6
 T = 1.0 / FCLK
 VREF = 0.30
-ABOVE_RUN = 8     # rtl/ds_ctrl.sv: decisions of `above` in a row before the first skip
-SKIPS = 3         # cycles skipped before each sample
+RULE = "postpump"
+KMAX = 3          # postpump: most cycles skipped after a pump
+ABOVE_RUN = 8     # longrun: decisions of `above` in a row before the first skip
+SKIPS = 3         # longrun: cycles skipped before each sample
 
 REQUIRED = [
     "vin", "vset",
@@ -53,6 +68,64 @@ REQUIRED_MISMATCH = ["divider.ratio_sigma", "comp.offset_sigma_mv"]
 
 class ModelError(Exception):
     """The model cannot give a figure from the parameters it was given."""
+
+
+class PostPump:
+    """Skips k cycles after each pump; the first sample after the skip steps k."""
+
+    def __init__(self, n):
+        self.k = np.zeros(n, dtype=int)
+        self.s = np.zeros(n, dtype=int)
+        self.first = np.ones(n, dtype=bool)
+
+    def sampled(self):
+        return self.s == 0
+
+    def full_rate(self, sampled):
+        """Cycles at the controller's sampling power; the others at its skipping power."""
+        return sampled
+
+    def next(self, sampled, below):
+        above = sampled & ~below
+        s = np.where(below, self.k, np.where(above, 0, self.s - 1))
+        k = np.where(sampled & self.first, np.clip(self.k + np.where(below, -1, 1), 0, KMAX),
+                     self.k)
+        self.s, self.k, self.first = s, k, (s == 0) & ~above
+
+
+class LongRun:
+    """Skips SKIPS cycles of every SKIPS + 1 after ABOVE_RUN decisions of `above` in a row."""
+
+    def __init__(self, n):
+        self.run = np.zeros(n, dtype=int)       # cycles since the last `below`
+
+    def sampled(self):
+        return (self.run < ABOVE_RUN) | ((self.run - ABOVE_RUN) % (SKIPS + 1) == SKIPS)
+
+    def full_rate(self, sampled):
+        return self.run < ABOVE_RUN
+
+    def next(self, sampled, below):
+        self.run = np.where(below, 0, self.run + 1)
+
+
+class EveryCycle:
+    """Samples every cycle."""
+
+    def __init__(self, n):
+        self.n = n
+
+    def sampled(self):
+        return np.ones(self.n, dtype=bool)
+
+    def full_rate(self, sampled):
+        return sampled
+
+    def next(self, sampled, below):
+        pass
+
+
+RULES = {"postpump": PostPump, "longrun": LongRun, "none": EveryCycle}
 
 
 class Converter:
@@ -130,64 +203,97 @@ class Converter:
         return self.qin_lo + (self.qin_hi - self.qin_lo) * (v - self.v_lo) / (self.v_hi - self.v_lo)
 
     def simulate(self, iload, cycles=4000, warm=400, offset=None, ratio=None, noise=False,
-                 seed=1):
-        """Mean output, ripple, efficiency and pump rate at a load current.
+                 seed=1, rule=RULE):
+        """Mean output, ripple, efficiency, pump and decision rates at a load current under a
+        controller rule (RULES), with the pumps in the cycle right after a pump per simulated
+        cycle (double_pumps) and the longest run of skipped cycles (max_skip_in_row).
 
         offset and ratio may be arrays (one entry a draw); the figures are then arrays too."""
+        if rule not in RULES:
+            raise ModelError(f"no controller rule {rule!r}: the rules are {', '.join(RULES)}")
         offset = np.atleast_1d(self.offset if offset is None else offset).astype(float)
         ratio = np.atleast_1d(self.ratio if ratio is None else ratio).astype(float)
-        n = max(len(offset), len(ratio))
-        offset = np.broadcast_to(offset, (n,))
-        ratio = np.broadcast_to(ratio, (n,))
+        offset, ratio = np.broadcast_arrays(offset, ratio)
+        n = len(offset)
         rng = np.random.default_rng(seed)
+        ctrl = RULES[rule](n)
         i_out = iload * self.sink_gain + self.i_chain
-        c, s = self.c, -(i_out + self.i_out_static) / self.c
-        ta, tb = self.t2 - T / 2, T / 2 + self.t1
+        s = -(i_out + self.i_out_static) / self.c
 
         vtrip = (VREF + offset) / ratio
-        v = vtrip + 0.5 * self.packet(vtrip) / c
+        v = vtrip + 0.5 * self.packet(vtrip) / self.c
         q2_due = np.zeros(n)
-        run = np.zeros(n, dtype=int)                  # decisions of `above` in a row so far
-        area = np.zeros(n)
-        e_in = np.zeros(n)
-        pumps = np.zeros(n)
-        samples = np.zeros(n)
-        vmax = np.full(n, -np.inf)
-        vmin = np.full(n, np.inf)
-        for k in range(warm + cycles):
-            counting = run < ABOVE_RUN
-            sampled = counting | ((run - ABOVE_RUN) % (SKIPS + 1) == SKIPS)
+        tally = Tally(n)
+        for cycle in range(warm + cycles):
+            sampled = ctrl.sampled()
             fb = ratio * v
             if noise:
                 fb = fb + self.noise * rng.standard_normal(n)
             below = sampled & (fb < VREF + offset)
-            v_a = v + s * ta                          # just before phase 2 of the last pump
-            after_a = v_a + q2_due / c
-            v_start = v + s * T / 2 + q2_due / c      # VOUT at this cycle's GCLK rise
+            v_start = v + s * T / 2 + q2_due / self.c      # VOUT at this cycle's GCLK rise
             q = np.where(below, self.packet(v_start), 0.0)
-            v_b = v + s * tb + q2_due / c             # just before phase 1 of this pump
-            after_b = v_b + self.k1 * q / c
-            v_next = v + s * T + q2_due / c + self.k1 * q / c
-            if k >= warm:
-                area += v * T + s * T * T / 2 + q2_due / c * (T - ta) + self.k1 * q / c * (T - tb)
-                vmax = np.maximum.reduce([vmax, v, after_a, after_b])
-                vmin = np.minimum.reduce([vmin, v_a, v_b, v_next])
-                e_in += (self.e_cmp * sampled
-                         + (np.where(counting, self.p_sample, self.p_skip) + self.p_static) * T
-                         + np.where(below, self.e_grant + self.vin * self.q_in(v_start)
-                                    + self.e_drv, 0.0))
-                pumps += below
-                samples += sampled
+            if cycle >= warm:
+                tally.add(*self._swing(v, s, q2_due, q),
+                          self._energy(sampled, ctrl.full_rate(sampled), below, v_start),
+                          sampled, below)
+            tally.pumped = below
+            ctrl.next(sampled, below)
+            v = v + s * T + q2_due / self.c + self.k1 * q / self.c
             q2_due = (1.0 - self.k1) * q
-            run = np.where(below, 0, run + 1)
-            v = v_next
-        span = cycles * T
-        mean = area / span
-        if np.any(pumps == 0):
+        if np.any(tally.pumps == 0):
             raise ModelError(f"no pump in {cycles} cycles at {iload * 1e6:g} uA")
-        eff = i_out * area / e_in
-        return {"mean": mean, "ripple": vmax - vmin, "eff": eff, "pump_rate": pumps / span,
-                "sample_rate": samples / span}
+        span = cycles * T
+        return {"mean": tally.area / span, "ripple": tally.vmax - tally.vmin,
+                "eff": i_out * tally.area / tally.e_in, "pump_rate": tally.pumps / span,
+                "sample_rate": tally.samples / span, "double_pumps": tally.doubles / cycles,
+                "max_skip_in_row": tally.max_skip}
+
+    def _swing(self, v, s, q2_due, q):
+        """VOUT's integral over a cycle that starts at v, and its highest and lowest values:
+        it falls at s, steps by the last pump's phase-2 charge at ta and by this pump's
+        phase-1 charge at tb."""
+        c, ta, tb = self.c, self.t2 - T / 2, T / 2 + self.t1
+        v_a = v + s * ta                          # just before phase 2 of the last pump
+        v_b = v + s * tb + q2_due / c             # just before phase 1 of this pump
+        v_next = v + s * T + q2_due / c + self.k1 * q / c
+        area = v * T + s * T * T / 2 + q2_due / c * (T - ta) + self.k1 * q / c * (T - tb)
+        hi = np.maximum.reduce([v, v_a + q2_due / c, v_b + self.k1 * q / c])
+        lo = np.minimum.reduce([v_a, v_b, v_next])
+        return area, hi, lo
+
+    def _energy(self, sampled, full_rate, below, v_start):
+        """Input energy of a cycle: a decision, the controller at its sampling or skipping
+        power, the static power, and for a pump the grant, the stage's charge and the drivers."""
+        return (self.e_cmp * sampled
+                + (np.where(full_rate, self.p_sample, self.p_skip) + self.p_static) * T
+                + np.where(below, self.e_grant + self.vin * self.q_in(v_start) + self.e_drv, 0.0))
+
+
+class Tally:
+    """Sums and extremes over the simulated cycles, one entry a draw."""
+
+    def __init__(self, n):
+        self.area = np.zeros(n)
+        self.e_in = np.zeros(n)
+        self.vmax = np.full(n, -np.inf)
+        self.vmin = np.full(n, np.inf)
+        self.pumps = np.zeros(n, dtype=int)
+        self.samples = np.zeros(n, dtype=int)
+        self.doubles = np.zeros(n, dtype=int)     # pumps in the cycle right after a pump
+        self.pumped = np.zeros(n, dtype=bool)     # the last cycle pumped
+        self.skip_run = np.zeros(n, dtype=int)
+        self.max_skip = np.zeros(n, dtype=int)
+
+    def add(self, area, hi, lo, e_in, sampled, below):
+        self.area += area
+        self.e_in += e_in
+        self.vmax = np.maximum(self.vmax, hi)
+        self.vmin = np.minimum(self.vmin, lo)
+        self.pumps += below
+        self.samples += sampled
+        self.doubles += below & self.pumped
+        self.skip_run = np.where(sampled, 0, self.skip_run + 1)
+        self.max_skip = np.maximum(self.max_skip, self.skip_run)
 
 
 def draws(conv, count, seed):

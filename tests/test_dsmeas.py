@@ -82,6 +82,7 @@ def test_reg_figures():
     assert r["vb_min_mv"] == pytest.approx(-70.0, abs=1e-6)
     assert r["decisions_per_us"] == pytest.approx(2.5)
     assert r["s9_stress_v"] == pytest.approx(1.03, abs=1e-9)
+    assert (r["double_pumps"], r["max_pumps_in_row"]) == (0, 1)
     r6 = dsmeas.bench_reg(d, 0.47, 0.3e-6, 10.3e-6)
     assert r6["vout_err_mv"] == pytest.approx(20.0, abs=0.1)
 
@@ -137,3 +138,34 @@ def test_quiescent_counts_power_and_pumps():
     assert r["pumps"] == 10
     r2 = dsmeas.bench_quiescent(case("pump_train.dat"), 0.25e-6, 0.95e-6)
     assert r2["pumps"] == 0
+
+
+def test_single_pumps_count_no_double():
+    r = dsmeas.bench_reg(case("pump_single.dat"), 0.45, 0.3e-6, 10.3e-6)
+    assert r["double_pumps"] == 0
+    assert r["max_pumps_in_row"] == 1
+
+
+def test_back_to_back_pair_counts_once():
+    r = dsmeas.bench_reg(case("pump_pair.dat"), 0.45, 0.3e-6, 10.3e-6)
+    assert r["double_pumps"] == 1
+    assert r["max_pumps_in_row"] == 2
+    # the pair's second pump outside the window leaves single pumps
+    r2 = dsmeas.bench_reg(case("pump_pair.dat"), 0.45, 0.3e-6, 1.0e-6)
+    assert (r2["double_pumps"], r2["max_pumps_in_row"]) == (0, 1)
+
+
+def test_runs_of_three_and_a_lone_pump():
+    edges = 1e-6 + 100e-9 * np.array([0, 1, 2, 5, 6, 9], dtype=float)
+    assert dsmeas.pump_runs(edges) == (3, 3)
+    assert dsmeas.pump_runs(edges[:1]) == (0, 1)
+
+
+def test_no_pump_gives_no_pump_counts(monkeypatch, capsys):
+    r = dsmeas.bench_reg(case("pump_none.dat"), 0.45, 0.3e-6, 10.3e-6)
+    assert "double_pumps" not in r and "max_pumps_in_row" not in r
+    assert "no phi1 rising edge" in r["pumps_note"]
+    monkeypatch.setenv("SIGNOFF_VSET", "0.45")
+    assert dsmeas.main(["dsmeas.py", "reg", os.path.join(CASES, "pump_none.dat")]) == 0
+    out = capsys.readouterr().out
+    assert "* pumps_note:" in out and "double_pumps" not in out

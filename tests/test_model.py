@@ -1,5 +1,5 @@
 """The model and its parameter tables: output impedance from a synthetic table, the sampling
-rule, the worst offset, unreadable tables, and the guard against mismatch runs that drew no
+rules, the worst offset, unreadable tables, and the guard against mismatch runs that drew no
 mismatch."""
 import os
 import sys
@@ -35,14 +35,86 @@ def test_mean_output_sits_above_the_trip():
     assert 0 < res["eff"][0] < 1
 
 
-def test_sampling_skips_only_at_light_load():
+def test_longrun_skips_only_at_light_load():
     c = conv()
-    light = c.simulate(2e-6)
-    heavy = c.simulate(40e-6)
+    light = c.simulate(2e-6, rule="longrun")
+    heavy = c.simulate(40e-6, rule="longrun")
     # one pump in many cycles: after ABOVE_RUN samples, one cycle in SKIPS + 1
     assert light["sample_rate"][0] < 0.5 * dsmodel.FCLK
     assert heavy["sample_rate"][0] == pytest.approx(dsmodel.FCLK)
     assert light["pump_rate"][0] < heavy["pump_rate"][0]
+
+
+def postpump_trace(cycles=3000, draws=64, seed=7):
+    """The post-pump rule under random comparator answers, each draw at its own share of
+    `below`: per cycle (rows), whether it was sampled, whether it pumped, and k before it."""
+    rng = np.random.default_rng(seed)
+    share = rng.uniform(0.05, 0.95, draws)
+    ctrl = dsmodel.PostPump(draws)
+    rows = []
+    for _ in range(cycles):
+        sampled = ctrl.sampled()
+        below = sampled & (rng.random(draws) < share)
+        rows.append((sampled, below, ctrl.k.copy()))
+        ctrl.next(sampled, below)
+    return (np.array(r) for r in zip(*rows))
+
+
+def test_postpump_skips_k_cycles_after_each_pump():
+    sampled, pump, k = postpump_trace()
+    for c, d in zip(*np.nonzero(pump[:-4])):
+        skipped = np.argmax(np.append(sampled[c + 1:c + 5, d], True))
+        assert skipped == k[c, d], (c, d)
+
+
+def test_postpump_pump_after_a_skip_is_followed_by_a_skip_unless_k_is_0():
+    sampled, pump, k = postpump_trace()
+    after_skip = pump[2:-1] & ~sampled[1:-2]        # granted by the first sample after a skip
+    again = after_skip & pump[3:]                   # and a pump in the next cycle
+    assert np.any(after_skip) and np.any(again)
+    assert np.all(k[2:-1][again] == 0)
+    # k reached 0 through a pump two cycles before, the first sample after a one-cycle skip
+    assert np.all(pump[:-3][again])
+
+
+def test_postpump_skips_at_most_three_in_a_row():
+    sampled, _, _ = postpump_trace()
+    runs = np.zeros(sampled.shape[1], dtype=int)
+    longest = np.zeros_like(runs)
+    for row in sampled:
+        runs = np.where(row, 0, runs + 1)
+        longest = np.maximum(longest, runs)
+    assert longest.max() == 3
+    c = conv()
+    for iload in (1e-6, 20e-6, 40e-6):
+        assert c.simulate(iload)["max_skip_in_row"][0] <= 3
+
+
+def test_rules_give_the_same_mean():
+    c = conv()
+    means = {rule: c.simulate(20e-6, rule=rule)["mean"][0] for rule in dsmodel.RULES}
+    assert max(means.values()) - min(means.values()) < 3e-3, means
+
+
+def test_rule_none_samples_every_cycle():
+    c = conv()
+    for iload in (1e-6, 40e-6):
+        res = c.simulate(iload, rule="none")
+        assert res["sample_rate"][0] == pytest.approx(dsmodel.FCLK)
+        assert res["max_skip_in_row"][0] == 0
+
+
+def test_unknown_rule_fails():
+    with pytest.raises(dsmodel.ModelError, match="no controller rule"):
+        conv().simulate(20e-6, rule="sometimes")
+
+
+def test_rules_on_draws():
+    c = conv()
+    offset, ratio = dsmodel.draws(c, 8, 3)
+    for rule in dsmodel.RULES:
+        res = c.simulate(20e-6, offset=offset, ratio=ratio, noise=True, rule=rule)
+        assert res["mean"].shape == (8,) and res["double_pumps"].shape == (8,)
 
 
 def test_worst_offset_in_either_order():
@@ -114,3 +186,17 @@ def test_mismatch_header_needs_statistical_sections(monkeypatch):
     with pytest.raises(spice.RunError, match="_mismatch"):
         spice.header_text(seed=3)
     assert "seed=1" in spice.header_text()
+
+
+def test_sweep_table(tmp_path, monkeypatch):
+    import bench
+    monkeypatch.setattr(bench, "SWEEP_LOADS", np.array([1e-6, 20e-6, 40e-6]))
+    c = conv()
+    figures = bench.sweep(c, str(tmp_path / "sweep.txt"), "test table")
+    rows = np.loadtxt(tmp_path / "sweep.txt")
+    assert rows.shape == (3, 6)
+    assert figures["worst_ripple_mv"] == pytest.approx(rows[:, 2].max(), abs=1e-3)
+    assert figures["worst_ripple_ua"] == rows[rows[:, 2].argmax(), 0]
+    assert figures["double_pumps"] == rows[:, 5].sum()
+    err = np.abs(rows[:, 1] - 450.0).max()
+    assert abs(figures["worst_mean_err_mv"]) == pytest.approx(err, abs=1e-3)

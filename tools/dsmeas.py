@@ -20,12 +20,18 @@ Definitions:
   settle      the time from which VOUT stays inside vset +/- band to the end of the run
   decisions   falling edges of the comparator's clock (CMPCLK) in the window, per microsecond:
               10 when every cycle is sampled, fewer when the controller skips cycles
+  double pumps  pumps (phi1 rising edges) in the window that start less than 1.5 clock periods
+              after the previous one in the window, i.e. in the cycle right after a pump
+  pumps in a row  the longest run of pumps in consecutive cycles in the window; 1 when every
+              pump stands alone. Neither is given for a window without a pump.
 """
 import math
 import os
 import sys
 
 import numpy as np
+
+TCLK = 100e-9      # the controller's clock period
 
 
 class MeasureError(Exception):
@@ -145,6 +151,18 @@ def efficiency(t, ein, eout, phi1, threshold, t0, t1, vout=None, span=0.7):
     return 100.0 * e_out / e_in, a, b, j - i
 
 
+def pump_runs(edges):
+    """(double pumps, longest run of pumps in consecutive cycles) from phi1 rising edges."""
+    if len(edges) == 0:
+        raise MeasureError("no phi1 rising edge in the window: no pump to count")
+    next_cycle = np.diff(edges) < 1.5 * TCLK
+    longest = run = 1
+    for joined in next_cycle:
+        run = run + 1 if joined else 1
+        longest = max(longest, run)
+    return int(np.count_nonzero(next_cycle)), longest
+
+
 def step_metrics(t, v, tstep, vset, band, span):
     """(undershoot in V, recovery in s) for a load step at tstep."""
     if not (t[0] < tstep and tstep + span <= t[-1]):
@@ -224,6 +242,12 @@ def bench_reg(d, vset, t0, t1):
     except MeasureError as e:
         # light loads may hold fewer than two pumps in the window; efficiency is only a row at 20 uA
         out["eff_note"] = str(e)
+    edges = rising_edges(t, phi1, thr)
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    try:
+        out["double_pumps"], out["max_pumps_in_row"] = pump_runs(edges)
+    except MeasureError as e:
+        out["pumps_note"] = str(e)
     bmin = min(vmin(t, _col(d, "b1"), t0, t1), vmin(t, _col(d, "b2"), t0, t1))
     out["vb_min_mv"] = bmin * 1e3
     falls = falling_edges(t, _col(d, "cmpclk"), thr)

@@ -116,6 +116,24 @@ def pump_uneven():
                               "b1": np.zeros_like(t), "b2": np.zeros_like(t)})
 
 
+def pump_cycles(name, cycles):
+    # pumps in the listed 100 ns cycles of the 0.3-10.3 us window: phi1 high for 40 ns from 55 ns
+    # into the cycle (1 ps ramps on a 50 ns grid), 10 pJ in each, a steady 5 uW out
+    starts = 0.3e-6 + 100e-9 * np.asarray(cycles, dtype=float) + 55e-9
+    edges = np.concatenate([starts, starts + 1e-12, starts + 40e-9, starts + 40e-9 + 1e-12])
+    t = np.unique(np.concatenate((np.linspace(0, 11e-6, 221), edges)))
+    high = np.zeros_like(t, dtype=bool)
+    for s in starts:
+        high |= (t > s + 0.5e-12) & (t < s + 40e-9 + 0.5e-12)
+    phi1 = np.where(high, 1.2, 0.0)
+    pin = np.where(high, 250e-6, 0.0)
+    pout = np.full_like(t, 5e-6)
+    zero = np.zeros_like(t)
+    write(name, {"time": t, "vo": np.full_like(t, 0.45), "phi1": phi1,
+                 "vi": np.full_like(t, 1.2), "b1": zero, "b2": zero, "ein": meter(t, pin),
+                 "eout": meter(t, pout), "cmpclk": np.full_like(t, 1.2), "gb": zero, "t2": zero})
+
+
 def startup():
     # VOUT rises linearly 0 -> 0.46 V over 5 us, overshoots to 0.48 V at 6 us (outside the
     # band above 0.475 V from 5.75 us to 6.125 us) and stays at 0.46 V: settles at 6.125 us.
@@ -137,5 +155,11 @@ if __name__ == "__main__":
     step_top()
     pump_train()
     pump_uneven()
+    # single pumps, two and three cycles apart and more: no double pump
+    pump_cycles("pump_single.dat", [3, 5, 8, 10, 13, 40, 60, 62, 90])
+    # a back-to-back pair in cycles 6 and 7: one double pump, two in a row
+    pump_cycles("pump_pair.dat", [3, 6, 7, 20, 50, 80])
+    # no pump at all: the pump counts are not measured, never zero
+    pump_cycles("pump_none.dat", [])
     startup()
     garbled()

@@ -197,6 +197,11 @@ OpenROAD run sets its own terminal settings and does not depend on the caller's 
   fast, on transistors: `make eff-curve`; the model's efficiency beside the transistors':
   `make model-eff` (all outside CI, `benches/corners.toml`)
 - The controller's power cell by cell at typical: `make ctrl-cells`
+- Load sweeps at slow and fast, both ranges, outside CI: the reg deck at ten loads from 1 to
+  40 uA with the RTL controller, `make load-sweep` (40 runs of about 4 minutes; mean, ripple,
+  double pumps and pumps in a row); the model at 1-40 uA in 0.5 uA steps under the post-pump
+  rule, `make model-sweep` (a `sweep.txt` a run). The model alone on a saved parameter table
+  under a rule (postpump, longrun, none): `.venv/bin/python model/bench.py table FILE LOAD_UA RULE`
 - The time of each run of a signoff run folder, summed by bench (the CPU table below):
   `.venv/bin/python tools/cpu_table.py build/signoff/dasher_step`
 - The datasheet's curves from the last `signoff run`, `make eff-curve` and `make model-eff`:
