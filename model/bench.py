@@ -113,10 +113,12 @@ def block_runs(vset, vin, power=True, mismatch=True):
 
     if power:
         ctrl = spice.run("ctrl", os.path.join(DECKS, "ctrl.sp"), {},
-                         ["pidle_uw", "pcount_uw", "pbelow_uw", "pgood_high"])
+                         ["pidle_uw", "ppump_uw", "pbelow_uw", "pgood_high", "grants_pump"])
         if ctrl["pgood_high"] != 1.0:
             raise spice.RunError("ctrl: PGOOD fell during the power run")
-        t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "pcount_uw", "pbelow_uw")})
+        if round(ctrl["grants_pump"]) != 2:
+            raise spice.RunError(f"ctrl: {ctrl['grants_pump']:.3g} grants in the pump window, not 2")
+        t.update({f"ctrl.{k}": ctrl[k] for k in ("pidle_uw", "ppump_uw", "pbelow_uw")})
 
     load = spice.run("load", os.path.join(DECKS, "load.sp"), {"vset": vset},
                      ["isink_20", "ichain_ua"])
@@ -181,7 +183,7 @@ def block_figures(conv, t):
     if conv.power:
         f.update({
             "ctrl_idle_uw": t["ctrl.pidle_uw"],
-            "ctrl_count_uw": t["ctrl.pcount_uw"],
+            "ctrl_pump_uw": t["ctrl.ppump_uw"],
             "ctrl_pump_pj": conv.e_grant * 1e12,
         })
     return f

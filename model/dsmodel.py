@@ -32,10 +32,10 @@ stage parked (COUT, the flying capacitors' parked share, the switches). Between 
 falls at (I_load + I_leak + I_div) / C.
 
 The input energy of a cycle is the comparator's energy a decision when the cycle is sampled,
-the controller's power while it samples every cycle or while it skips (postpump: a sampled
-cycle or a skipped one; longrun: before or after the run of ABOVE_RUN), the static power at VIN,
-and for a pump the controller's grant, the stage's input charge times VIN and the drivers'
-energy. The load is what the bench's sink draws at its reference (a copy gain near 1) plus its
+the controller's idle power, the static power at VIN, and for a pump the controller's energy a
+pump (its grant, the skip after it and the first sample's event), the stage's input charge
+times VIN and the drivers' energy. The controller's two figures are those of the RTL's rule;
+the other rules are modelled with the same controller, so they compare the decisions. The load is what the bench's sink draws at its reference (a copy gain near 1) plus its
 inverter chain; the output energy is that current times VOUT integrated over time. The
 packet's output impedance at 10 MHz is R_out = -1 / (f * b).
 """
@@ -61,7 +61,8 @@ REQUIRED = [
     "load.sink_gain", "load.ichain_ua",
 ]
 # the controller's power: efficiency only
-REQUIRED_POWER = ["ctrl.pidle_uw", "ctrl.pcount_uw", "ctrl.pbelow_uw"]
+REQUIRED_POWER = ["ctrl.pidle_uw", "ctrl.ppump_uw"]
+PUMP_PERIOD = 9   # model/decks/ctrl.sp: cycles a pump in its pump window
 # the mismatch sigmas: the yield's draws only
 REQUIRED_MISMATCH = ["divider.ratio_sigma", "comp.offset_sigma_mv"]
 
@@ -164,13 +165,13 @@ class Converter:
         self.e_cmp = g("comp.energy_pj") * 1e-12
         # comparator noise, referred to FB from its figure at VOUT
         self.noise = g("comp.noise_uv") * 1e-6 * self.ratio
-        # controller: power while it samples every cycle and while it skips; a grant's extra
-        # energy from the run of `below`
-        p_idle, p_count, p_below = ((g(k) * 1e-6 if power else math.nan)
-                                    for k in REQUIRED_POWER)
+        # controller: its idle power in every cycle, and a pump's extra energy (the grant, the
+        # skip after it and the first sample's event) from its window of a pump every nine
+        # cycles; the other rules are given the same controller
+        p_idle, p_pump = ((g(k) * 1e-6 if power else math.nan) for k in REQUIRED_POWER)
         self.p_skip = p_idle
-        self.p_sample = p_count
-        self.e_grant = max(0.0, (p_below - p_count) * T) if power else math.nan
+        self.p_sample = p_idle
+        self.e_grant = max(0.0, (p_pump - p_idle) * PUMP_PERIOD * T) if power else math.nan
         self.sink_gain = g("load.sink_gain")
         self.i_chain = g("load.ichain_ua") * 1e-6
         self._check()
