@@ -9,23 +9,16 @@ module ds_ctrl (
     output logic cmpclk
 );
 
-  // After each pump the next k cycles are skipped: the comparator is held in reset and the
-  // grant is masked, since its latch still holds the `below` that granted the pump. k (0 to 3)
-  // rises when the first sample after the skip reads `above` and falls when it reads `below`,
-  // so the skip follows the load: about three cycles at light load, none near full load.
+  // Every cycle is sampled. A skipped decision saves the comparator's 0.08-0.38 pJ, but the
+  // cells that count the skips cost about as much in every cycle they run, and a skip lets
+  // VOUT fall further below the trip before the next sample, so that two pumps can follow
+  // each other. Sampled every cycle, VOUT is at most one cycle's droop below the trip when a
+  // pump is granted, and the pump's phase-1 half-step, which the next sample sees, is larger
+  // than that droop up to about 60 uA: one pump per crossing until the stage is near full load.
   //
-  // One pump per crossing: the sample right after a pump sees only the pump's phase-1
-  // half-step. A pump granted by the first sample after a skip loads the skip with k as it
-  // stood before that sample lowered it, so the cycle after it is skipped too, unless k was
-  // already zero: only a `below` at the first sample after each of the last skips brings it
-  // there, when one pump every two cycles or fewer is too little for the load, and k = 0
-  // lets the stage pump every cycle.
-  //
-  // A reset ends the skip at the next rising edge, not at once, so that a skipped low phase is
-  // never cut short.
-  //
-  // PGOOD falls at the eighth `below` decision in a row and rises at the next `above`. Skipped
-  // cycles take no decision, so they neither count nor break a run.
+  // Only the grant's clock gate and the comparator clock's buffer are clocked in every cycle;
+  // PGOOD's count is clocked by the grant. Two OR gates whose outputs stay high once the
+  // controller runs see clk at an input.
 
   // Reset synchroniser: both flops clear at once when rst_n falls, and `run` rises on the
   // second rising edge of clk after rst_n rises. The first flop takes rst_n, which is high
@@ -45,95 +38,85 @@ module ds_ctrl (
   end
   assign run = rst_sync[1];
 
-  // clocks
-  // Only the step clock's gate sees every clk edge. step pulses in a cycle that grants, in a
-  // skipped cycle and in the first sample after a skip, and on every edge in reset, where it
-  // clears the skip count. event pulses in a cycle that grants or in a first sample that reads
-  // `above`: at most twice a pump. gclk pulses in a cycle that grants.
-  logic [1:0] skip_left;
-  logic       skip, seen, first;
-  logic       step_clk, event_clk;
-  assign skip  = |skip_left;
-  assign first = !seen;
-
-  ds_clkgate u_step (
+  // grant
+  ds_clkgate u_gate (
       .clk (clk),
-      .en  (!run | skip | below | first),
-      .gclk(step_clk)
-  );
-  ds_clkgate u_event (
-      .clk (step_clk),
-      .en  (run & !skip),
-      .gclk(event_clk)
-  );
-  ds_clkgate u_grant (
-      .clk (step_clk),
-      .en  (run & below & !skip),
+      .en  (below & run),
       .gclk(gclk)
   );
 
-  // skip count
-  // Loaded with k at a grant and counted down on step_clk, which runs on clk while the skip
-  // lasts, never on the grant that the skip masks. It has no asynchronous clear: it changes
-  // only at a rising edge, while clk holds cmpclk high, so a reset that lands in a skipped low
-  // phase leaves that phase whole. In reset step_clk is clk and the count clears at the next
-  // edge. It is read at the edge before event_clk's, so it loads the k of before the update.
-  // run clears the count here at a clock edge and the other registers at once, so the lint's
-  // rule against a net used both ways is off for it.
-  /* verilator lint_off SYNCASYNCNET */
-  logic [1:0] k;
-  always_ff @(posedge step_clk) begin
-    if (!run)      skip_left <= 2'd0;
-    else if (skip) skip_left <= skip_left - 2'd1;
-    else if (below) skip_left <= k;
-    else           skip_left <= 2'd0;
-  end
+  // below run
+  // The gclk pulses (one a grant), held clear while `below` is low, so it counts the `below`
+  // decisions in a row; an `above` clears it within the low phase, and the next `below` lets
+  // it go about 45 ns before the edge that it counts.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [3:0] below_run;  // only the last stage is read; the others count
+  /* verilator lint_on UNUSEDSIGNAL */
+  ds_run_counter u_below (
+      .clk  (gclk),
+      .clr_n(run & below),
+      .q    (below_run)
+  );
 
-  // skip length, first-sample flag, below run and flag
-  // Clocked only on event_clk: a grant (below) or the first sample's `above`.
-  logic [2:0] below_run;
-  always_ff @(posedge event_clk or negedge run) begin
-    if (!run) begin
-      k         <= 2'd0;
-      seen      <= 1'b0;
-      below_run <= 3'd0;
-      pgood     <= 1'b0;
-    end else if (below) begin
-      if (first && k != 2'd0) k <= k - 2'd1;
-      seen      <= 1'b0;
-      below_run <= below_run + 3'd1;
-      if (below_run == 3'd7) pgood <= 1'b0;
-    end else begin
-      if (k != 2'd3) k <= k + 2'd1;
-      seen      <= 1'b1;
-      below_run <= 3'd0;
-      pgood     <= 1'b1;
-    end
+  // power good
+  // started sets at the first rising edge after reset that sees `above`. Its clock, clk OR
+  // started, stays high from then on, so the flop is clocked no more; started rises just after
+  // the edge, while clk is high, so the OR makes no short pulse.
+  logic started, started_clk;
+  ds_clkor u_started_clk (
+      .clk (clk),
+      .hold(started),
+      .oclk(started_clk)
+  );
+  always_ff @(posedge started_clk or negedge run) begin
+    if (!run) started <= 1'b0;
+    else      started <= started | !below;
   end
-  /* verilator lint_on SYNCASYNCNET */
+  assign pgood = started & !below_run[3];
 
   // comparator clock
-  // cmpclk = clk OR skip. skip moves only just after a rising edge, while clk is high, so
-  // cmpclk falls with clk or stays high through the whole low phase. A buffer drives the pin
-  // and the comparator's clock input.
-  logic held;
-  ds_clkor u_cmp (
-      .clk (clk),
-      .hold(skip),
-      .oclk(held)
-  );
+  // The buffer drives the pin and the comparator's clock input, about 35 fF, so that the
+  // comparator's edges do not depend on the wire that brings clk.
 `ifdef SYNTHESIS
-  sg13g2_buf_1 u_pin (
+  sg13g2_buf_1 u_cmp (
       .X(cmpclk),
-      .A(held)
+      .A(clk)
   );
 `else
-  assign cmpclk = held;
+  assign cmpclk = clk;
 `endif
 
 endmodule
 
 /* verilator lint_off DECLFILENAME */
+// ds_run_counter: a ripple counter of clk's rising edges, held clear while clr_n is low. Each
+// stage's output clocks the next, so q[0] is clocked every edge, q[1] every second, q[2] every
+// fourth; q[3] sets at the eighth edge and stays while q[2:0] go on counting.
+module ds_run_counter (
+    input  logic       clk,
+    input  logic       clr_n,
+    output logic [3:0] q
+);
+  logic q0, q1, q2, q3;
+  always_ff @(posedge clk or negedge clr_n) begin
+    if (!clr_n) q0 <= 1'b0;
+    else        q0 <= !q0;
+  end
+  always_ff @(negedge q0 or negedge clr_n) begin
+    if (!clr_n) q1 <= 1'b0;
+    else        q1 <= !q1;
+  end
+  always_ff @(negedge q1 or negedge clr_n) begin
+    if (!clr_n) q2 <= 1'b0;
+    else        q2 <= !q2;
+  end
+  always_ff @(negedge q2 or negedge clr_n) begin
+    if (!clr_n) q3 <= 1'b0;
+    else        q3 <= 1'b1;
+  end
+  assign q = {q3, q2, q1, q0};
+endmodule
+
 // ds_clkgate: latch-based clock gate, gclk = clk AND (en latched while clk is low).
 module ds_clkgate (
     input  logic clk,
