@@ -16,7 +16,7 @@ table they give, and the model's figures.
                                     the sweep, the worst mean error; the table load by load in
                                     $SIGNOFF_DIR/sweep.txt
     .venv/bin/python model/bench.py table FILE [LOAD_UA [RULE]]   the model alone on a parameter
-                                    table, under a controller rule (postpump, longrun, none)
+                                    table, under a controller rule (none, the RTL's; postpump; longrun)
 
 Every run that a figure uses is made here, in $SIGNOFF_DIR/runs. Mismatch samples load the
 header's _mismatch sections with seeds of their own, since a command bench's header holds the

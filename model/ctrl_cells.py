@@ -23,7 +23,7 @@ import spice  # noqa: E402
 NETLIST = os.path.join(spice.ROOT, "build", "ctrl", "ds_ctrl.spice")
 DECK = os.path.join(HERE, "decks", "ctrl.sp")
 # the deck's windows (model/decks/ctrl.sp)
-WINDOWS = {"idle": ("650n", "1250n"), "pump": ("3950n", "5750n"), "below": ("7350n", "8350n")}
+WINDOWS = {"idle": ("650n", "1250n"), "pump": ("1250n", "3050n"), "below": ("4050n", "5050n")}
 
 
 def split_netlist(text):

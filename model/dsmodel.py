@@ -6,19 +6,20 @@ It decides `below` when
     r * v + n < VREF + Vos                                  (r tap ratio, Vos offset, n noise)
 
 and a decision of `below` grants one pump in the CLK-high phase that follows. The controller
-(rule "postpump", the RTL's) keeps k in 0..3, the cycles s still to skip and a flag f, "the
-next sample is the first after a pump's skip" (reset: k = s = 0, f = 1). A cycle is sampled
-when s = 0, and
+(rule "none", the RTL's) samples every cycle. Two rules that skip decisions are kept for
+comparison: "postpump" keeps k in 0..3, the cycles s still to skip and a flag f, "the next
+sample is the first after a pump's skip" (reset: k = s = 0, f = 1); a cycle is sampled when
+s = 0, and
 
     skipped:         s' = s - 1    k' = k                          f' = (s' = 0)
     sampled, below:  s' = k        k' = max(k - 1, 0) if f else k   f' = (s' = 0)
     sampled, above:  s' = 0        k' = min(k + 1, 3) if f else k   f' = 0
 
 so each pump is followed by k skipped cycles (three at most), and the first sample after them
-moves k down when it pumps and up when it does not. Rule "longrun": every cycle is sampled until
-ABOVE_RUN decisions of `above` in a row; from then on SKIPS cycles are skipped before each
-sample until a sample decides `below`. Rule "none": every cycle is sampled. A skipped cycle
-holds the comparator in reset and masks the grant.
+moves k down when it pumps and up when it does not. "longrun" (the controller before) samples
+every cycle until ABOVE_RUN decisions of `above` in a row; from then on SKIPS cycles are
+skipped before each sample until a sample decides `below`. A skipped cycle holds the
+comparator in reset and masks the grant.
 
 A pump starts from the parked state and delivers the charge packet
 
@@ -46,7 +47,7 @@ import numpy as np
 FCLK = 10e6
 T = 1.0 / FCLK
 VREF = 0.30
-RULE = "postpump"
+RULE = "none"
 KMAX = 3          # postpump: most cycles skipped after a pump
 ABOVE_RUN = 8     # longrun: decisions of `above` in a row before the first skip
 SKIPS = 3         # longrun: cycles skipped before each sample

@@ -1,14 +1,10 @@
 * ctrl: ds_ctrl's power with the flag high: idle, a pump every nine cycles, always below
 * BELOW changes 3 ns after each CLK fall and is decided at the next CLK rise. Reset ends at
-* 320 ns and the decision at 500 ns, above, raises PGOOD. Above from there: every cycle is
-* sampled and nothing is clocked but the step clock's gate and CMPCLK (pidle_uw over
-* 650-1250 ns). From 1300 ns a decision of below every nine cycles grants a pump; each first
-* sample after the skip reads above, so k climbs to three by the third pump. From 4000 ns
-* BELOW stays high through the three skipped cycles after each grant, as the comparator's
-* latch holds it: a pump every nine cycles with k = 3, as at 20 uA, typical, 0.45 V
-* (ppump_uw over 3950-5750 ns, two periods). From 5800 ns every decision is below: k falls to
-* zero and the stage is granted every cycle (pbelow_uw over 7350-8350 ns). The run ends at
-* 8400 ns.
+* 320 ns and the decision at 500 ns, above, raises PGOOD. Above from there: no grant
+* (pidle_uw over 650-1250 ns). From 1300 ns one decision of below every nine cycles, as at
+* 20 uA, typical, 0.45 V (ppump_uw over 1250-3050 ns, two periods). From 3500 ns every
+* decision is below and the stage is granted every cycle (pbelow_uw over 4050-5050 ns, where
+* PGOOD has fallen). The run ends at 5100 ns.
 .csparam vdd={vdd}
 VSUP vin 0 {vdd}
 VCLK clks 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
@@ -19,9 +15,7 @@ VBEL bels 0 pwl(0 0
 + 1303n 0 1304n {vdd} 1396n {vdd} 1397n 0
 + 2203n 0 2204n {vdd} 2296n {vdd} 2297n 0
 + 3103n 0 3104n {vdd} 3196n {vdd} 3197n 0
-+ 4003n 0 4004n {vdd} 4396n {vdd} 4397n 0
-+ 4903n 0 4904n {vdd} 5296n {vdd} 5297n 0
-+ 5803n 0 5804n {vdd})
++ 3503n 0 3504n {vdd})
 RBEL bels below 100
 XDUT vin 0 clk rst_n below gclk pgood cmpclk ds_ctrl
 * the non-overlap generator's input and the pin, as estimated wire
@@ -33,15 +27,15 @@ CCMP cmpclk 0 35f
 .control
 save i(vsup) v(pgood) v(gclk)
 * steps of 0.5 ns at most: with 2 ns the run at slow stopped at a clock edge (docs/failures.md)
-tran 0.5n 8400n
+tran 0.5n 5100n
 let p = -i(vsup)*vdd
 meas tran p_idle avg p from=650n to=1250n
-meas tran p_pump avg p from=3950n to=5750n
-meas tran p_below avg p from=7350n to=8350n
-meas tran pg_min min v(pgood) from=800n to=5750n
+meas tran p_pump avg p from=1250n to=3050n
+meas tran p_below avg p from=4050n to=5050n
+meas tran pg_min min v(pgood) from=800n to=3450n
 * grants in the pump window (two expected) and in the always-below window (ten expected)
-meas tran g_pump integ v(gclk) from=3950n to=5750n
-meas tran g_below integ v(gclk) from=7350n to=8350n
+meas tran g_pump integ v(gclk) from=1250n to=3050n
+meas tran g_below integ v(gclk) from=4050n to=5050n
 let pidle_uw = p_idle*1e6
 let ppump_uw = p_pump*1e6
 let pbelow_uw = p_below*1e6
