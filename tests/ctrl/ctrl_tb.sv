@@ -4,9 +4,9 @@ module ctrl_tb;
 
   `include "ctrl_timing.svh"
 
-  localparam int RANDOM_CYCLES = 10000;
+  localparam int RANDOM_CYCLES = 6000;
   localparam int MAX_REPORTS = 20;   // failures printed in full; the rest are only counted
-  localparam int MAX_SKIPPED = 3;    // clk-low phases skipped in a row at most
+  localparam time T_BEFORE = T_HIGH + T_DECIDE / 2;  // in the low phase, before the decision
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -44,9 +44,9 @@ module ctrl_tb;
   always @(posedge gclk) gclk_pulses++;
   always @(negedge cmpclk) evaluations++;
 
-  // cmpclk's high and low times: a low time is exactly half a clk period and a high time at
-  // least that, so a short pulse or glitch of either sense fails. A gclk pulse lasts the whole
-  // clk-high phase, also when reset lands in it.
+  // cmpclk's high and low times are each exactly half a clk period, so a short pulse or glitch
+  // of either sense fails. A gclk pulse lasts the whole clk-high phase, also when reset lands
+  // in it.
   bit  outputs_timed = 1'b0;
   time cmpclk_rose = 0;
   time cmpclk_fell = 0;
@@ -60,8 +60,7 @@ module ctrl_tb;
   end
   always @(negedge cmpclk) begin
     if (outputs_timed) begin
-      check("cmpclk high time is at least half a clk period", $time - cmpclk_rose >= T_HIGH,
-            1'b1);
+      check("cmpclk high time is half a clk period", $time - cmpclk_rose == T_HIGH, 1'b1);
       cmpclk_pulses_timed++;
     end
     cmpclk_fell = $time;
@@ -77,41 +76,54 @@ module ctrl_tb;
   end
 
   // The comparator: it evaluates while cmpclk is low and its latch sets `below` T_DECIDE after
-  // cmpclk falls; in a cycle where cmpclk stays high it holds the last decision, so through
-  // the skip after a pump it holds the `below` that granted it.
+  // cmpclk falls, holding it until the next evaluation.
   logic decision = 1'b0;
+  time  decided_at = 0;
   always @(negedge cmpclk) begin
     #(T_DECIDE);
+    decided_at = $time;
     below = decision;
   end
 
-  // skip bookkeeping, from the outputs alone
+  // pgood moves only at a rising edge (the count's eighth pulse, or started), at a decision (an
+  // `above` clears the count) or when rst_n falls
+  time rose_at = 0;
+  time reset_fell_at = 0;
+  always @(pgood) begin
+    if (outputs_timed)
+      check("pgood moves only at a rising edge, a decision or a reset",
+            $time == rose_at || $time == decided_at || $time == reset_fell_at, 1'b1);
+  end
+
+  // bookkeeping from the outputs and the bench's own inputs
   bit granted = 1'b0;                // the last rising edge gave a gclk pulse
-  bit low_skipped = 1'b0;            // the last clk-low phase had no evaluation
-  bit [4:0] grant_history = '0;      // bit 0 the last cycle
-  bit [4:0] skip_history = '0;
-  int skipped_in_row = 0;
-  int skipped_total = 0;
+  bit pgood_in_high = 1'b0;          // pgood in the last clk-high phase
   int grants = 0;
-  bit reset_in_cycle = 1'b0;         // rst_n fell in the cycle under way
-  bit skip_timed = 1'b0;             // a pump's skip is being timed
-  int skip_due = 0;                  // cycles it must last: the model's s at the pump
-  int skip_run = 0;                  // cycles skipped since the pump
-  int skips_of[MAX_SKIPPED + 1];     // skips timed in full, by length; 0 for a pump with none
+  int grants_in_row = 0;             // grants at rising edges in a row: `below` decisions
+  int longest_grant_run = 0;
   int back_to_back = 0;              // grants at two rising edges in a row
-  int back_to_back_after_one = 0;    // the pair's first pump the first sample after a skip of one
-  int masked_below = 0;              // rising edges after a skipped phase with `below` held
-  int resets_in_skipped_low = 0;
+  int long_runs = 0;                 // runs of grants that reached PG_RUN
+  int runs_short_of_pg = 0;          // runs of PG_RUN - 1 grants ended by an above, pgood high
+  int pgood_drops = 0;               // pgood fell at a rising edge, not in reset
+  int pgood_rises_in_low = 0;        // pgood rose at an `above` decision
+  int released_edges = 0;            // rising edges since rst_n last rose, up to 2
+  bit reset_in_cycle = 1'b0;         // rst_n fell in the cycle under way
+  int resets_in_low = 0;
   int resets_in_high = 0;
   int resets_in_grant = 0;
+  int resets_in_count = 0;           // with `below` decisions counted towards PG_RUN
 
   task automatic set_reset(input logic value);
+    if (!value) begin
+      reset_fell_at = $time;
+      if (rst_n === 1'b1) begin
+        reset_in_cycle = 1'b1;
+        if (model.running && model.below_count > 0) resets_in_count++;
+      end
+    end
+    released_edges = 0;
     rst_n = value;
     model.set_reset(!value);
-    if (!value) begin
-      reset_in_cycle = 1'b1;
-      skip_timed = 1'b0;
-    end
   endtask
 
   // Advance to `offset` after the cycle's rising edge t0, moving rst_n on the way if its change
@@ -126,93 +138,74 @@ module ctrl_tb;
   endtask
 
   // One clk period from a rising edge. The decision taken at this edge is the `below` already
-  // held; `next` is what the comparator decides if it evaluates in this cycle's low phase. A
-  // rst_n change lands reset_at after the rising edge (negative: none).
+  // held; `next` is what the comparator decides in this cycle's low phase. A rst_n change lands
+  // reset_at after the rising edge (negative: none).
   task automatic cycle(input logic next, input longint reset_at = -1,
                        input logic reset_value = 1'b0);
     time  t0;
-    bit   running_at_rise, in_reset_at_rise;
     logic below_at_rise;
-    int   due_at_rise;
+    bit   may_grant, pgood_at_rise;
     t0 = $time;
     reset_in_cycle = 1'b0;
+    pgood_at_rise = pgood === 1'b1;
+    rose_at = $time;
     clk = 1'b1;
     below_at_rise = below;
-    in_reset_at_rise = model.in_reset;
+    may_grant = rst_n === 1'b1 && released_edges >= model.SYNC_EDGES;
+    if (rst_n === 1'b1 && released_edges < model.SYNC_EDGES) released_edges++;
     model.rise(below);
-    running_at_rise = model.running;
-    due_at_rise = model.s;
     decision = next;
 
     advance(t0, T_HIGH / 2, reset_at, reset_value);
-    check("gclk (clk high)", gclk, model.grant);
+    check("gclk (clk high)", gclk, model.gclk());
     check("pgood (clk high)", pgood, model.pgood);
-    check("cmpclk (clk high)", cmpclk, 1'b1);
+    check("cmpclk (clk high)", cmpclk, model.cmpclk());
+    pgood_in_high = pgood === 1'b1;
 
     advance(t0, T_HIGH, reset_at, reset_value);
     clk = 1'b0;
     model.fall();
 
+    advance(t0, T_BEFORE, reset_at, reset_value);
+    check("gclk (clk low, before the decision)", gclk, model.gclk());
+    check("pgood (clk low, before the decision)", pgood, model.pgood);
+    check("cmpclk (clk low, before the decision)", cmpclk, model.cmpclk());
+
     advance(t0, T_HIGH + T_HIGH / 2, reset_at, reset_value);
-    check("gclk (clk low)", gclk, 1'b0);
-    check("pgood (clk low)", pgood, model.pgood);
-    check("cmpclk (clk low) high when skipped", cmpclk, model.skip_low);
+    check("gclk (clk low, decided)", gclk, model.gclk());
+    check("pgood (clk low, decided)", pgood, model.pgood_decided(below));
+    check("cmpclk (clk low, decided)", cmpclk, model.cmpclk());
 
     advance(t0, T_CLK - 1ns, reset_at, reset_value);
     check("one gclk pulse per grant, none without", gclk_pulses == int'(model.grant), 1'b1);
-    check("one evaluation per sampled cycle, none in a skipped one",
-          evaluations == int'(!model.skip_low), 1'b1);
+    check("one evaluation in every cycle", evaluations == 1, 1'b1);
     granted = gclk_pulses > 0;
-    low_skipped = evaluations == 0;
     gclk_pulses = 0;
     evaluations = 0;
-    grant_history = {grant_history[3:0], granted};
-    skip_history = {skip_history[3:0], low_skipped};
 
     // rules checked on the outputs, apart from the model
-    if (granted) grants++;
-    if (skip_history[1]) begin
-      check("no grant after a skipped clk-low phase", granted, 1'b0);
-      if (below_at_rise === 1'b1) masked_below++;
+    if (granted) begin
+      check("a grant only with below held at the edge", below_at_rise, 1'b1);
+      check("no grant in reset or at the synchroniser's edges", may_grant, 1'b1);
     end
-    if (grant_history[1:0] == 2'b11) begin
-      back_to_back++;
-      check("back-to-back pumps only at k = 0", model.k == 0, 1'b1);
-      if (skip_history[4:2] == 3'b010) back_to_back_after_one++;
-    end
-
-    if (low_skipped) begin
-      skipped_in_row++;
-      skipped_total++;
-      check("at most three cycles skipped in a row", skipped_in_row <= MAX_SKIPPED, 1'b1);
-      check("nothing skipped from the first rising edge in reset on", in_reset_at_rise, 1'b0);
-      check("nothing skipped before run", running_at_rise, 1'b1);
-    end else begin
-      skipped_in_row = 0;
-    end
-
-    // every skip follows a pump and lasts exactly the s cycles set at it
     if (granted && !reset_in_cycle) begin
-      skip_timed = 1'b1;
-      skip_due = due_at_rise;
-      skip_run = 0;
+      grants++;
+      if (grants_in_row > 0) back_to_back++;
+      grants_in_row++;
+      if (grants_in_row == model.PG_RUN) long_runs++;
+      if (grants_in_row > longest_grant_run) longest_grant_run = grants_in_row;
+    end else begin
+      if (grants_in_row == model.PG_RUN - 1 && pgood === 1'b1 && !reset_in_cycle)
+        runs_short_of_pg++;
+      grants_in_row = 0;
     end
-    if (skip_timed) begin
-      if (low_skipped) begin
-        skip_run++;
-      end else begin
-        check("a skip ends after the s cycles set at its pump", skip_run == skip_due, 1'b1);
-        if (skip_run <= MAX_SKIPPED) skips_of[skip_run]++;
-        skip_timed = 1'b0;
-      end
-    end else if (low_skipped && !reset_in_cycle) begin
-      check("a skip follows a pump", 1'b0, 1'b1);
-    end
+    if (pgood_at_rise && !pgood_in_high && !reset_in_cycle) pgood_drops++;
+    if (!pgood_in_high && pgood === 1'b1) pgood_rises_in_low++;
 
-    if (reset_in_cycle && !in_reset_at_rise) begin
-      if (reset_at < T_HIGH) resets_in_high++;
-      if (reset_at < T_HIGH && granted) resets_in_grant++;
-      if (reset_at >= T_HIGH && model.skip_low) resets_in_skipped_low++;
+    if (reset_in_cycle) begin
+      if (reset_at >= T_HIGH) resets_in_low++;
+      else if (granted) resets_in_grant++;
+      else resets_in_high++;
     end
 
     advance(t0, T_CLK, reset_at, reset_value);
@@ -222,29 +215,19 @@ module ctrl_tb;
     repeat (count) cycle(value);
   endtask
 
-  // Cycles deciding `value` until a clk-low phase is sampled: the next rising edge sees it.
-  task automatic decide(input logic value);
-    do cycle(value); while (model.skip_low);
-  endtask
-
-  // A pump, then `above` from its first sample on, as at light load; returns once the first
-  // sample after the skip has been seen.
-  task automatic light_pump();
-    decide(1'b1);
-    decide(1'b0);
-    decide(1'b0);
-  endtask
-
-  // Cycles driven from strings, a character a cycle: the comparator's decision if the cycle's
-  // low phase is sampled, and what the outputs must show: a grant at the rising edge, a skipped
-  // low phase, pgood high.
+  // Cycles driven from strings, a character a cycle: the comparator's decision in the cycle's
+  // low phase, and what the outputs must show: a grant at the rising edge, pgood in the
+  // clk-high phase and at the end of the cycle.
   task automatic expect_cycles(input string nexts, input string expected_grants,
-                               input string expected_skips, input string expected_pgoods);
+                               input string expected_pgoods_high,
+                               input string expected_pgoods_end);
     for (int i = 0; i < nexts.len(); i++) begin
       cycle(nexts[i] == "1");
       check($sformatf("grant in cycle %0d", i + 1), granted, expected_grants[i] == "1");
-      check($sformatf("skip in cycle %0d", i + 1), low_skipped, expected_skips[i] == "1");
-      check($sformatf("pgood in cycle %0d", i + 1), pgood, expected_pgoods[i] == "1");
+      check($sformatf("pgood high phase in cycle %0d", i + 1), pgood_in_high,
+            expected_pgoods_high[i] == "1");
+      check($sformatf("pgood at the end of cycle %0d", i + 1), pgood,
+            expected_pgoods_end[i] == "1");
     end
   endtask
 
@@ -252,12 +235,11 @@ module ctrl_tb;
   integer seed = 20251;
   int burst_left = 0;
   logic burst_value = 1'b0;
-  int pgood_drops = 0;
   int random_resets = 0;
 
   // Bursts of equal decisions alternate. An `above` burst lasts 1 to 40 cycles; a `below` burst
-  // mostly one or two (light load: k climbs) and one time in four 1 to 40 (heavy load: k falls
-  // to 0, pumps back to back, pgood drops).
+  // mostly one or two (light load: one pump a crossing) and one time in four 1 to 40 (heavy
+  // load or a step: pumps back to back, pgood drops).
   function automatic logic next_random_decision();
     if (burst_left == 0) begin
       burst_value = !burst_value;
@@ -274,8 +256,9 @@ module ctrl_tb;
     return (1 + $unsigned($random(seed)) % 98) * 1ns;
   endfunction
 
-  int skips_before[MAX_SKIPPED + 1];
-  int back_to_back_before, back_to_back_after_one_before, masked_below_before;
+  int drops_before, long_runs_before, back_to_back_before;
+  int resets_in_low_before, resets_in_high_before, resets_in_grant_before;
+  int resets_in_count_before;
 
   initial begin
     // rst_n falls from unknown, so the reset flops see an edge
@@ -291,142 +274,98 @@ module ctrl_tb;
       cycle(1'b0);
       cycle(1'b1);
     end
-    // from here every cmpclk and gclk level is timed
+    // from here every cmpclk, gclk and pgood edge is timed
     outputs_timed = 1'b1;
     repeat_decision(12, 1'b1);
     check("no grant in reset after a run of below", grants == 0, 1'b1);
-    check("nothing skipped in reset after a run of below", skipped_total == 0, 1'b1);
     check("pgood low in reset", pgood, 1'b0);
 
     // Release in the clk-low phase with `below` decided every cycle: the synchroniser's two
-    // edges neither grant nor skip, then k = 0 pumps every cycle. The first `above` raises pgood
-    // and k.
+    // edges grant nothing, then a pump every cycle; the first `above` raises pgood at the edge
+    // that takes it.
     sequence_name = "release, below, first above";
     cycle(1'b1, T_HIGH + 20ns, 1'b1);
-    expect_cycles("11111000", "00111100", "00000000", "00000011");
-    check("k = 1 after the first above", model.k == 1, 1'b1);
+    expect_cycles("11111000", "00111100", "00000011", "00000011");
 
-    // One pump each time the output falls to the trip: the first sample after each skip reads
-    // `above`, so each pump skips one cycle more, up to three.
-    sequence_name = "light load: k climbs to 3";
-    decide(1'b1);
-    expect_cycles("10011100111100", "10001000010000", "10001100011100", "11111111111111");
-    check("k = 3 under light load", model.k == 3, 1'b1);
-    light_pump();
-    check("k stays 3", model.k == 3, 1'b1);
-
-    // A long run of `below` from k = 3, as a step from 1 to 40 uA: the skips end on time
-    // (3, 3, 2, 1, then none) with the latch holding `below` through each, and pgood falls at
-    // the 8th `below` decision in a row, not at the 8th cycle.
-    sequence_name = "heavy load from k = 3";
-    decide(1'b1);
-    expect_cycles("11111111111111111", "10001000100101111", "11101110110100000",
-                  "11111111111111110");
-    check("k = 0 under heavy load", model.k == 0, 1'b1);
-    expect_cycles("00", "10", "00", "01");
-    check("an above clears the count and raises k", model.k == 1, 1'b1);
-
-    // k = 1: a pump skips one cycle; the first sample after it reads `below` and lowers k to
-    // 0, but its pump still skips one (the k before); the first sample after that pumps with
-    // no skip, so the next cycle may pump again.
-    sequence_name = "back-to-back pumps after a skip of one";
-    decide(1'b1);
-    expect_cycles("11111000", "10101100", "10100000", "11111111");
-    check("k = 1 after the back-to-back pumps and an above", model.k == 1, 1'b1);
-
+    // pgood falls at the eighth `below` decision in a row, at the edge that takes it, and rises
+    // at the next `above` decision, in the low phase that makes it
     sequence_name = "PG_RUN - 1 below";
-    repeat (model.PG_RUN - 1) decide(1'b1);
-    decide(1'b0);
-    check("pgood high after PG_RUN - 1 below", pgood, 1'b1);
-    cycle(1'b0);
-    check("pgood high after above", pgood, 1'b1);
-
+    expect_cycles("111111100", "011111110", "111111111", "111111111");
+    check("run of PG_RUN - 1 below seen", runs_short_of_pg > 0, 1'b1);
     sequence_name = "PG_RUN below";
-    repeat (model.PG_RUN) decide(1'b1);
-    check("pgood high before the PG_RUN-th below is seen", pgood, 1'b1);
-    cycle(1'b1);
-    check("pgood low at the PG_RUN-th below", pgood, 1'b0);
-    decide(1'b1);
-    decide(1'b0);
-    cycle(1'b0);
-    check("pgood high after above", pgood, 1'b1);
+    expect_cycles("1111111100", "0111111110", "1111111101", "1111111111");
 
-    // A skip planned at a rising edge keeps cmpclk high through the whole low phase after it,
-    // also when reset lands in that phase or in the high phase before; the first rising edge in
-    // reset ends it.
-    sequence_name = "reset in a skipped low phase";
-    while (model.k < 3) light_pump();
-    decide(1'b1);
-    cycle(1'b1);
-    check("pump with a skip of three", model.grant && model.s == 3, 1'b1);
-    cycle(1'b1, T_HIGH + 10ns, 1'b0);
-    check("reset landed in a skipped low phase", low_skipped, 1'b1);
+    // an `above` in the middle of a run clears the count: 5 below, above, 7 below
+    sequence_name = "above in a run";
+    expect_cycles("1111101111111000", "0111110111111100", "1111111111111111",
+                  "1111111111111111");
+
+    // a long run of below, as a load step: a pump every cycle, pgood low from the eighth on,
+    // also past the sixteenth
+    sequence_name = "long run of below";
+    expect_cycles("1111111111111111100", "0111111111111111110", "1111111100000000001",
+                  "1111111100000000011");
+    check("back-to-back grants in the long run", longest_grant_run >= 17, 1'b1);
+
+    // reset in a low phase, after the decision of below: no grant at the next edge although
+    // `below` is held, pgood low at once and the count cleared
+    sequence_name = "reset in a low phase";
+    repeat_decision(3, 1'b1);
+    cycle(1'b1, T_HIGH + 20ns, 1'b0);
     check("pgood low in reset", pgood, 1'b0);
     cycle(1'b1);
-    check("sampled from the first edge in reset", low_skipped, 1'b0);
-    repeat_decision(2, 1'b1);
+    check("no grant at the edge after a reset in a low phase", granted, 1'b0);
     cycle(1'b1, T_HIGH + 30ns, 1'b1);
-    expect_cycles("1110", "0011", "0000", "0000");
-    check("k = 0 after reset", model.k == 0, 1'b1);
+    expect_cycles("11101", "00110", "00001", "00001");
 
-    sequence_name = "reset in a clk-high phase of a skip";
-    cycle(1'b0);
-    while (model.k < 3) light_pump();
-    decide(1'b1);
-    cycle(1'b1);
+    // reset in a clk-high phase with `above` held: nothing pulses, pgood low at once
+    sequence_name = "reset in a high phase";
+    repeat_decision(3, 1'b0);
     cycle(1'b1, 20ns, 1'b0);
-    check("no grant in a skipped cycle that reset lands in", granted, 1'b0);
-    check("the planned skip holds the low phase after the reset", low_skipped, 1'b1);
-    cycle(1'b1);
-    check("sampled from the first edge in reset", low_skipped, 1'b0);
-    cycle(1'b1);
+    check("no grant in a high phase that reset lands in", granted, 1'b0);
+    check("pgood low in reset", pgood, 1'b0);
+    repeat_decision(2, 1'b1);
     cycle(1'b1, T_HIGH / 2 + 5ns, 1'b1);
-    repeat_decision(4, 1'b0);
+    expect_cycles("1110", "0011", "0000", "0000");
 
-    // the gclk pulse completes; pgood clears at once
+    // reset in a grant pulse: the pulse completes, pgood clears at once; after release, with
+    // only `below`, pgood stays low however long the run
     sequence_name = "reset in a grant pulse";
-    while (model.k < 3) light_pump();
-    decide(1'b1);
+    repeat_decision(3, 1'b0);
+    cycle(1'b1);
     cycle(1'b1, 10ns, 1'b0);
     check("the grant's pulse completes", granted, 1'b1);
     check("pgood low in reset", pgood, 1'b0);
-    check("the grant's skip holds the low phase after the reset", low_skipped, 1'b1);
-    cycle(1'b1);
-    check("sampled from the first edge in reset", low_skipped, 1'b0);
     repeat_decision(2, 1'b1);
     cycle(1'b1, T_HIGH / 2 + 5ns, 1'b1);
-    repeat_decision(6, 1'b1);
+    repeat_decision(12, 1'b1);
     check("pgood low after reset and only below", pgood, 1'b0);
     repeat_decision(3, 1'b0);
+    check("pgood high after the first above", pgood, 1'b1);
 
+    // reset in a count: the count starts again from nothing after release
     sequence_name = "reset in a count";
-    repeat (5) decide(1'b1);
-    cycle(1'b1, T_HIGH + 20ns, 1'b0);
+    repeat_decision(5, 1'b1);
+    cycle(1'b1, T_HIGH + 2ns, 1'b0);
     repeat_decision(2, 1'b1);
     cycle(1'b1, T_HIGH + 30ns, 1'b1);
-    repeat_decision(12, 1'b1);
-    decide(1'b0);
-    cycle(1'b0);
-    repeat (model.PG_RUN - 1) decide(1'b1);
-    decide(1'b0);
-    check("pgood high after reset, above and PG_RUN - 1 below", pgood, 1'b1);
-    cycle(1'b0);
+    expect_cycles("1101111111100", "0010111111110", "0001111111101", "0001111111111");
 
-    check("directed: skips of 1, 2 and 3", skips_of[1] > 0 && skips_of[2] > 0 && skips_of[3] > 0,
-          1'b1);
-    check("directed: back-to-back pumps after a skip of one", back_to_back_after_one > 0, 1'b1);
-    check("directed: grants masked with below held", masked_below > 0, 1'b1);
-    check("directed: resets in a skipped low phase, a high phase and a grant pulse",
-          resets_in_skipped_low > 0 && resets_in_high > 0 && resets_in_grant > 0, 1'b1);
+    check("directed: resets in a low phase, a high phase, a grant pulse and a count",
+          resets_in_low > 0 && resets_in_high > 0 && resets_in_grant > 0 &&
+          resets_in_count > 0, 1'b1);
+    check("directed: pgood drops and rises at a decision",
+          pgood_drops > 0 && pgood_rises_in_low > 0, 1'b1);
 
     sequence_name = "random";
-    foreach (skips_of[n]) skips_before[n] = skips_of[n];
+    drops_before = pgood_drops;
+    long_runs_before = long_runs;
     back_to_back_before = back_to_back;
-    back_to_back_after_one_before = back_to_back_after_one;
-    masked_below_before = masked_below;
+    resets_in_low_before = resets_in_low;
+    resets_in_high_before = resets_in_high;
+    resets_in_grant_before = resets_in_grant;
+    resets_in_count_before = resets_in_count;
     repeat (RANDOM_CYCLES) begin
-      logic pgood_before;
-      pgood_before = model.pgood;
       if (rst_n && $unsigned($random(seed)) % 256 == 0) begin
         random_resets++;
         cycle(next_random_decision(), random_offset(), 1'b0);
@@ -435,29 +374,26 @@ module ctrl_tb;
       end else begin
         cycle(next_random_decision());
       end
-      if (pgood_before && !model.pgood && rst_n) pgood_drops++;
     end
 
     // the random run must reach what it is there for
-    check("random run drops pgood", pgood_drops > 0, 1'b1);
+    check("random run drops pgood", pgood_drops > drops_before, 1'b1);
     check("random run resets", random_resets > 0, 1'b1);
-    for (int n = 1; n <= MAX_SKIPPED; n++)
-      check($sformatf("random run skips %0d", n), skips_of[n] > skips_before[n], 1'b1);
-    check("random run pumps back to back at k = 0", back_to_back > back_to_back_before, 1'b1);
-    check("random run pumps back to back after a skip of one",
-          back_to_back_after_one > back_to_back_after_one_before, 1'b1);
-    check("random run masks grants with below held", masked_below > masked_below_before, 1'b1);
-    check("cmpclk pulses timed", cmpclk_pulses_timed > 1000, 1'b1);
-    $display("random run: %0d cycles, %0d pgood drops, %0d resets", RANDOM_CYCLES, pgood_drops,
-             random_resets);
-    $display("whole run: %0d grants, %0d back to back (%0d after a skip of one)", grants,
-             back_to_back, back_to_back_after_one);
-    $display("skips of 0/1/2/3 cycles: %0d/%0d/%0d/%0d; %0d grants masked with below held",
-             skips_of[0], skips_of[1], skips_of[2], skips_of[3], masked_below);
-    $display("resets in a skipped low phase %0d, in a high phase %0d, in a grant pulse %0d",
-             resets_in_skipped_low, resets_in_high, resets_in_grant);
-    $display("skipped cycles: %0d; cmpclk pulses timed: %0d", skipped_total,
-             cmpclk_pulses_timed);
+    check("random run reaches runs of PG_RUN below", long_runs > long_runs_before, 1'b1);
+    check("random run grants back to back", back_to_back > back_to_back_before, 1'b1);
+    check("random run resets in a low phase, a high phase and a count",
+          resets_in_low > resets_in_low_before && resets_in_high > resets_in_high_before &&
+          resets_in_count > resets_in_count_before, 1'b1);
+    check("cmpclk pulses timed", cmpclk_pulses_timed > RANDOM_CYCLES, 1'b1);
+    $display("random run: %0d cycles, %0d pgood drops, %0d resets, %0d runs of %0d below",
+             RANDOM_CYCLES, pgood_drops - drops_before, random_resets,
+             long_runs - long_runs_before, model.PG_RUN);
+    $display("resets in the random run: low phase %0d, high phase %0d, grant pulse %0d, count %0d",
+             resets_in_low - resets_in_low_before, resets_in_high - resets_in_high_before,
+             resets_in_grant - resets_in_grant_before, resets_in_count - resets_in_count_before);
+    $display("whole run: %0d grants, %0d back to back, longest run %0d; pgood drops %0d, rises at a decision %0d",
+             grants, back_to_back, longest_grant_run, pgood_drops, pgood_rises_in_low);
+    $display("cmpclk pulses timed: %0d", cmpclk_pulses_timed);
 
     $display("%0d checks", checks);
     $display("failures = %0d", failures);
