@@ -109,45 +109,53 @@ the replica on the comparator's INP still matches. The decode is eight static sg
 
 ## ds_ctrl
 
-The grant path: a two-flop reset synchroniser, grant = below AND run, and the kit's clock gate
-sg13g2_lgcp_1, whose latch is open while CLK is low. The synchroniser's clock is CLK OR run, so
-it stops once the controller runs. `make ctrl` maps `rtl/ds_ctrl.sv` onto sg13g2_stdcell with
-Yosys and builds the same RTL with Verilator for the co-simulated benches.
+The controller samples every cycle. It holds a two-flop reset synchroniser, the grant
+(below AND run through the kit's clock gate sg13g2_lgcp_1, whose latch is open while CLK is
+low), PGOOD and a buffer that drives the comparator's clock CMPCLK from CLK. The synchroniser's
+clock is CLK OR run, so it stops once the controller runs. PGOOD is `started` (set at the first
+rising edge after reset that sees `above`) AND NOT the fourth stage of a ripple counter of GCLK
+pulses, which is held clear while BELOW is low: it falls at the eighth `below` decision in a row
+and rises at the next `above`, about 5 ns after that decision. `started` is clocked by CLK OR
+itself, so once set it is clocked no more. Only the clock gate and the buffer switch in every
+cycle; the counter's first stage is clocked by the grant. `make ctrl` maps `rtl/ds_ctrl.sv`
+onto sg13g2_stdcell with Yosys (294 transistors) and builds the same RTL with Verilator for the
+co-simulated benches.
 
-Two ripple counters hold the decision history, so only their first stage is clocked every
-cycle. The `above` counter counts CLK rising edges while BELOW is low (a skipped cycle holds
-`above`) and is held clear while BELOW is high; its fourth stage sets at the eighth edge and
-stays, and from then on the comparator is skipped unless the two low stages read 3: three
-cycles skipped, one sampled. The counter saturates there: the third stage's clock is
-q1 AND NOT q3, so in a long `above` run only the two low stages toggle. The skip is latched while CLK is high (sg13g2_dlhq_1) and ORed
-with CLK, so CMPCLK either falls with CLK or stays high for the whole low phase. The `below`
-counter counts GCLK pulses and is held clear from the first edge of an `above` run; its fourth
-stage clears PGOOD at the eighth `below` in a row. PGOOD is `started` (set at the first
-`above` after reset) AND NOT that stage, which cannot glitch low; `started` is clocked by
-above[0] OR itself, so it is clocked once after reset and not in every second cycle. ABOVE_RUN and PG_RUN (8 each)
-come from the longest runs at 40 uA: 6 `above` at fast (reg, 0.45 V) and 3 `below` at slow
-(main, 0.60 V). The block has 482 transistors and draws 1.65 uW idle and 2.38 uW while it
-samples every cycle at typical (`model/decks/ctrl.sp` with 0.2 ns CLK edges and the wire
-estimates); before the saturating counter and the once-clocked `started` it had 474 and drew
-2.01 and 2.52 uW, and a first version with a four-flop state code had 376 but drew 2.94 uW
-while sampling every cycle (`docs/failures.md`). `make ctrl-cells` splits the power cell by
-cell (`model/ctrl_cells.py`): at typical, idle, the first counter stage (clocked every cycle)
-takes 0.57 uW, the second 0.27, the skip latch 0.25, the CMPCLK pin's buffer 0.16 and the
-grant's clock gate 0.14, 1.39 uW together, all of them cells that sampling one cycle in four
-needs; every other cell takes under 0.06 uW.
+Sampling every cycle is a choice of energy. A skipped decision saves the comparator's charge,
+but the cells that count the skips are clocked in the cycles they skip. The controller of
+5b1cb2e skipped three cycles in four after eight `above` decisions in a row: it drew 1.65 uW
+idle and 2.38 uW while it sampled every cycle at typical (482 transistors), and at 20 uA it
+hardly skipped. A rule that skipped 0-3 cycles after each pump (22a12e3, 572 transistors) cut
+the decisions at 20 uA from 10 to 7 a microsecond but spent 1.56 pJ a pump in its counter
+(`docs/failures.md`). This controller draws 0.78 uW idle at typical and 1.28 uW at fast, and
+0.28 pJ (typical) and 0.38 pJ (fast) a pump above that (`model/decks/ctrl.sp`, figures
+`pidle_uw` and `ppump_uw`, a pump every nine cycles). About 0.5 uW of the idle figure at
+typical is the comparator's clock: 35 fF of wire and clock gates driven at 10 MHz.
+`docs/rules.md` sets the three rules side by side.
+
+One pump per crossing follows from the sampling. VOUT is at most one cycle's droop below the
+trip when a pump is granted (5 mV at 40 uA), and the next decision sees the pump's phase-1
+half-step, at least 7 mV at slow, so no second pump follows unless the load takes more than
+one packet every two cycles, which only the slow corner near 40 uA does. `reg` prints
+`double_pumps`, the pumps granted in the cycle right after a pump, and `make load-sweep` runs
+1-40 uA at slow and fast in both ranges (`docs/load_sweep.md`).
 
 `tests/ctrl/` holds the self-checking bench (`ctrl_tb.sv` around the reference model
-`ctrl_model.sv`: reset, a first `above`, a first `below`, PG_RUN - 1 and PG_RUN `below` in a
-row, reset in the middle of a count and of a grant, the sparse pattern and its end, CMPCLK's
-high and low times, then random cycles from a fixed seed) and the Icarus reset test (`ctrl_reset_tb.sv`: every input unknown, reset with the clock running, outputs
-counted unknown on the RTL and on the Yosys gate netlist with the kit's cell models).
+`ctrl_model.sv`: reset with `below` decided every cycle, release and the synchroniser's two
+edges, the first `above`, runs of PG_RUN - 1 and PG_RUN `below`, an `above` inside a run, a
+long run of `below`, resets in a low phase, a high phase, a grant pulse and a count; one
+evaluation and exactly half a period high and low on CMPCLK in every cycle; then 6000 random
+cycles from a fixed seed) and the Icarus reset test (`ctrl_reset_tb.sv`: every input unknown,
+reset with the clock running, outputs counted unknown on the RTL and on the Yosys gate netlist
+with the kit's cell models).
 `flow/ctrl/` takes the RTL through the kit's stock OpenROAD flow (94 x 94 um die, CORNERS =
 slow fast, 5% derate, 10 MHz) and reads the slacks with OpenSTA, one corner loaded at a time.
 Its synthesis step runs under a 300 s time-out and is rerun once after one, since Yosys and
-its ABC child once deadlocked. The setup slack reads 0 at both corners: the timer counts the
-two latches' time borrowing, which uses under 1 ns of the half cycle each has. The ripple
-counters' later stages are clocked by the stage before, which the timer does not follow; each
-needs only its own clock-to-output within a cycle.
+its ABC child once deadlocked. With no latch left outside the clock gate the setup slack is that
+of the flops and the gate's enable: 9.62 ns at slow and 9.85 ns at fast, hold 0.31 and 0.10 ns
+(`signoff sim` of ctrl_flow on 8c8f08a). The ripple counter's later
+stages are clocked by the stage before, which the timer does not follow; each needs only its
+own clock-to-output within a cycle.
 Its violation count adds the router's DRC report, the antenna violations after routing and
 the kit's KLayout DRC deck run on the final GDS without the chip-level density and coverage
 rules, which apply to a finished chip after fill (15 items in the first run, all of those

@@ -334,6 +334,24 @@ Each design failure met on the way, with its cause and fix, by block.
   in four needs (two counter stages, the skip latch, the pin's buffer, the grant's clock
   gate), and eleven flip-flops of 32 transistors. The size and the idle power stay in
   `signoff/pending`.
+- **Skipping decisions cost the controller more than it saved.** The sampling controller
+  (after eight `above` in a row, three cycles of every four skipped) drew 1.65 uW idle and
+  2.38 uW while it sampled every cycle at typical (model/decks/ctrl.sp of 5b1cb2e), and at
+  20 uA, where a pump comes every 6-13 cycles, it hardly skipped (8.5 decisions a us at
+  typical), while a sample after three skipped cycles could grant two pumps back to back (X1).
+  A second rule skipped k cycles (0-3) after each pump, with k raised or lowered by the first
+  sample after the skip, its count on a clock that ran only while a skip lasted and its
+  registers clocked only at a grant or a first sample (572 transistors, commit 22a12e3). It
+  cut the decisions at 20 uA to 7 a us and gave no double pump, but its skip counter and flags
+  cost 1.56 pJ a pump on top of 0.99 uW idle at typical (2.72 uW with a pump every nine
+  cycles, model/decks/ctrl.sp on that netlist), so reg at 20 uA read 52.96% at typical,
+  0.45 V and 40.64% at fast, 0.60 V (`signoff sim` of reg, gate-level controller, on
+  22a12e3): the controller drew 2.4 uW at typical, as the old one had. Each skipped decision
+  saved 0.15 pJ at typical and took about 0.11 pJ of clocking. Fix: every cycle is sampled and
+  the controller keeps the synchroniser, the grant's clock gate, PGOOD's count on the grant
+  clock and the comparator clock's buffer (294 transistors, 0.78 uW idle at typical,
+  0.28 pJ a pump); reg at 20 uA read 57.85% at typical, 0.45 V and
+  43.13% at fast, 0.60 V (a build of the same cells and nets as 3f41c39's).
 - **A COUT of low leakage made every simulation three times as long.** A thin-oxide PMOS in
   inversion (gate on VSS, well on VOUT) leaks a third of the NMOS gate's current (18.6 against
   62 pA/um2 at ff, 85 C, 0.60 V), but the kit's PMOS threshold rises with finger width (67 um
