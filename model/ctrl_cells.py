@@ -70,6 +70,11 @@ def main():
             meas.append(f"meas tran c_{w}_{name} avg i(v.xdut.v_{name}) from={t0} to={t1}")
             meas.append(f"let p_{w}_{name} = c_{w}_{name}*vdd*1e6")
             meas.append(f'echo "cell_{w}_{name} = $&p_{w}_{name}"')
+    # The split netlist's operating point failed at typical (source stepping gave up), so the
+    # run starts from zero: reset sets every register long before the first window.
+    deck, n = re.subn(r"^tran (\S+) (\S+)$", r"tran \1 \2 uic", deck, count=1, flags=re.M)
+    if n != 1:
+        raise spice.RunError(f"no tran line in {DECK}")
     deck = deck.replace("save i(vsup) v(pgood)",
                         "save i(vsup) v(pgood) " + " ".join(f"i(v.xdut.v_{n})" for n, _ in cells))
     deck = deck.replace("let pidle_uw", "\n".join(meas) + "\nlet pidle_uw", 1)

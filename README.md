@@ -8,9 +8,8 @@ sub-threshold logic that idles. The power stage is the reconfigurable series-par
 nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
 capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
 transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
-when the output is low. At light load the controller samples sparsely: after eight `above`
-decisions in a row it holds the comparator in reset for three cycles of every four, until a
-sample finds the output low.
+when the output is low. The comparator decides in every cycle: a controller that skipped
+decisions cost more in its counting cells than the skipped decisions saved (`docs/rules.md`).
 
 ```
  VIN ──┬──────────────┬───────────────┬──────────────┐
@@ -29,7 +28,7 @@ RNG1,0─┴──────────────┴──── ds_compara
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |
 | ds_divider | `cells/ds_divider.spice` | compensated rhigh divider, one tap a range, tap mux (VOUT itself at gain 1/3) |
-| ds_ctrl | `rtl/ds_ctrl.sv` | reset synchroniser, grant through an sg13g2_lgcp_1 clock gate, ripple counters of the `above` and `below` runs, the comparator's clock CMPCLK (CLK OR a skip latched while CLK is high) and PGOOD; Yosys maps it to sg13g2_stdcell SPICE, Verilator builds it for d_cosim, `flow/ctrl/` takes it through the stock OpenROAD flow |
+| ds_ctrl | `rtl/ds_ctrl.sv` | reset synchroniser, grant through an sg13g2_lgcp_1 clock gate, a ripple counter of the `below` run on the grant clock for PGOOD, and a buffer for the comparator's clock CMPCLK; Yosys maps it to sg13g2_stdcell SPICE (294 transistors), Verilator builds it for d_cosim, `flow/ctrl/` takes it through the stock OpenROAD flow |
 | model | `model/` | the converter cycle by cycle from block runs at the same corner, with its yield (`docs/datasheet.md`) |
 | ds_top | `cells/ds_top.spice` | the only parent level |
 
@@ -133,7 +132,7 @@ yet, which CI prints.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the third range's rows `third_mean_output`, `third_ripple`, `third_undershoot`, `third_recovery`, `third_startup`, `third_s9_stress` and `third_model_agreement` at typical (its efficiency row runs in `make corners-third`); the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count` and `ctrl_skip_phase` |
+| `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the third range's rows `third_mean_output`, `third_ripple`, `third_undershoot`, `third_recovery`, `third_startup`, `third_s9_stress` and `third_model_agreement` at typical (its efficiency row runs in `make corners-third`); the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count`, `ctrl_cmpclk_phase` and `ctrl_grant_run` |
 | `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; rows `pump_current` (at least 48 uA at slow in the 0.60 V range), `pump_current_third` (at least 25 uA at slow in the gain 1/3 connection) and `s9_stress` (S9B's peak VGS and VGD at most 1.35 V, every corner; `benches/boot.sp`); the layout fault `boot_on_b1` |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
