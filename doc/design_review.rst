@@ -702,3 +702,103 @@ row names its run.
      - row ``third_efficiency`` (``make corners-third``; the clean-clone CI of e1efb32 ran it
        at typical)
      - open (listed ``third_efficiency``)
+
+Fifth review: the design as built, and the plan of step 7
+---------------------------------------------------------
+
+Findings measured on 5b1cb2e (clean-clone ``.ci/run``, exit 0, 15,307 core-seconds) and the
+plan review of step 7 (R1-R5, by reading). X4, X5 and R3-R5 belong to COUT's leakage and CI's
+budget, which follow this step; their rows say so until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - X1
+     - fast, 0.45 V, 20-40 uA, where skipping had begun: a sample after three skipped cycles
+       found VOUT far under the trip, the first pump's phase-1 half-step left FB below it,
+       and the next cycle granted a second pump (about 60 mV of ripple)
+     - high
+     - the controller samples every cycle (no cycle is skipped), so VOUT is at most one
+       cycle's droop below the trip when a pump is granted, less than the half-step the next
+       decision sees; ``reg`` prints ``double_pumps``
+     - ``make load-sweep`` (``docs/load_sweep.md``); ``make model-sweep`` (the model in
+       0.5 uA steps, every corner); rows ``ripple_sweep_worst`` and
+       ``single_pump_sweep_worst`` at fast, both ranges (CI run)
+     - FILL
+   * - X2
+     - the loop decided 4.5-12.7 times a pump, 0.15-0.38 pJ a decision
+     - medium
+     - the decision made cheaper (the comparator's charge bounded at every corner); skipping
+       measured side by side with sampling every cycle (``docs/rules.md``): at 20 uA no
+       skipping rule paid for its counters, so every cycle is sampled
+     - ``docs/rules.md`` (``signoff sim`` of ``curve`` on 3f41c39, the runs it names);
+       ``blk_comp_delay`` at three corners
+     - FILL
+   * - X3
+     - the overhead targets stayed missed after three attempts: efficiency at fast, 0.60 V,
+       20 uA 40.16%, the controller 482 transistors and 1.65 uW idle
+     - medium
+     - the controller reduced to the grant path, PGOOD's count on the grant clock and the
+       comparator clock's buffer (294 transistors, 0.78 uW idle at typical); the comparator's
+       tail stopped by a full-swing detector
+     - rows ``efficiency_fast_target``, ``efficiency_typical_target``, ``quiescent_target``
+       (CI run); ``model/decks/ctrl.sp``
+     - FILL
+   * - X4
+     - rows of ``signoff/pending`` run to 2,000 characters of history; the README spends a
+       page on CI's time
+     - low
+     - belongs to COUT's leakage and CI's budget (the next step)
+     - none yet
+     - open
+   * - X5
+     - ``make test`` in a fresh clone stops until ``bash tools/setup.sh`` has run
+     - low
+     - belongs to the next step
+     - none yet
+     - open
+   * - R1
+     - a skip counter clocked by CMPCLK or by the grant never ends the skip, since the skip
+       stops both
+     - high
+     - no skip exists: every cycle is sampled. The post-pump rule that was built and measured
+       (22a12e3) counted its skip on a clock gated from CLK that ran while the skip lasted
+       and masked the grant in a skipped cycle; its bench covered every skip's end
+     - ``ctrl_tb`` (one evaluation and no short pulse on CMPCLK in every cycle; the
+       post-pump rule's bench at 30ac906: every skip ends after its k cycles, no grant in a
+       skipped cycle); fault ``ctrl_grant_run``
+     - closed
+   * - R2
+     - a tail fed from a capacitor recharged in reset cannot reach 0.15 pJ at fast while slow
+       decides in 10 ns
+     - medium
+     - FILL
+     - ``blk_comp_delay`` at three corners; ``docs/failures.md``
+     - FILL
+   * - R3
+     - extracted fingers are not one geometry, so a merge that refuses any difference merges
+       nothing
+     - medium
+     - belongs to the next step (COUT)
+     - none yet
+     - open
+   * - R4
+     - a cheaper controller alone does not bring CI within 12,000 core-seconds
+     - medium
+     - belongs to the next step (CI's budget)
+     - none yet
+     - open
+   * - R5
+     - the third range's 45% at 10 uA is out of reach of step 7's budgets; 1.68 uW of its
+       input is not split
+     - medium
+     - belongs to the next step
+     - none yet
+     - open
