@@ -73,7 +73,7 @@ let pg_errs = (pg_before gt half) + (pg_high_min lt half) + (pg_low_max gt half)
 echo "pgood_errors = $&pg_errs"
 
 * CMPCLK edges on the simulator's own time points, as for GCLK below: one fall in each
-* sampled low phase (51 up to 6090 ns) and never a short pulse
+* low phase (60 up to 6090 ns) and never a short pulse
 let cg = v(cmpclk) gt vdd/2
 let cn = length(cg)
 let cgp = cg[1,cn-1]
@@ -106,8 +106,9 @@ echo "grant_expected = $&nexp"
 echo "sample_errors = $&bad"
 echo "gate_errors = $&errs"
 
-* CMPCLK in the middle of each CLK low (125 ns + k*100 ns): high only in the skipped phases
-compose skipv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* CMPCLK in the middle of each CLK low (125 ns + k*100 ns): low in every one, since every
+* cycle is sampled
+compose skipv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let nsampled = length(skipv) - mean(skipv)*length(skipv)
 let cs = v(cmpclk) gt vdd/2
 let cbad = 0

@@ -1,9 +1,9 @@
-* blk_ctrl_gate: the gate-level ds_ctrl at transistor level, grants, sampling and power at 10 MHz
+* blk_ctrl_gate: the gate-level ds_ctrl at transistor level, grants, every cycle sampled, and power at 10 MHz
 * BELOW changes 3 ns after each CLK fall, as the SR latch does; cycle k = 0..59:
 *   k 0-3   1 1 0 1                            in reset: no grant
 *   k 4-19  1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1    one GCLK pulse in the next CLK high for each 1
-*   k 20-38 0                                  sparse from the 8th: low phases 28-30, 32-34,
-*                                              36-38 skipped (pidle_uw over 31-38)
+*   k 20-38 0                                  every low phase sampled, no grant (pidle_uw
+*                                              over 31-38)
 *   k 39-59 1 (pgrant_uw)                      decided in low phase 39, a sampled one; PGOOD
 *                                              falls at the 8th
 
@@ -81,7 +81,7 @@ let pg_errs = (pg_before gt half) + (pg_high_min lt half) + (pg_low_max gt half)
 echo "pgood_errors = $&pg_errs"
 
 * CMPCLK edges on the simulator's own time points, as for GCLK below: one fall in each
-* sampled low phase (51 up to 6090 ns) and never a short pulse
+* low phase (60 up to 6090 ns) and never a short pulse
 let cg = v(cmpclk) gt vdd/2
 let cn = length(cg)
 let cgp = cg[1,cn-1]
@@ -114,8 +114,9 @@ echo "grant_expected = $&nexp"
 echo "sample_errors = $&bad"
 echo "gate_errors = $&errs"
 
-* CMPCLK in the middle of each CLK low (125 ns + k*100 ns): high only in the skipped phases
-compose skipv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* CMPCLK in the middle of each CLK low (125 ns + k*100 ns): low in every one, since every
+* cycle is sampled
+compose skipv values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let nsampled = length(skipv) - mean(skipv)*length(skipv)
 let cs = v(cmpclk) gt vdd/2
 let cbad = 0
