@@ -1,18 +1,17 @@
 .subckt ds_comparator VIN VSS CLK INP INN BELOW
 
 * tail
-MT TAIL CLK TS VIN sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; current-limited, so the pair runs near weak inversion for pre-gain; 0.65u behind the stop took 10 ns for 1 mV at slow
+MT TAIL CLK TS VIN sg13_lv_pmos w=0.8u l=1.7u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; current-limited, so the pair runs near weak inversion for pre-gain; 1.7 um: 9.3 ns at slow, 1.6 um cost 1% more at typ, 1.8 um took 9.6 ns
 
 * tail stop
-* The tail is fed through two crossed stacks gated by OP and ON. Once the winning output
-* passes about VIN - |Vtp| the feed stops, so TAIL, PP, PN and that output end 0.25-0.33 V
-* below VIN and the pair's channel is not refilled to full VSG: 0.148 pJ a decision at typ
-* against 0.355 with the tail on to VIN. That output still ends well above the SR latch's
-* threshold, and the nmos latch holds the other low.
-MSP1 ts1 OP VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short L stops late enough for a quick SR latch: 0.26u took 10.2 ns for 1 mV at slow
-MSN1 TS ON ts1 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ON below OP here, OP below ON in the other stack: equal loads
-MSN2 ts2 ON VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one stack of two left 0.5 mV of offset
-MSP2 TS OP ts2 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The tail is fed through two crossed stacks gated by XP and XN, the full-swing copies of OP
+* and ON. The winner's copy rises to VIN once that output leads the other by an NMOS
+* threshold, so the feed stops at every corner with TAIL near 0.8 V. Gated by OP and ON
+* themselves, the stacks stop only at VIN - |Vtp|, which the winner passes late at fast.
+MSP1 ts1 XP VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; full-swing gates: a switch, 0.3u slowed slow by 0.1 ns for 2% at typ
+MSN1 TS XN ts1 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as MSP1
+MSN2 ts2 XN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as MSP1
+MSP2 TS XP ts2 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as MSP1
 
 * input pair
 MIP PP GP TAIL VIN sg13_lv_pmos w=24u l=0.67u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 16 um2: 0.55 mV a device at 2.2 mV um; W/L 36 keeps the pre-gain at fast, 32u/0.5u took 9.7 ns at slow
@@ -23,16 +22,12 @@ MLP OP ON PP VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 MLN ON OP PN VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MLP
 
 * nmos latch
-MNP OP ON VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2: 2.8 mV a device before the pre-gain; 3 um2 gained nothing at fast, 2u/0.5u raised sigma 1.7x there
-MNN ON OP VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MNP
+MNP OP ON VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 um: 0.7 ns and 8% less at typ than 1 um, for sigma 2.36 against 1.73 mV at VOUT (fast, 0.60 V); 1.4u/0.5u gave 2.48
+MNN ON OP VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to MNP
 
 * reset
 MROP OP CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tens of fF in 50 ns: minimum device
 MRON ON CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as MROP
-
-* sr latch
-XSR1 BELOW OP QB VIN VSS sg13g2_nor2_1 ; both inputs low in reset: holds
-XSR2 QB ON BELOW VIN VSS sg13g2_nor2_1 ; ON, the FB side winning, sets BELOW
 
 * reference network
 * INP reaches its gate through the impedance that FB sees through the divider (R*C about
@@ -64,8 +59,41 @@ MPR REFF VSS GP VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * wire estimates
 CWPP PP VSS 1f ; 10 um of Metal1/Metal2
 CWPN PN VSS 1f ; as CWPP
-CWOP OP VSS 2.5f ; 20 um to the SR latch, 5 um to the stop stacks
-CWON ON VSS 2.5f ; as CWOP
+CWOP OP VSS 1f ; 10 um to the detector
+CWON ON VSS 1f ; as CWOP
 CWTS TS VSS 0.5f ; 5 um from the stop stacks to MT
 CWGP GP VSS 5f ; as the divider's FB wire, keeps both gates alike
+* clock inverter
+MCKN CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; drives two minimum gates
+MCKP CLKB CLK VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as MCKN
+
+* decision detector
+* XPB and XNB are precharged to VIN in reset. Each pull-down has its source on the other
+* output, so it conducts only once the latch has split OP and ON by a threshold: the rise
+* of both outputs together cannot fire it and its own mismatch sets no part of the decision.
+* The cross-coupled keepers leave no static path once one side has fallen.
+MXPD XPB OP ON VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; differential, so small: 0.6u/1u put 5 fF more on each output, 8% more at typ and 0.6 ns at slow
+MXND XNB ON OP VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as MXPD, equal loads on OP and ON
+MXPK XPB XNB VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper: holds the loser's side through the decision
+MXNK XNB XPB VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as MXPK
+MXPP XPB CLKB VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; precharge: about 2 fF in 50 ns
+MXNP XNB CLKB VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as MXPP
+MIPN XP XPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; full-swing input: minimum device
+MIPP XP XPB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; raises XP, about 4 fF of stop and latch gates, within 0.3 ns at slow
+MINN XN XNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as MIPN
+MINP XN XNB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as MIPP
+
+* sr latch
+* Two NOR2 gates on XP and XN, smaller than the kit's nor2_1: with full-swing inputs no stack
+* fights a slow output, and each flip charges about 4 fF less.
+MSR1A BELOW XP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; XP, the VREF side winning, clears BELOW
+MSR1B BELOW QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds
+MSR1C sr1 XP VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two in series raise BELOW and the controller's inverter within 0.3 ns at slow
+MSR1D BELOW QB sr1 VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as MSR1C
+MSR2A QB XN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; XN, the FB side winning, sets BELOW
+MSR2B QB BELOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as MSR1B
+MSR2C sr2 XN VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as MSR1C
+MSR2D QB BELOW sr2 VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as MSR1C
+CWXP XP VSS 2.5f ; 20 um to the SR latch, 5 um to the stop stacks
+CWXN XN VSS 2.5f ; as CWXP
 .ends ds_comparator
