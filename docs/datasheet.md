@@ -8,18 +8,17 @@ cycle in which a clocked comparator finds the divided output below a 0.30 V refe
 pumps the stage rests in its second phase, and only the comparator, the divider and the
 controller draw power.
 
-## Light-load sampling
+## Sampling
 
-The controller drives the comparator's clock. While the load needs a pump every few cycles,
-every cycle is sampled. After eight `above` decisions in a row the controller holds the
-comparator's clock high, and so the comparator in reset with its latch holding `above`, for
-three cycles of every four. The first `below` that a sample finds returns to every cycle at
-once. The longest run of `above` at 40 uA is six cycles (reg, fast, 0.45 V), so full load is
-always sampled every cycle; at lighter loads three skipped cycles hide at most 3 I T / COUT of
-droop (7 mV at 20 uA). The clock is held only in whole low phases of CLK: the skip is latched while CLK is
-high. `reg` prints the comparator's decisions per microsecond. That droop adds to the ripple at
-intermediate loads: 40.1 mV peak to peak at fast, 0.45 V, 20 uA, above the 34.9 mV at 40 uA,
-where every cycle is sampled (CI run of 1729ca7).
+The comparator decides in every clock cycle, and a decision of `below` grants one pump in the
+next CLK-high phase. No cycle is skipped: the cells that would count the skipped cycles cost
+about as much as the decisions they save (`docs/rules.md`), and a sample after skipped cycles
+can find VOUT so far below the trip that two pumps follow each other. Sampled every cycle,
+VOUT is at most one cycle's droop below the trip when a pump is granted, so at fast a pump is
+never followed by a second one from 1 to 40 uA in either range (`docs/load_sweep.md`). At
+slow, from 25-30 uA, the small packets sometimes need two pumps in a row; the ripple there
+stays within 18.6 mV. `reg` prints the pumps that follow a pump in the next cycle
+(`double_pumps`).
 
 ## The third range
 

@@ -76,18 +76,38 @@ sign-off corners; the row `nonoverlap` now holds 1-5 ns at 0 C and 85 C at every
 ## ds_comparator
 
 A PMOS-input StrongARM latch with a current-limited tail, so the 24u/0.67u pair runs in
-moderate inversion and amplifies the input before the NMOS latch fires, and a NOR SR latch
-that holds BELOW for the cycle. The tail is fed through two crossed PMOS stacks gated by OP and
-ON: once the winning output passes about VIN - |Vtp| the feed stops, so the tail, the pair's
-sources and that output end 0.25-0.33 V below VIN and the pair's channel is not refilled every
-cycle. That takes the energy a decision from 0.355 to 0.148 pJ at typical (0.083-0.375 pJ over
-the corners, `blk_comp_delay`), with the decision at 1 mV in 8.8 ns at slow. The stacks are
-crossed so that OP and ON see equal loads; a single stack left 0.5 mV of offset. Held in reset
-(CMPCLK high) it draws 2-13 nA and keeps BELOW. The VREF input reaches its gate through 20
+moderate inversion and amplifies the input before the NMOS latch fires, and an SR latch that
+holds BELOW for the cycle. A small decision detector turns OP and ON into full-swing signals XP
+and XN: its two nodes are precharged to VIN in reset and each is pulled down by an NMOS whose
+gate is one output and whose source is the other, so it conducts only once the latch has split
+the outputs by a threshold. The outputs' common rise at the start of the decision cannot fire
+it, and its own mismatch takes no part in the decision. XP and XN gate the two crossed PMOS
+stacks that feed the tail, so the feed stops at every corner with TAIL near 0.8 V, and they
+drive two NOR2 gates of minimum devices that form the SR latch. Before the detector the stacks
+were gated by OP and ON themselves and stopped only once the winner passed VIN - |Vtp|, which
+at fast (ff, 1.32 V, 85 C) came late: 0.375 pJ a decision there, of which the SR latch's NOR
+gates, their inputs resting at VIN - 0.3 V, took 47 fC.
+
+| figure (`blk_comp_delay`, `fbstep`, `signoff sim` on fdccf67) | typical | slow | fast |
+|---|---|---|---|
+| energy a decision, 1 mV overdrive, deciding and reset halves | 0.101 pJ | 0.076 pJ | 0.137 pJ |
+| the same, before the detector (5b1cb2e) | 0.148 pJ | 0.083 pJ | 0.375 pJ |
+| 1 mV decided in | 6.51 ns | 9.31 ns | 5.38 ns |
+| kick at FB, peak to peak, 0.45 / 0.60 V taps | 3.07 / 3.37 mV | 3.97 / 3.98 mV | 3.04 / 3.58 mV |
+| the same, before the detector | 4.34 / 4.90 mV | 3.34 / 3.60 mV | 10.71 / 13.12 mV |
+
+The tail is 0.8u/1.7u: 1.6 um cost 1% more energy at typical and 1.8 um took 9.6 ns at slow.
+The NMOS latch is 2u/0.5u, 0.7 ns faster and 8% cheaper at typical than 2u/1u, for an offset
+sigma of 2.36 against 1.73 mV at VOUT (fast, 0.60 V). Its offset at VOUT, mean +/- 3 sigma of
+40 samples, is -3.24 to +3.47 mV (0.45 V) and -4.54 to +5.04 mV (0.60 V) at slow and -5.49 to
++5.04 and -7.02 to +7.12 mV at fast (`signoff sim benches/corners.toml comp` on the cell of
+fdccf67); at FB at slow it is -2.29 to +2.55 mV against the locked +/-10 mV. Held in reset
+(CMPCLK high) it draws a few nA and keeps BELOW. The VREF input reaches its gate through 20
 units of the divider's rhigh, 5.07 pF and a copy of the divider's mux gate, so the pair's kick
 leaves the same mean on both gates. The offset bench (`benches/comp.sp`) takes the offset as
 the mean over a clock period of the two gates' difference at the decision; its ramp runs from
 +32 to -128 mV at FB, fine (0.5 mV a cycle) only within +/-8 mV, so a tap fault still flips it.
+The energy at typical stays 0.7% over the 0.10 pJ aimed at (`signoff/pending`).
 
 ## ds_divider
 

@@ -107,6 +107,35 @@ Each design failure met on the way, with its cause and fix, by block.
   2.85 us. The extra capacitance at the taps (MIM bottom-plate and rhigh estimates, mux and the
   comparator's input) is larger than the 2-6% that was estimated. Not fixed.
 
+- **A tail fed from a capacitor took more charge at fast and was slow at slow.** A MIM of
+  10-18 um a side on the stop stacks' supply, recharged to VIN in reset through a PMOS: 14 um
+  gave 0.113 / 0.064 / 0.237 pJ (typical, slow, fast) with 13.5 ns at slow, 18 um 0.119 /
+  0.069 / 0.255 pJ with 11.1 ns (blk_comp_delay). Cause: the lower threshold at fast lets the
+  capacitor drain further (2.3 times slow's charge), and the winner ended at 0.78 V, where the
+  NOR latch fought it for 65 fC. Not kept.
+- **A sampled-threshold tail bias did not track.** A PMOS diode sampled onto the tail's gate in
+  reset and stepped down by CLK through 6 fF: 0.143 / 0.076 / 0.371 pJ, a tail current of 9 /
+  14.5 / 28 uA at slow, typical, fast. Cause: with no reference current the diode ends reset
+  deep in subthreshold and follows only 0.07 V of the 0.2 V spread of the threshold. Not kept.
+- **The first full-swing detector cost 20 fC a decision.** 0.3 um precharge, keepers and
+  inverters, the kit's nor2_1 and 1 um stop devices gave 0.140 pJ at typical. Fix: minimum
+  devices, 0.5 um stop devices and NOR2 gates of the cell's own (0.108 pJ).
+- **A single-ended detector fired on the outputs' common rise.** With its pull-downs' sources on
+  VSS, its threshold equals the NMOS latch's, so at fast both detector nodes fell before the
+  latch had decided and their own mismatch set part of the decision: +10.32 mV at VOUT (fast,
+  0.60 V, 0.5 um pull-downs) and +8.26 mV with 1 um, against +/-8 mV; one sample in 40 stopped
+  with "timestep too small" while both nodes fell with the keepers fighting. Fix: each
+  pull-down's source on the other output (differential), +7.12 mV and every sample run.
+- **The differential detector at the old sizes was slow.** With 0.6u/1u pull-downs and the
+  2u/1u NMOS latch it waits for a threshold of split: 10.22 ns at slow, 0.121 pJ at typical.
+  Fix: 0.15u/0.3u pull-downs and a 2u/0.5u latch, 9.31 ns and 0.101 pJ. The kick at FB at slow
+  rose from 3.34 / 3.60 to 3.97 / 3.98 mV with the shorter latch and smaller detector (0.6u/1u
+  pull-downs on this cut gave 3.53 mV); at typical and fast it fell.
+- **A 1.4u/0.5u NMOS latch raised the offset.** Sigma 2.48 mV at VOUT (fast, 0.60 V, 3 sigma
+  7.49 mV); length counts more than area here (2u/0.5u 2.36, 2u/1u 1.73 mV). Kept 2u/0.5u.
+- **A folded input pair (ng = 4, and ng = 2 with a shared drain) drew more.** 0.3 ns faster at
+  slow but 3-6% more energy at typical: the model's multi-finger device is stronger. Not kept.
+
 ### ds_comparator, ds_divider: offset and compensation
 
 - **Pre-amplification gain of about 2 left the offset to the latch.** The first cut's tail
