@@ -8,6 +8,28 @@ bench `--at vset=0.45,0.60` and `--at temp=0,85`; the 0.45 V divider row was the
 against the 0.60 V tap and "missed" there (3.33 mV against 2.7 mV), so the target now lets each
 row run at its own range. The figures below are each row at its own range.
 
+## This design: the every-cycle controller and the comparator with a decision detector
+
+The comparator's rows on the cell of fdccf67, 40 samples each (`signoff sim benches/corners.toml
+comp --corner slow` and `--corner fast`, every sample run), and the 5 uA rows with the
+every-cycle controller of 3f41c39 and the comparator before fdccf67 (`signoff sim
+benches/corners.toml curve` on 3f41c39, `docs/rules.md`). The divider and non-overlap rows were
+not rerun: neither block changed.
+
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| `comp_offset_vout`, 0.45 V | +/- 8 mV | CI run | -3.24 / +3.47 | -5.49 / +5.04 | met |
+| `comp_offset_vout`, 0.60 V | +/- 8 mV | CI run | -4.54 / +5.04 | -7.02 / +7.12 | met |
+| `efficiency_5ua_typical` / `efficiency_5ua`, 0.45 V | 40% typical, 25% slow and fast | 41.38 | not run | 25.07 | met |
+| `efficiency_5ua_typical` / `efficiency_5ua`, 0.60 V | 40% typical, 25% slow and fast | 41.68 | not run | 22.85 | missed at fast |
+
+The offset at FB at slow, the locked row, is -2.21 / +2.37 mV (0.45 V) and -2.29 / +2.55 mV
+(0.60 V) in the same slow run, against +/-10 mV. The comparator's charge at fast (0.137 against
+0.375 pJ a decision) is not in the 5 uA figures above; it would take about 2.4 uW off the fast
+runs' input.
+
+## Earlier runs
+
 | row | limit | slow | fast | status |
 |---|---|---|---|---|
 | `comp_offset_vout`, mean +/- 3 sigma of 40 samples, 0.45 V | +/- 8 mV | -3.32 / +3.67 | -4.41 / +3.61 | met |
