@@ -730,8 +730,11 @@ budget, which follow this step; their rows say so until then.
        decision sees; ``reg`` prints ``double_pumps``
      - ``make load-sweep`` (``docs/load_sweep.md``); ``make model-sweep`` (the model in
        0.5 uA steps, every corner); rows ``ripple_sweep_worst`` and
-       ``single_pump_sweep_worst`` at fast, both ranges (CI run)
-     - FILL
+       ``single_pump_sweep_worst`` at fast, both ranges (CI run of c28e8b7)
+     - closed at fast: single pumps at every load, ripple at most 34.81 mV (0.45 V) and
+       25.81 mV (0.60 V); at slow from 25 uA (0.60 V) and 30 uA (0.45 V) up to 28 pumps in a
+       10 us window follow a pump, ripple at most 18.6 mV: open (listed
+       ``single_pumps_slow``)
    * - X2
      - the loop decided 4.5-12.7 times a pump, 0.15-0.38 pJ a decision
      - medium
@@ -739,8 +742,10 @@ budget, which follow this step; their rows say so until then.
        measured side by side with sampling every cycle (``docs/rules.md``): at 20 uA no
        skipping rule paid for its counters, so every cycle is sampled
      - ``docs/rules.md`` (``signoff sim`` of ``curve`` on 3f41c39, the runs it names);
-       ``blk_comp_delay`` at three corners
-     - FILL
+       ``blk_comp_delay`` at three corners (0.101 / 0.076 / 0.137 pJ on fdccf67, 0.148 /
+       0.083 / 0.375 pJ before)
+     - closed; the comparator's 0.101 pJ at typical stays 0.7% over its 0.10 pJ (listed
+       ``comp_energy_typical``)
    * - X3
      - the overhead targets stayed missed after three attempts: efficiency at fast, 0.60 V,
        20 uA 40.16%, the controller 482 transistors and 1.65 uW idle
@@ -749,8 +754,10 @@ budget, which follow this step; their rows say so until then.
        comparator clock's buffer (294 transistors, 0.78 uW idle at typical); the comparator's
        tail stopped by a full-swing detector
      - rows ``efficiency_fast_target``, ``efficiency_typical_target``, ``quiescent_target``
-       (CI run); ``model/decks/ctrl.sp``
-     - FILL
+       (CI run of c28e8b7); ``model/decks/ctrl.sp``
+     - the efficiency targets met (CI run of c28e8b7: README); quiescent at 0.60 V (3.98 uW
+       against 3.5) and the controller's idle (0.78 against 0.75 uW) and 20 uA power (1.09
+       against 0.6 uW at typical) open (listed)
    * - X4
      - rows of ``signoff/pending`` run to 2,000 characters of history; the README spends a
        page on CI's time
@@ -779,9 +786,13 @@ budget, which follow this step; their rows say so until then.
      - a tail fed from a capacitor recharged in reset cannot reach 0.15 pJ at fast while slow
        decides in 10 ns
      - medium
-     - FILL
-     - ``blk_comp_delay`` at three corners; ``docs/failures.md``
-     - FILL
+     - the tail is not fed from a capacitor: a capacitor-fed tail took 0.237-0.255 pJ at fast
+       and 11-13.5 ns at slow (``docs/failures.md``). A differential decision detector turns
+       OP and ON into full-swing signals that stop the tail at every corner and drive the SR
+       latch, whose NOR inputs no longer rest at VIN - 0.3 V
+     - ``blk_comp_delay`` at three corners on fdccf67: 0.137 pJ at fast within the 0.20 pJ
+       budget, 1 mV in 9.31 ns at slow; ``docs/failures.md``
+     - closed
    * - R3
      - extracted fingers are not one geometry, so a merge that refuses any difference merges
        nothing
