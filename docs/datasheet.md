@@ -44,9 +44,11 @@ two ranges do not use it.
 
 Typical: the clean-clone CI run of d34d0b1 (efficiency: that of e1efb32, the same netlists;
 `signoff sim` on 77efa8d gave every typical figure the same); slow and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
-`signoff run signoff/ds_power_stage.toml` on 27cbe88. At 10 uA the controller, sampling every
-cycle, draws 2.1 uW and the comparator 1.35 uW of the 9.97 uW input at typical; the range's
-efficiency target is listed in `signoff/pending`.
+`signoff run signoff/ds_power_stage.toml` on 27cbe88. These runs used the controller and
+comparator of 5b1cb2e; at 10 uA that controller drew 2.1 uW and the comparator 1.35 uW of the
+9.97 uW input at typical. The third range was not rerun with the present controller (0.78 uW
+idle) and comparator (0.101 pJ a decision); the range's efficiency target is listed in
+`signoff/pending`.
 
 ![The third range: start-up at 20 uA and a 1 to 20 uA step](third_range.png)
 
@@ -165,10 +167,10 @@ spreads come from 10 samples, so their sigmas are known only to about 25%.
 
 ## Open items
 
-`signoff/pending` lists every figure that is not met, with its reason. In short: the overhead
-targets (efficiency at 20 uA of 46% at fast and 56% at typical, quiescent power of 3.5 uW at
-0.60 V), the third range's efficiency at 10 uA (45%), efficiency at 5 uA (36.91 / 38.42% at typical against 40%, 22.47% at fast, 0.60 V against
-25%), COUT's leakage (3.4 uA at ff,
-85 C, 0.60 V), the controller's size and idle power, the divider's kickback, CI's time and the
-crossings. The efficiency row at fast, 0.60 V is met by 0.16 points, with the
-CLK edge above.
+`signoff/pending` lists every figure that is not met, with its reason. In short: quiescent
+power at 0.60 V (3.98 against 3.5 uW), the controller's idle power (0.78 against 0.75 uW) and
+its power at 20 uA (1.09 against 0.6 uW at typical), the comparator's energy at typical
+(0.101 against 0.10 pJ), pumps that follow a pump at slow from 25 uA, efficiency at 5 uA at
+fast, 0.60 V (22.85 against 25%), the third range's efficiency at 10 uA (45%), COUT's leakage
+(3.4 uA at ff, 85 C, 0.60 V), the divider's kickback, CI's time, and the crossings, which
+were not rerun on this design.
