@@ -31,8 +31,8 @@ model-sweep: ctrl layout
 	  || { cat build/model_sweep/model_sweep.txt; exit 1; }
 	cat build/model_sweep/model_sweep.txt
 
-plots:
+plots: | $(PYTHON)
 	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run build/model_eff/run docs
 
-plots-third:
+plots-third: | $(PYTHON)
 	$(PYTHON) tools/plots.py third build/signoff/dasher_step build/corners/third docs
