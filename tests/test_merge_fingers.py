@@ -218,14 +218,15 @@ def simulate(tmp_path, case, bias):
     return found
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.isdir(KIT),
-                    reason="needs ngspice and the kit")
 @pytest.mark.parametrize("case, bias", [
     # source junction forward by 0.35 V, so its current shows
     ("end_inner.spice", {"a": 0.6, "g": 0.5, "b": 0.0, "VSS": 0.35}),
     ("three_with_m.spice", {"a": 0.6, "g": 0.5, "b": 1.2, "VIN": 0.85}),
 ])
 def test_merged_device_simulates_as_its_fingers(tmp_path, case, bias):
+    # a missing ngspice or kit fails the test: this check is never skipped
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.path.isdir(KIT), f"the kit is missing: {KIT}"
     found = simulate(tmp_path, case, bias)
     for key, fingers in found.items():
         if "fingers" in key:
