@@ -5,8 +5,8 @@ logic of a battery-less biosensor tag. From a harvested 1.08-1.32 V rail it hold
 1/2, RANGE1 RANGE0 = 00 or 11) or 0.60 V (gain 2/3, 01) within 25 mV at 1-40 uA, 0-85 C, with a
 0.30 V reference and a 10 MHz clock; a third range (gain 1/3, 10) holds 0.30 V at 1-20 uA for
 sub-threshold logic that idles. The power stage is the reconfigurable series-parallel stage of
-nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
-capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
+nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 856 pF output
+capacitor (cap_cmim over sg13_lv_pmos capacitance) that takes part in every charge
 transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
 when the output is low. The comparator decides in every cycle: a controller that skipped
 decisions cost more in its counting cells than the skipped decisions saved (`docs/rules.md`).
@@ -23,7 +23,7 @@ RNG1,0─┴──────────────┴──── ds_compara
 
 | block | file | what it is |
 |---|---|---|
-| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (pin G9T), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
+| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (pin G9T), CF1, CF2, COUT as 24 MIM units over PMOS capacitance; drawn |
 | ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE1 RANGE0 decode of the three gains and tapered drivers; ground switches S7/S8 close first; G9T for S9's bootstrap; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |

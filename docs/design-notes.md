@@ -14,10 +14,73 @@ switches S7 and S8 are 28 um against 8 um for S5N and S6, so that at start-up, w
 switch has full drive, a bottom plate cannot fall below about -0.24 V.
 
 COUT is 24 cap_cmim units of 74 um (197 pF, within the kit's 5,625 um2 a device and, with the
-flying capacitors, divider and comparator, within 174,800 um2 of MIM) over 48 sg13_lv_nmos
-gate capacitors of 70 x 16 um (53,760 um2, gate on VOUT). At 0.45 V the two give 805 pF at
-typical, 846 pF at fast (cap_wcs) and 763 pF at slow (cap_bcs). The MOS part leaks 3.4 uA at
-ff, 85 C, 0.60 V, which the quiescent, 1 uA and efficiency rows carry.
+flying capacitors, divider and comparator, within 174,800 um2 of MIM) over sg13_lv_pmos
+capacitance in the area under the units. The total at 0.45 V must not fall below that of the
+earlier sg13_lv_nmos design (48 gates of 70 x 16 um: 763, 805 and 846 pF at slow, typical and
+fast), because the ripple row at fast, 0.45 V has the least margin, and the MOS part must leak
+at most 1 uA at ff, 85 C, 0.60 V, where the NMOS gates leaked 3.4 uA (64 pA/um2).
+
+A thin-oxide PMOS in inversion (gate on VSS, source, drain and n-well on VOUT) leaks 19 pA/um2
+there. Its VSG is only VOUT, and the kit's PMOS threshold rises with finger width, so fingers
+wider than about 17 um lose capacitance at ss, 0.45 V (8.45 fF/um2 at 17 um, 8.10 at 22 um, 3.12
+at 67 um). The leakage budget allows about 40,000 um2 of it. The rest of the area holds PMOS in
+depletion (gate on VOUT, source, drain and n-well on VSS), 4.19 fF/um2 at ss, 0.45 V for 0.67
+pA/um2; the 4 um length gives more than 16 um (3.72), because the overlap on source and drain
+counts. The thick-oxide devices leak nothing that the models show but give 1.2 to 2.6 fF/um2 at
+0.45 V, and the kit's MOS varactor (sg13_hv_svaricap, 4.5 fF/um2 of gate) comes in devices of
+156 um2 of gate.
+
+Eight units (columns 2 to 5 of the second and third rows) hold four rows of 16 fingers of
+17 x 4 um in inversion (4,352 um2 a unit), the other sixteen two blocks of 8 fingers of
+70 x 4 um in depletion (4,480 um2 a unit). Seven inversion units would give 754 pF at slow. The
+4 um length keeps the inversion channel's RC (Rsq C' L^2/12) at 2.3 ns at ss, 0.45 V (200
+kohm/sq), against 2.5 ns for the earlier NMOS. The depletion blocks draw their charge through
+the n-well from a tap on each side of each 35 um block; the well's sheet resistance is not in
+the kit's models (about 0.8 ns at an assumed 2 kohm/sq). Each unit's n-well stays within its 74
+um, so wells on VOUT and on VSS are 2 um apart.
+
+Capacitance of one candidate in fF/um2 of gate and leakage at fast (ff, 85 C, 0.60 V) in pA/um2,
+from `signoff sim benches/blocks.toml cout --corner typical,slow,fast` and `signoff sim
+benches/crossings.toml cout --corner fast_cold_high` (ff, 1.32 V, 0 C) on 6b8338d. Each
+candidate is one unit's worth (`benches/blk_cout.sp`), with the PCell's junction areas; plv is
+sg13_lv_pmos in inversion, pdep sg13_lv_pmos in depletion, phv sg13_hv_pmos in depletion, nhv
+sg13_hv_nmos in inversion, nlv the earlier NMOS; sizes are finger width x length in um.
+
+| candidate | slow 0.30 | slow 0.45 | slow 0.60 | typ 0.30 | typ 0.45 | typ 0.60 | fast 0.30 | fast 0.45 | fast 0.60 | ff 0 C 0.30 | ff 0 C 0.45 | ff 0 C 0.60 | leakage at fast |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nlv 70 x 16 | 9.60 | 10.89 | 11.46 | 10.24 | 11.31 | 11.85 | 10.83 | 11.69 | 12.19 | 10.84 | 11.88 | 12.40 | 63.63 |
+| plv 10 x 4 | 2.51 | 8.49 | 11.00 | 4.38 | 10.06 | 11.52 | 8.18 | 11.04 | 11.91 | 6.15 | 11.09 | 12.14 | 19.24 |
+| plv 17 x 4 (chosen) | 2.51 | 8.45 | 11.00 | 4.32 | 10.04 | 11.52 | 8.14 | 11.03 | 11.91 | 6.07 | 11.08 | 12.15 | 19.29 |
+| plv 22 x 4 | 2.46 | 8.10 | 10.94 | 3.96 | 9.86 | 11.48 | 7.82 | 10.95 | 11.89 | 5.56 | 10.96 | 12.12 | 19.12 |
+| plv 22 x 8 | 2.41 | 8.29 | 10.96 | 4.12 | 9.95 | 11.48 | 7.99 | 10.98 | 11.89 | 5.84 | 11.01 | 12.12 | 18.59 |
+| plv 67 x 4 | 2.88 | 3.12 | 8.72 | 2.96 | 5.10 | 10.29 | 3.75 | 8.67 | 11.24 | 3.00 | 7.14 | 11.35 | 15.39 |
+| pdep 70 x 4 (chosen) | 3.73 | 4.19 | 4.94 | 3.82 | 4.32 | 5.15 | 4.01 | 4.61 | 5.64 | 3.78 | 4.25 | 5.02 | 0.67 |
+| pdep 70 x 16 | 3.29 | 3.72 | 4.43 | 3.37 | 3.84 | 4.63 | 3.55 | 4.11 | 5.10 | 3.33 | 3.77 | 4.50 | 0.17 |
+| phv 70 x 4 | 2.03 | 2.19 | 2.40 | 2.07 | 2.24 | 2.46 | 2.13 | 2.31 | 2.56 | 2.07 | 2.23 | 2.46 | < 0.01 |
+| nhv 70 x 16 | 1.19 | 1.17 | 2.30 | 1.21 | 1.44 | 3.09 | 1.38 | 2.63 | 3.64 | 1.21 | 1.60 | 3.46 | < 0.01 |
+| sg13_hv_svaricap 9.74 x 0.8, 2 x 10 gates | 4.33 | 4.47 | 4.56 | 4.45 | 4.59 | 4.70 | 4.53 | 4.69 | 4.81 | 4.65 | 4.79 | 4.90 | 0.03 |
+
+The design's totals follow from the same runs (MIM part with the corner's cap_bcs or cap_wcs,
+512 inversion fingers and 256 depletion fingers), in pF, with the earlier NMOS design beside:
+
+| VOUT | slow | typical | fast | ff, 0 C | earlier: slow | typical | fast | ff, 0 C |
+|---|---|---|---|---|---|---|---|---|
+| 0.30 V | 532 | 622 | 788 | 700 | 694 | 748 | 799 | 800 |
+| 0.45 V | 772 | 856 | 931 | 908 | 763 | 805 | 846 | 856 |
+| 0.60 V | 914 | 968 | 1036 | 1000 | 794 | 834 | 872 | 884 |
+
+The MOS part leaks 0.72 uA at ff, 85 C, 0.60 V (0.17 uA at typical), against 3.42 uA before. At
+0.30 V the PMOS in inversion is weak, so the third range sees 532 pF at slow against 694 pF and
+788 pF at fast against 799 pF. The whole-converter rows, the ripple rows among them, have not
+been rerun on this COUT.
+
+`signoff run signoff/ds_power_stage.toml --only drc,lvs` on 6b8338d: DRC clean, LVS matched.
+Magic extracts 891 devices (`signoff extract signoff/ds_power_stage.toml ds_power_stage`), 768
+of them COUT fingers (512 of 17 x 4 um, 256 of 70 x 4 um), against 139 and 48 before; the
+whole-converter rows wait for the merge of parallel fingers. `signoff sim
+signoff/ds_power_stage.toml pump --corner slow` on the extracted stage of 6b8338d reads 77.87 uA
+(row pump_current, at least 48 uA) in 7 min 45 s of CPU for the whole command, against 77.84 uA
+in 1 min 55 s on 6ca56bf, the stage with the NMOS COUT.
 
 The layout (`layout/ds_power_stage.py`, 480 x 414.5 um) puts the switch row on the south edge
 with the gate pins in the order G1 G3 G3B G5 G5B G7 G9 G8 G6 G4B G4 G2 (G9T further east, at

@@ -390,6 +390,24 @@ Each design failure met on the way, with its cause and fix, by block.
   about three times as long. An all-PMOS COUT gave too little capacitance (37.3 mV), and a
   thin-oxide depletion filler, extracted one instance a finger, stalled ngspice at slow. Not
   kept: the NMOS array stays, listed as `cout_leakage`.
+- **Thick-oxide devices gave too little capacitance for COUT.** At 0.45 V sg13_hv_pmos in
+  depletion gives 2.2-2.3 fF/um2 and sg13_hv_nmos in inversion 1.2-2.6 (its threshold lies
+  above VOUT), against 4.2-4.6 for sg13_lv_pmos in depletion at 0.67 pA/um2 (ff, 85 C, 0.60 V);
+  sg13_hv_svaricap has 4.5 fF/um2 of gate but 156 um2 of gate a device. Fix: the filler under
+  the MIM units is sg13_lv_pmos in depletion, 70 x 4 um fingers (`benches/blk_cout.sp` on
+  6b8338d, `docs/design-notes.md`).
+- **blk_cout hung at slow with the extracted stage in it.** The bench first also measured the
+  stage's VOUT capacitance with every switch off. B1, B2, T1 and T2 then float between off
+  switches; at ss, 0 C gmin and source stepping failed at every bias and the third operating
+  point ran for more than 9 minutes. Fix: the bench holds the candidates alone, and the design's
+  totals are summed from their figures.
+- **The first drawn COUT units failed DRC.** Metal2 plates of 70 um broke Slt.c.M2 (30 um
+  without a slit); well taps of 0.5 um drew nBuLay 0.98 um wide (NBL.a); the nBuLay that the
+  deck generates 1 um inside a wide n-well ended 0.02 um short of the east tap's own (NBL.b);
+  Metal2 over a tap lay 0.42 um from a 17 um row band (M2.f). Fix: one Metal2 band a row,
+  joined by Metal3 risers; taps joined to the strips on Metal1, 0.52 um wide; every well 74 um
+  wide, so that the generated nBuLay takes in the east tap's. One unit of each kind was clean
+  in DRC and LVS before the rest were drawn.
 - **Synthesis in the OpenROAD flow hung once.** Yosys and its ABC child each waited on the
   other's pipe at 0% CPU in the flow's first ABC call (clean-clone CI of the signed-off
   commit), and signoff's time-out voided the flow's rows. Fix: synthesis is a make step of
