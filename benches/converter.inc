@@ -38,10 +38,12 @@ XLOAD vout nref chin 0 ds_load
 * energy meters in pJ: the simulator integrates the input power at the pin and the load's
 * power with the circuit's own method, so the energies are those its charges carry. The power
 * in watts charges 1 pF, so a volt is a picojoule, and the matrix entries stay near the
-* circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md)
-BEIN 0 ein i={v(vin)*i(vsense)}
+* circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md).
+* Each factor is clipped far outside its range (10 V, 1 A), so a wild first Newton iterate of
+* the operating point cannot overflow the product
+BEIN 0 ein i={limit(v(vin), -10, 10)*limit(i(vsense), -1, 1)}
 CEIN ein 0 1p
-BEOUT 0 eout i={v(vout)*(i(v.xload.vsnk) + i(v.xload.vchn))}
+BEOUT 0 eout i={limit(v(vout), -10, 10)*limit(i(v.xload.vsnk) + i(v.xload.vchn), -1, 1)}
 CEOUT eout 0 1p
 .ic v(ein)=0 v(eout)=0
 
