@@ -181,6 +181,83 @@ the kit's KLayout DRC deck run on the final GDS without the chip-level density a
 rules, which apply to a finished chip after fill (15 items in the first run, all of those
 rules).
 
+## Third range: overhead at 10 uA
+
+At gain 1/3 the stage's open-circuit output is VIN/3, 0.40 V at typical, so 0.30 V at 10 uA
+needs at least 4.0 uW at the input for its 3.0 uW: charge sharing at this ratio costs a quarter
+of what the stage draws. The row `third_efficiency` asks for 45% at 10 uA. The reg bench with
+the gate-level controller reads 36.66% at typical, 8.24 uW over the bench's 10 us (`signoff sim
+benches/third.toml reg --corner typical --at vset=0.3 --at iload=1e-5 -j 1` on 6ca56bf, about
+1,130 s of CPU for that run).
+
+`make third-split` runs the same bench with a meter on every block's supply (the bench `split`
+of `benches/third.toml`: `model/third_split.py` on `model/decks/third_split.sp`). A 0 V source
+sits in the VIN pin of every block but the stage, in each of the 13 gate lines and in the
+divider's VOUT pin, each on an energy meter; the stage's VIN current is the input less the
+others. Inside the extracted stage and drivers the channel currents of the devices are summed.
+S1's charge a from VIN would give 3a at VOUT at gain 1/3, and the switches deliver Q_out, so
+VIN Q_out / 3 is the input that the delivered charge needs. It is shared among the load, the
+divider's string and COUT's leakage by their charges; the load's share less the output power
+is the loss of charge sharing. The rest, VIN (3a - Q_out) / 3, is split among the plates'
+parasitic capacitance, the bootstrap's charge from T2 and the switches' leakage by each
+plate's charge balance in the two phases (the weights are in the module's docstring). The
+drivers' shoot-through is, net by net, the lesser of the pull-up's and the pull-down's current.
+The meters leave the run as it was (36.662% against 36.663%).
+
+| part (`signoff sim benches/third.toml split --corner typical --at vset=0.3 --at iload=1e-5` on f3c7007) | uW | share |
+|---|---|---|
+| output power to the load | 3.015 | 36.7% |
+| charge sharing at gain 1/3 (intrinsic) | 0.973 | 11.8% |
+| controller | 1.156 | 14.1% |
+| comparator, 10 decisions a us | 0.960 | 11.7% |
+| S9's bootstrap, CB's recharge through MP1 and its inverter | 0.463 | 5.6% |
+| S9's bootstrap, charge taken from T2 | 0.109 | 1.3% |
+| S9's bootstrap, the G9T line | 0.058 | 0.7% |
+| switch gate charge, the other 12 gate lines (G7 and G8 0.235) | 0.525 | 6.4% |
+| non-overlap generator | 0.358 | 4.3% |
+| bottom-plate parasitics (B1, B2) | 0.266 | 3.2% |
+| top-plate parasitics (T1, T2) | 0.211 | 2.6% |
+| drivers' own nodes and range decode | 0.091 | 1.1% |
+| drivers' shoot-through | 0.006 | 0.1% |
+| divider's string at VOUT (2.4 Mohm) | 0.050 | 0.6% |
+| divider's tap decode at VIN | 0.001 | 0.0% |
+| COUT's gate leakage | 0.004 | 0.0% |
+| switches' leakage and overlap, S2's charge | -0.034 | -0.4% |
+| left unsplit | 0.012 | 0.2% |
+| input over the window (12 pumps in 7.5 us) | 8.223 | 100% |
+
+What is left unsplit is the stage's VIN current that no channel carries (0.022 uW), the flying
+capacitors' drift over the window and the VOUT charge that no consumer takes. The static gate
+lines (G2, G3, G9 and the three PMOS halves) still draw 0.09 uW, because the plates' swing
+couples into them and their drivers restore them. The reference source gives 0.02 nW, which is
+not in the input.
+
+To meet 45% the input must fall to 6.70 uW, that is 1.52 uW of the 4.24 uW that is neither
+output nor charge sharing. The controller is the largest part. It is clocked every cycle: 0.78
+uW idle at typical, about 0.5 uW of which drives CMPCLK (35 fF with the comparator's tail
+gate), and 0.28 pJ a pump (`model/decks/ctrl.sp`). With the comparator, about 1.7 uW of the
+input is paid by the cycle rather than by the pump. At gain 1/3 a pump raises VOUT by about
+7.8 mV (6.32 pC into 805 pF), against a cycle's droop of 1.2 mV at 10 uA and 2.5 mV at 20 uA,
+so the comparator can decide every second cycle in this range and still see one pump per
+crossing. That would halve the
+comparator (0.48 uW) and CMPCLK (0.25 uW), less a toggle flop clocked every cycle, estimated
+at 0.1-0.15 uW: about 0.6 uW, or 39.5% (an estimate, not run). The lever needs RANGE1 at
+ds_ctrl, the controller's RTL and ds_top, so it is not made.
+
+S9's bootstrap is the largest part inside the stage, and about half of it is a crowbar at the
+end of phase 1. In the split's run MP1 draws 202 fC a pump in the 4 ns around G9T's fall,
+where CB's share needs about 50 fC (0.22 pF at 0.19 VIN); MN3 takes 190 fC off GB, whose own
+charge is about 88 fC (52 fF at 1.7 V); and MN4 passes 46 fC from T2 while MN1 grounds CBN.
+When G9T falls, X stays low, because only MP3 (0.3/0.5 um, gate on GB) pulls it up, and only
+once GB has fallen. MP2 then still joins CT to GB while MN2 and MN3 pull GB down and MP1, whose
+gate is GB, turns on, so VIN feeds VSS through MP1, MP2, MN2 and MN3 for about 2 ns, and GB holds
+MN4 on after MN1 has grounded CBN. The cell needs X pulled up to CT as soon as G9T falls, by a
+device that does not wait for GB, and MN3 and MN1 a gate delay later. A pull-up to VIN will not
+do, since CT sits 0.5 V above VIN at that moment and MP2 would stay on. The crowbar is worth up to about
+0.2 pJ a pump (MP1's excess of about 150 fC at VIN and MN4's 46 fC from T2), about 0.35 uW at
+10 uA (from the charges above, no circuit tried). The bootstrap is in the drawn stage, so the
+change is left for a layout revision.
+
 ## Model
 
 `model/dsmodel.py` steps the converter cycle by cycle from block figures (its docstring gives

@@ -235,6 +235,21 @@ Each design failure met on the way, with its cause and fix, by block.
   from sources shaped as ds_nonoverlap's outputs (benches/phases.inc), and each drawn block's
   configuration lists the other drawn block with its layout.
 
+- **The split's meters made KLU crawl.** model/decks/third_split.sp puts a 0 V source in the
+  VIN pin of the controller, the non-overlap generator, the drivers, the divider and the
+  comparator, and one in each gate line. Under KLU its first 0.1 us took more than 12 minutes
+  of CPU; with the default sparse solver the same 0.1 us took 15 s, and the whole run about
+  22-25 minutes on a loaded machine (the reg run it copies: about 19 minutes with KLU). As with the sources in the
+  stage's supply pins, the cause was not found. Fix: model/third_split.py drops `klu` from the
+  header for this run (`spice.run(..., drop=("klu",))`); its efficiency equals the reg run's
+  (36.662% against 36.663%).
+- **The first split read S1's charge as zero.** PSP's `ids` reads the same whichever terminal
+  the netlist names drain, and it was never negative: it is the channel current's magnitude.
+  The extracted stage draws each switch as fingers in both orders, so fingers signed by their
+  drain and source cancelled (S1's charge read 0.000 pC, and the parts left 0.54 uW unsplit). Fix: the magnitudes are summed and signed by the
+  voltage across the group's two nets, since a channel carries current from the higher to the
+  lower.
+
 ## Layout of ds_power_stage and ds_drivers
 
 - **M1.d and M3.d in the first driver gate.** The gate contact pads, a NAND2's lone PMOS drain
