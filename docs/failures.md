@@ -238,9 +238,9 @@ Each design failure met on the way, with its cause and fix, by block.
 - **The split's meters made KLU crawl.** model/decks/third_split.sp puts a 0 V source in the
   VIN pin of the controller, the non-overlap generator, the drivers, the divider and the
   comparator, and one in each gate line. Under KLU its first 0.1 us took more than 12 minutes
-  of CPU; with the default sparse solver the same 0.1 us took 15 s, and the whole run about
-  22-25 minutes on a loaded machine (the reg run it copies: about 19 minutes with KLU). As with the sources in the
-  stage's supply pins, the cause was not found. Fix: model/third_split.py drops `klu` from the
+  of CPU; with the default sparse solver the same 0.1 us took 15 s, and the whole run 22-25
+  minutes on a loaded machine (the reg run it copies: about 19 minutes with KLU). As with the
+  sources in the stage's supply pins, the cause was not found. Fix: model/third_split.py drops `klu` from the
   header for this run (`spice.run(..., drop=("klu",))`); its efficiency equals the reg run's
   (36.662% against 36.663%).
 - **The first split read S1's charge as zero.** PSP's `ids` reads the same whichever terminal
