@@ -41,15 +41,20 @@ XLOAD vout nref chin 0 ds_load
 * circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md).
 * Each factor is clipped far outside its range (10 V, 1 A), so a wild first Newton iterate of
 * the operating point cannot overflow the product
-BEIN 0 ein i={limit(v(vin), -10, 10)*limit(i(vsense), -1, 1)}
+BEIN 0 ein i={min(max(v(vin), -10), 10)*min(max(i(vsense), -1), 1)}
 CEIN ein 0 1p
-BEOUT 0 eout i={limit(v(vout), -10, 10)*limit(i(v.xload.vsnk) + i(v.xload.vchn), -1, 1)}
+BEOUT 0 eout i={min(max(v(vout), -10), 10)*min(max(i(v.xload.vsnk) + i(v.xload.vchn), -1), 1)}
 CEOUT eout 0 1p
 .ic v(ein)=0 v(eout)=0
 
 .control
 save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
 + v(xdut.xpwr.gb) v(xdut.xpwr.t2)
+* the gate-level controller's runs at ngspice's default trtol: its flops run through there with
+* cshunt, and the figures move by at most 0.013 points and 0.005 mV (docs/ci.md)
+if $&ctrl_gates = 1
+  option trtol=7
+end
 tran $&tstep $&tstop
 let vo = v(vout)
 let vi = v(vin)

@@ -544,3 +544,25 @@ Each design failure met on the way, with its cause and fix, by block.
   bench refuses a spread of identical values. The model bench now takes the divider's sigma
   as 0 at gain 1/3 without its samples (bf791db); the yield is 100% at every corner
   (docs/corners.md). Status: closed.
+
+## COUT's leakage and CI's budget
+
+- **CI timed out on a loaded machine.** The clean-clone `.ci/run` of 6ca56bf ran while other
+  simulations filled the machine (load average about 20 on its 8 threads). `reg` at typical,
+  0.60 V, 20 uA with the gate-level controller had not finished when signoff's time-out of
+  30 minutes of wall time came, and the run ended SIGNOFF FAIL; its CPU line read 38,089 s for
+  `signoff/dasher_step.toml`, about twice an idle run's, since runs that share a core's two
+  threads each take longer. The time-out is signoff's and counts wall time. Fix: none in the
+  design; CI's time is read only from a run on an otherwise idle machine, and the CI run that
+  the README names is one.
+- **The energy meters overflowed on the merged COUT.** With COUT's fingers merged into two
+  devices of m = 512 and 256, the first Newton iterate of the operating point at fast, gain
+  1/3 drove VOUT and the load current to about 1e205 and 1e281, and the meter's product
+  overflowed ("out of range for *" in line beout), which fails the run although gmin
+  stepping then found the operating point. Magic's unmerged netlist took another path and did
+  not overflow. Fix: each factor of both meters is clipped at 10 V and 1 A with min and max,
+  which leaves every product in the circuit's range unchanged.
+- **ngspice read `limit()` in a B source as zero.** The first clip used `limit(x, lo, hi)`:
+  ngspice took it without a message and the meter read 0 (a two-source check gave 0 against
+  0.5). The third range's run at fast with it printed no efficiency. Fix: min(max()), checked
+  on the same two-source deck (0.5).
