@@ -1,7 +1,8 @@
 # Block benches: each block's shortest deck at the three corners (benches/blocks.toml), for
 # design work; not in `all`, since the model's bench prints the block figures at every corner.
 #   make blocks      -> build/blocks/all.txt, every figure printed
-#   make crossings   -> build/crossings/{reg,blocks}.txt, reg (1, 20 and 40 uA) and the block
+#   make crossings   -> build/crossings/{reg,blocks}.txt, reg (1, 20, 38.5 and 40 uA; 38.5 uA is the
+#                       model's worst load for ripple, docs/load_sweep.md) and the block
 #                       benches at the crossings (benches/crossings.toml; not in `all`, recorded in
 #                       docs/crossings.md)
 #   make crossings-third -> build/crossings/third.txt, reg at 0.30 V (gain 1/3), 1 and 20 uA
@@ -21,7 +22,7 @@ blocks: ctrl
 crossings: ctrl layout
 	@mkdir -p build/crossings
 	signoff sim benches/crossings.toml reg --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-	  --at vset=0.45,0.6 --at iload=1e-6,2e-5,4e-5 --out build/crossings/reg > build/crossings/reg.txt 2>&1 \
+	  --at vset=0.45,0.6 --at iload=1e-6,2e-5,3.85e-5,4e-5 --out build/crossings/reg > build/crossings/reg.txt 2>&1 \
 	  || { cat build/crossings/reg.txt; exit 1; }
 	signoff sim benches/crossings.toml $(filter-out ctrl_cosim,$(BLOCK_BENCHES)) \
 	  --corner $(subst $(space),$(comma),$(CROSSINGS)) --out build/crossings/blocks \
