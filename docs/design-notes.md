@@ -71,16 +71,41 @@ The design's totals follow from the same runs (MIM part with the corner's cap_bc
 
 The MOS part leaks 0.72 uA at ff, 85 C, 0.60 V (0.17 uA at typical), against 3.42 uA before. At
 0.30 V the PMOS in inversion is weak, so the third range sees 532 pF at slow against 694 pF and
-788 pF at fast against 799 pF. The whole-converter rows, the ripple rows among them, have not
-been rerun on this COUT.
+788 pF at fast against 799 pF.
 
 `signoff run signoff/ds_power_stage.toml --only drc,lvs` on 6b8338d: DRC clean, LVS matched.
-Magic extracts 891 devices (`signoff extract signoff/ds_power_stage.toml ds_power_stage`), 768
-of them COUT fingers (512 of 17 x 4 um, 256 of 70 x 4 um), against 139 and 48 before; the
-whole-converter rows wait for the merge of parallel fingers. `signoff sim
-signoff/ds_power_stage.toml pump --corner slow` on the extracted stage of 6b8338d reads 77.87 uA
-(row pump_current, at least 48 uA) in 7 min 45 s of CPU for the whole command, against 77.84 uA
-in 1 min 55 s on 6ca56bf, the stage with the NMOS COUT.
+Magic extracts 891 devices, 768 of them COUT fingers (512 of 17 x 4 um, 256 of 70 x 4 um),
+against 139 and 48 before, and a converter run on that netlist takes about four times as long
+(the stage's pump run at slow: 7 min 45 s of CPU against 1 min 55 s). So the stage is simulated
+from its own extracted netlist (signoff's `extracted` key in every configuration that loads it):
+`make layout` runs `signoff extract layout/extract.toml` for Magic's netlist and
+`tools/merge_fingers.py` writes each group of devices of one model, W, L, ng, other parameters
+and the same four nets as one device with m = N and the group's mean as, ad, ps and pd, weighted
+by m. The kit's PSP junctions are linear in those four, so N devices of the mean carry the same
+charge and current as the fingers (a two-finger deck of unequal diffusion against its merged
+device: the same capacitances and currents to seven digits, `tests/test_merge_fingers.py`).
+Nothing else is merged: 826 devices become 38, COUT's two groups among them (m = 512 and 256)
+and the switches' fingers. One difference stays: the kit's subcircuit puts default diffusion on
+a finger that Magic gives as = 0, so the unmerged netlist counts more junction on such groups
+than the drawing has; the merged one carries Magic's areas as drawn. With the merged netlist
+`signoff run signoff/ds_power_stage.toml` passes whole (DRC, LVS, the extraction's capacitance
+and the three rows: pump current 77.87 uA at slow, the same as the unmerged netlist's).
+
+The ripple rows on this COUT (extracted stage with merged fingers, `signoff sim` on the commit
+that adopted it, RTL controller; the NMOS COUT's figures from the clean-clone CI of d34d0b1 and
+the load sweep beside):
+
+| run | 0.45 V range | 0.60 V range | 0.30 V range |
+|---|---|---|---|
+| 40 uA, typical | 21.96 mV | 17.23 mV | |
+| 40 uA, slow | 19.34 mV | 16.30 mV | |
+| 40 uA, fast | 31.66 mV (34.81 before) | 22.03 mV | |
+| 38.5 uA, fast (the model's worst load) | 29.87 mV (34.71 before) | 18.81 mV (25.69 before) | |
+| 20 uA, typical / slow / fast | | | 24.55 / 22.03 / 24.31 mV (18.67 / 14.52 / 22.50 before) |
+| 20 uA, fast_cold_high crossing | FCH045 (39.72 before) | FCH060 (30.74 before) | |
+
+The 0.45 V and 0.60 V ranges gain from the larger capacitance at fast; the third range loses
+ripple margin at 0.30 V, where the PMOS in inversion gives less, and keeps 15 mV of its 40 mV.
 
 The layout (`layout/ds_power_stage.py`, 480 x 414.5 um) puts the switch row on the south edge
 with the gate pins in the order G1 G3 G3B G5 G5B G7 G9 G8 G6 G4B G4 G2 (G9T further east, at

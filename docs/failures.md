@@ -566,3 +566,9 @@ Each design failure met on the way, with its cause and fix, by block.
   ngspice took it without a message and the meter read 0 (a two-source check gave 0 against
   0.5). The third range's run at fast with it printed no efficiency. Fix: min(max()), checked
   on the same two-source deck (0.5).
+- **The gate-level runs stopped at slow with ngspice's default trtol.** reg at 20 uA with the
+  gate-level controller (copies of the decks of the CI run of 6ca56bf, trtol 7 in place of 1):
+  at typical, 0.45 V and fast, 0.60 V every figure held (efficiency 59.057 against 59.044% and
+  46.787 against 46.787%, mean and ripple within 0.005 mV) and typical took 801 s of CPU
+  against 1,197 s, but slow, 0.45 V stopped at 0.607 us with "timestep too small, trouble with
+  node vin". Not kept.
