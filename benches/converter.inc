@@ -50,10 +50,11 @@ CEOUT eout 0 1p
 .control
 save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
 + v(xdut.xpwr.gb) v(xdut.xpwr.t2)
-* the gate-level controller's runs at ngspice's default trtol: its flops run through there with
-* cshunt, and the figures move by at most 0.013 points and 0.005 mV (docs/ci.md)
+* the gate-level controller's runs at trtol 3: a quarter less CPU, figures within 0.004 points
+* and 0.001 mV at typical and fast; at 7 (the default) slow stopped with "timestep too small"
+* (docs/ci.md)
 if $&ctrl_gates = 1
-  option trtol=7
+  option trtol=3
 end
 tran $&tstep $&tstop
 let vo = v(vout)

@@ -91,9 +91,10 @@ than the drawing has; the merged one carries Magic's areas as drawn. With the me
 `signoff run signoff/ds_power_stage.toml` passes whole (DRC, LVS, the extraction's capacitance
 and the three rows: pump current 77.87 uA at slow, the same as the unmerged netlist's).
 
-The ripple rows on this COUT (extracted stage with merged fingers, `signoff sim` on the commit
-that adopted it, RTL controller; the NMOS COUT's figures from the clean-clone CI of d34d0b1 and
-the load sweep beside):
+The ripple on this COUT (`signoff sim` of reg on the extracted stage with merged fingers, in
+the branch that adopted it, 5d61c83 to 6841f81; RTL controller but at the crossing). "Before"
+is the NMOS COUT: the clean-clone CI run of d34d0b1 at 40 uA, the design of c28e8b7 at 38.5 uA,
+`make corners-third` and that CI run in the third range, `make crossings` on 6ede81a:
 
 | run | 0.45 V range | 0.60 V range | 0.30 V range |
 |---|---|---|---|
@@ -102,7 +103,7 @@ the load sweep beside):
 | 40 uA, fast | 31.66 mV (34.81 before) | 22.03 mV | |
 | 38.5 uA, fast (the model's worst load) | 29.87 mV (34.71 before) | 18.81 mV (25.69 before) | |
 | 20 uA, typical / slow / fast | | | 24.55 / 22.03 / 24.31 mV (18.67 / 14.52 / 22.50 before) |
-| 20 uA, fast_cold_high crossing | FCH045 (39.72 before) | FCH060 (30.74 before) | |
+| 20 uA, fast_cold_high crossing (ff, 1.32 V, 0 C; gate-level controller) | 30.36 mV (39.72 before) | 21.26 mV (30.74 before) | |
 
 The 0.45 V and 0.60 V ranges gain from the larger capacitance at fast; the third range loses
 ripple margin at 0.30 V, where the PMOS in inversion gives less, and keeps 15 mV of its 40 mV.
