@@ -12,12 +12,7 @@ all:
 
 include $(sort $(wildcard mk/*.mk))
 
-# the project's interpreter: a fresh clone gets it from tools/setup.sh at the first command
-# that needs it
-$(PYTHON):
-	bash tools/setup.sh
-
-test: | $(PYTHON)
+test:
 	$(PYTHON) -m pytest -q tests
 
 typical: ctrl layout

@@ -38,24 +38,16 @@ XLOAD vout nref chin 0 ds_load
 * energy meters in pJ: the simulator integrates the input power at the pin and the load's
 * power with the circuit's own method, so the energies are those its charges carry. The power
 * in watts charges 1 pF, so a volt is a picojoule, and the matrix entries stay near the
-* circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md).
-* Each factor is clipped far outside its range (10 V, 1 A), so a wild first Newton iterate of
-* the operating point cannot overflow the product
-BEIN 0 ein i={min(max(v(vin), -10), 10)*min(max(i(vsense), -1), 1)}
+* circuit's own (a gain of 1e12 into 1 F put entries of 1e12 beside them, docs/failures.md)
+BEIN 0 ein i={v(vin)*i(vsense)}
 CEIN ein 0 1p
-BEOUT 0 eout i={min(max(v(vout), -10), 10)*min(max(i(v.xload.vsnk) + i(v.xload.vchn), -1), 1)}
+BEOUT 0 eout i={v(vout)*(i(v.xload.vsnk) + i(v.xload.vchn))}
 CEOUT eout 0 1p
 .ic v(ein)=0 v(eout)=0
 
 .control
 save v(ein) v(eout) v(vout) v(vin) v(xdut.phi1) v(xdut.xpwr.b1) v(xdut.xpwr.b2) v(xdut.cmpclk)
 + v(xdut.xpwr.gb) v(xdut.xpwr.t2)
-* the gate-level controller's runs at trtol 3: a quarter less CPU, figures within 0.004 points
-* and 0.001 mV at typical and fast; at 7 (the default) slow stopped with "timestep too small"
-* (docs/ci.md)
-if $&ctrl_gates = 1
-  option trtol=3
-end
 tran $&tstep $&tstop
 let vo = v(vout)
 let vi = v(vin)

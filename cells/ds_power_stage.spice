@@ -60,11 +60,10 @@ XCF2D T2 B2 cap_cmim w=48.3u l=48.3u
 
 * output capacitor
 * MIM part: 24 units of 74 um (MIM.g allows 75 um), 8.23 pF each, 197 pF, 131,000 um2 of the
-* IP's 174,800 um2 of MIM. MOS part under the MIM units, sg13_lv_pmos only: its gate leaks 19
-* pA/um2 at ff, 85 C, 0.60 V against the NMOS gate's 64 (benches/blk_cout.sp). Eight units hold
-* XCP in inversion, sixteen XCD in depletion (n-well on VSS), so that with the MIM part COUT is
-* 772, 856 and 931 pF at 0.45 V at slow, typical and fast and leaks 0.72 uA (docs/design-notes.md).
-XCO VOUT VSS cap_cmim w=74u l=74u m=24                                                             ; bottom plate on VSS
-XCP VOUT VSS VOUT VOUT sg13_lv_pmos w=272u l=4u ng=16 ad=46.24p as=52.02p pd=141.44u ps=159.12u m=32  ; 4 rows a unit; 17 um fingers keep 8.45 fF/um2 at ss, 0.45 V (22 um: 8.10); 4 um: channel RC 2.3 ns at 200 kohm/sq
-XCD VSS VOUT VSS VSS sg13_lv_pmos w=560u l=4u ng=8 ad=95.2p as=119p pd=282.72u ps=353.4u m=32        ; 2 blocks a unit, a well tap on each side; 4.19 fF/um2 at ss, 0.45 V, 0.67 pA/um2
+* IP's 174,800 um2 of MIM. MOS part under the MIM units: 48 devices of 70 x 16 um, 53,760 um2 of
+* gate, 10.9-11.7 fF/um2 at VGS 0.45 V over tt/27, ss/0, ff/85 (AC run of this geometry), so
+* 805 pF at typical, 846 pF at fast with cap_wcs, 763 pF at slow with cap_bcs. Gate leakage:
+* 0.15 uA at tt/0.45 V, 1.03 uA at ff/85 C/0.45 V, 3.42 uA at ff/85 C/0.60 V.
+XCO VOUT VSS cap_cmim w=74u l=74u m=24                                                          ; bottom plate on VSS
+XCM VSS VOUT VSS VSS sg13_lv_nmos w=70u l=16u ng=1 ad=23.8p as=23.8p pd=140.7u ps=140.7u m=48  ; channel RC Rsq*C'*L^2/12 = 2.5 ns at 10 kohm/sq (VGS 0.40 V, worst corner)
 .ends ds_power_stage

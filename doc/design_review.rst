@@ -707,8 +707,8 @@ Fifth review: the design as built, and the plan of step 7
 ---------------------------------------------------------
 
 Findings measured on 5b1cb2e (clean-clone ``.ci/run``, exit 0, 15,307 core-seconds) and the
-plan review of step 7 (R1-R5, by reading). X4, X5 and R3-R5 were taken with COUT's leakage
-and CI's budget, after X1-X3, R1 and R2.
+plan review of step 7 (R1-R5, by reading). X4, X5 and R3-R5 belong to COUT's leakage and CI's
+budget, which follow this step; their rows say so until then.
 
 .. list-table::
    :header-rows: 1
@@ -762,23 +762,15 @@ and CI's budget, after X1-X3, R1 and R2.
      - rows of ``signoff/pending`` run to 2,000 characters of history; the README spends a
        page on CI's time
      - low
-     - a pending row gives the figure, the limit, the run and where the history is, in about
-       two lines; the README opens with the IP, its diagram, its results and the commands;
-       CI's time and the CPU of each bench moved to ``docs/ci.md``; the datasheet gives pins,
-       conditions and characteristics before the modes
-     - ``signoff/pending``, ``README.md``, ``docs/ci.md``, ``docs/datasheet.md`` as printed by
-       the CI run that the README names
-     - closed
+     - belongs to COUT's leakage and CI's budget (the next step)
+     - none yet
+     - open
    * - X5
      - ``make test`` in a fresh clone stops until ``bash tools/setup.sh`` has run
      - low
-     - the project's interpreter is a make target that runs ``tools/setup.sh``; ``make test``
-       and every rule that runs it (layouts, the controller's netlist, the sizing tables,
-       the plots) take it as an order-only prerequisite, so ``make test`` and ``make typical``
-       set up a fresh clone
-     - ``make test`` in a fresh clone with an empty HOME and PATH alone (commit 6a79671):
-       89 passed, exit 0
-     - closed
+     - belongs to the next step
+     - none yet
+     - open
    * - R1
      - a skip counter clocked by CMPCLK or by the grant never ends the skip, since the skip
        stops both
@@ -805,34 +797,19 @@ and CI's budget, after X1-X3, R1 and R2.
      - extracted fingers are not one geometry, so a merge that refuses any difference merges
        nothing
      - medium
-     - ``tools/merge_fingers.py`` groups devices by model, W, L, ng, other parameters and the
-       four nets and writes each group as one device with m = N and the group's mean as, ad,
-       ps and pd, weighted by m; nothing else is merged; the stage's merged netlist is
-       signoff's ``extracted`` for the cell in every configuration
-     - ``tests/test_merge_fingers.py`` (an end and an inner finger merge to their mean, other
-       nets and sizes stay apart, garbled and truncated netlists fail, and ngspice on a
-       merged device against its fingers); ``signoff run signoff/ds_power_stage.toml``
-       passes on the merged netlist; reg at typical, 40 uA: 629 s against 710 s before
-       (``docs/ci.md``)
-     - closed
+     - belongs to the next step (COUT)
+     - none yet
+     - open
    * - R4
      - a cheaper controller alone does not bring CI within 12,000 core-seconds
      - medium
-     - named cuts, each measured on the same deck (``docs/ci.md``): start-up runs end at
-       7 us (-27%); the gate-level runs at the default trtol (-33% at typical and fast, but a
-       stop at slow: not kept)TRTOL3_REVIEW
-     - the CI run that the README names: FINAL_TOTAL core-seconds
-     - FINAL_R4_STATUS
+     - belongs to the next step (CI's budget)
+     - none yet
+     - open
    * - R5
      - the third range's 45% at 10 uA is out of reach of step 7's budgets; 1.68 uW of its
        input is not split
      - medium
-     - the input split block by block (``make third-split``, ``docs/design-notes.md``): of
-       8.22 uW at typical, 10 uA, 3.02 uW reach the load and 0.97 uW is the gain's own charge
-       sharing; the controller takes 1.16, the comparator 0.96, S9's bootstrap 0.63 (half of
-       it a crowbar at the end of phase 1), the switch gates 0.53 and the non-overlap
-       generator 0.36 uW. Levers written down, not built: a decision every second cycle at
-       gain 1/3 (about 0.6 uW, RTL and a RANGE1 input to the controller), a pull-up for S9's
-       bootstrap (up to 0.35 uW, a layout change)
-     - ``make third-split`` on 6ca56bf (36.66% at typical, ``signoff sim`` of reg)
-     - open: ``third_efficiency`` listed
+     - belongs to the next step
+     - none yet
+     - open

@@ -377,105 +377,38 @@ for units, b_risers, t_risers in ((CF_WEST, B1_RISERS, T1_RISERS),
         via(3, r0, TRACK["T"][0], r1, TRACK["T"][1], space=0.4)
         via(4, r0, 45.5, r1, 50.5, space=0.4)
 
-# output capacitor: 24 MIM units of 74 um on a VSS Metal5 plate a row, VOUT TopMetal1 over all,
-# with sg13_lv_pmos capacitance under each unit (cells/ds_power_stage.spice gives the sizes).
-# Inversion units: four rows of 16 fingers of 17 x 4 um, gate on VSS, source, drain and n-well on
-# VOUT. Depletion units: two blocks of 8 fingers of 70 x 4 um, gate on VOUT, source, drain and
-# n-well on VSS. Each unit's n-well stays within its MIM unit's 74 um, so wells of the two kinds
-# are 2 um apart (NW.b1: 1.8 um); every p+ lies within 17.7 um of a tap (LU.a: 20 um).
-# VOUT reaches a Metal5 strip north of each row, under TopVia1; VSS reaches the Metal5 plate.
+# output capacitor: 24 MIM units of 74 um on a VSS Metal5 plate a row, VOUT TopMetal1 over all;
+# two 70 x 16 um MOS capacitors under each unit, gate on VOUT through a Metal5 strip north of
+# each row, source, drain and p+ taps on VSS
 CO_X = [13.0 + 76.0 * i for i in range(6)]
 CO_Y = [105.6 + 77.4 * r for r in range(4)]
 CO_TOP = CO_Y[-1] + 76.2
-INVERSION = {(r, c) for r in (1, 2) for c in (1, 2, 3, 4)}  # 8 units: 0.67 uA at ff, 85 C
-FINGER = 4.38  # 4 um gate and a 0.38 um strip
-
-
-def strips(x0, y0, y1, count, space=0.6):
-    """Metal1 widened to 0.31 um over each source/drain strip, a Via1 column on each"""
-    for i in range(count):
-        c = x0 + 0.15 + FINGER * i
-        metal(1, c - 0.155, y0 + 0.05, c + 0.155, y1 - 0.05)
-        via(1, c - 0.155, y0 + 0.05, c + 0.155, y1 - 0.05, space)
-
-
-def gate_bar(x0, y, fingers):
-    """poly bar joining the fingers' ends with contacts, Metal1 0.38 um over it; y its south edge"""
-    rect(GATPOLY, x0 + 0.34, y, x0 + FINGER * fingers - 0.04, y + 0.8)
-    cuts(CONT[0], x0 + 0.45, y + 0.32, x0 + FINGER * fingers - 0.15, y + 0.48, 0.16, 0.18)
-    metal(1, x0 + 0.39, y + 0.21, x0 + FINGER * fingers - 0.09, y + 0.59)
-
-
-def inversion_unit(ux, yr):
-    x0, a = ux + 1.81, yr + 1.2
-    rows = [a, a + 18.2, a + 36.2, a + 54.4]
-    for y in rows:
-        place(pcell("pmos", w="272u", l="4u", ng=16), x0, y)
-        strips(x0, y, y + 17.0, 17)
-    for y in (a + 17.35, a + 53.55):  # well taps, joined by Metal1 to the strips north and south
-        place(pcell("ntap1", w="70.38u", l="0.5u"), x0, y)
-        metal(1, x0 + 0.1, y + 0.095, x0 + 70.28, y + 0.405)
-        for i in range(17):
-            c = x0 + 0.15 + FINGER * i
-            metal(1, c - 0.155, y - 0.4, c + 0.155, y + 0.9)
-    rect(NWELL, ux, a - 0.31, ux + 74.0, a + 71.71)
-    bars = [a - 0.9, a + 35.3, a + 71.5]
-    for y in bars:
-        gate_bar(x0, y, 16)
-    # VOUT: a Metal2 band over each row (Slt.c.M2: 30 um without a slit), joined by Metal3
-    # risers that go on to the strip north of the row
-    bands = [(y, y + 17.0) for y in rows]
-    for y0, y1 in bands:
-        metal(2, x0 - 0.01, y0, x0 + 70.39, y1)
-    for sx in (8.0, 26.0, 44.0, 62.0):
-        metal(3, ux + sx, a, ux + sx + 2.0, yr + 76.2)
-        for y0, y1 in bands:
-            via(2, ux + sx, y0, ux + sx + 2.0, y1, space=0.6)
-        metal(4, ux + sx, yr + 75.2, ux + sx + 2.0, yr + 76.2)
-        for level in (3, 4):
-            via(level, ux + sx, yr + 75.2, ux + sx + 2.0, yr + 76.2)
-    # VSS: stacks from each bar to the Metal5 plate
-    for y in bars:
-        for sx in (3.0, 17.0, 35.0, 53.0, 68.0):
-            stack(1, 5, ux + sx, y + 0.21, ux + sx + 2.0, y + 0.59)
-
-
-def depletion_unit(ux, yr):
-    dy = yr + 1.5
-    taps = [ux + 0.24, ux + 36.58, ux + 72.92]
-    for x in taps:  # 0.52 um: nBuLay 1 um wide (NBL.a)
-        place(pcell("ntap1", w="0.52u", l="70u"), x, dy)
-        metal(1, x + 0.18, yr + 0.9, x + 0.34, dy + 0.1)
-    metal(1, ux + 0.3, yr + 0.2, ux + 73.4, yr + 1.0)
-    for x0 in (ux + 0.99, ux + 37.33):
-        place(pcell("pmos", w="560u", l="4u", ng=8), x0, dy)
-        for i in range(9):  # source and drain strips down to the VSS bar
-            c = x0 + 0.15 + FINGER * i
-            metal(1, c - 0.08, yr + 0.9, c + 0.08, dy + 0.1)
-        gate_bar(x0, dy + 70.1, 8)
-        # VOUT: gate bar up to the strip north of the row
-        for sx in (2.0, 12.0, 22.0, 31.0):
-            for level in (2, 3, 4):
-                metal(level, x0 + sx, dy + 70.31, x0 + sx + 2.0, yr + 76.2)
-            via(1, x0 + sx, dy + 70.31, x0 + sx + 2.0, dy + 70.69)
-            for level in (2, 3, 4):
-                via(level, x0 + sx, yr + 75.2, x0 + sx + 2.0, yr + 76.2)
-    rect(NWELL, ux, dy - 0.31, ux + 74.0, dy + 70.31)  # the generated nBuLay takes in the east tap's (NBL.b)
-    # VSS: stacks from the bar south of the unit to the Metal5 plate
-    for sx in (3.0, 12.0, 21.0, 30.0, 44.0, 53.0, 62.0, 69.0):
-        stack(1, 5, ux + sx, yr + 0.2, ux + sx + 2.0, yr + 1.0)
-
-
-for r, yr in enumerate(CO_Y):
+for yr in CO_Y:
     metal(5, 12.4, yr - 0.6, WIDTH - 12.4, yr + 74.6)
     metal(5, 13.0, yr + 75.2, WIDTH - 13.0, yr + 76.2)
     via(5, 13.0, yr + 75.2, WIDTH - 13.0, yr + 76.2, space=1.6)
-    for c, ux in enumerate(CO_X):
+    for ux in CO_X:
         place(pcell("cmim", w="74u", l="74u"), ux, yr)
-        if (r, c) in INVERSION:
-            inversion_unit(ux, yr)
-        else:
-            depletion_unit(ux, yr)
+        metal(1, ux + 3.0, yr + 0.2, ux + 43.36, yr + 1.0)
+        for tap in (3.0, 22.68, 42.36):
+            place(pcell("ptap1", w="1u", l="69.5u"), ux + tap, yr + 1.5)
+            metal(1, ux + tap + 0.08, yr + 0.9, ux + tap + 0.92, yr + 1.7)
+        for dev in (5.0, 24.68):
+            dx, dy = ux + dev, yr + 1.5
+            place(pcell("nmos", w="70u", l="16u", ng=1), dx, dy)
+            for s in (0.07, 16.45):
+                metal(1, dx + s, yr + 0.9, dx + s + 0.16, dy + 0.1)
+            rect(GATPOLY, dx + 0.34, dy + 70.1, dx + 16.34, dy + 70.9)
+            cuts(CONT[0], dx + 0.45, dy + 70.55, dx + 16.23, dy + 70.71, 0.16, 0.18)
+            metal(1, dx + 0.39, dy + 70.45, dx + 16.29, dy + 70.85)
+            for sx in (2.0, 12.0):
+                for level in (2, 3, 4):
+                    metal(level, dx + sx, dy + 70.45, dx + sx + 2.0, yr + 76.2)
+                via(1, dx + sx, dy + 70.45, dx + sx + 2.0, dy + 70.85)
+                for level in (2, 3, 4):
+                    via(level, dx + sx, yr + 75.2, dx + sx + 2.0, yr + 76.2)
+        for sx in (8.0, 18.0, 28.0, 38.0):
+            stack(1, 5, ux + sx, yr + 0.2, ux + sx + 2.0, yr + 1.0)
 metal(6, 12.5, CO_Y[0] - 0.5, WIDTH - 12.5, CO_TOP + 0.5)
 
 # VSS: Metal5 straps on the west and east edges join the rows and come down to the VSS bus,

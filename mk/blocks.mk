@@ -8,7 +8,7 @@
 #   make crossings-third -> build/crossings/third.txt, reg at 0.30 V (gain 1/3), 1 and 20 uA
 .PHONY: blocks crossings crossings-third
 
-BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider cout
+BLOCK_BENCHES := compdelay fbstep deadtime edges ctrl_gate ctrl_cosim pump divider
 comma := ,
 space := $(empty) $(empty)
 CROSSINGS     := slow_cold_high fast_hot_low fast_cold_high slow_hot_low slow_fast_passives fast_slow_passives

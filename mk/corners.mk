@@ -13,9 +13,7 @@
 #   make corners-third  the third range's rows (gain 1/3, 0.30 V) at slow and fast, and
 #                    its efficiency row at typical too (benches/third.toml), each row at its
 #                    own corners
-#   make third-split the third range's input power at 10 uA, typical, block by block and within
-#                    the stage (model/third_split.py, about 30 minutes of one core)
-.PHONY: corners eff-curve model-eff ctrl-cells corners-third third-split load-sweep
+.PHONY: corners eff-curve model-eff ctrl-cells corners-third load-sweep
 CORNERS_CFG := benches/corners.toml
 
 corners: ctrl layout
@@ -63,10 +61,3 @@ corners-third: ctrl layout
 	signoff sim benches/third.toml reg step startup \
 	  --out build/corners/third > build/corners/third.txt 2>&1 || { cat build/corners/third.txt; exit 1; }
 	cat build/corners/third.txt
-
-third-split: ctrl layout
-	@mkdir -p build/third_split
-	signoff sim benches/third.toml split --corner typical --at vset=0.3 --at iload=1e-5 \
-	  --out build/third_split/run > build/third_split/split.txt 2>&1 || { cat build/third_split/split.txt; exit 1; }
-	grep -v " = " build/third_split/run/spec/split/typical_iload_1e-05_vset_0.3/command.log
-	cat build/third_split/split.txt

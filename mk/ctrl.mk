@@ -22,7 +22,7 @@ $(CTRL_DIR)/ds_ctrl.json: $(CTRL_SRC) rtl/ds_ctrl_synth.tcl
 	  yosys -q -l $(CTRL_DIR)/yosys.log -c rtl/ds_ctrl_synth.tcl
 	mv $@.tmp $@
 
-$(CTRL_DIR)/ds_ctrl.spice: $(CTRL_DIR)/ds_ctrl.json rtl/yosys_spice.py | $(PYTHON)
+$(CTRL_DIR)/ds_ctrl.spice: $(CTRL_DIR)/ds_ctrl.json rtl/yosys_spice.py
 	$(PYTHON) rtl/yosys_spice.py $< $(CTRL_SPICE) ds_ctrl "VIN VSS CLK RST_N BELOW GCLK PGOOD CMPCLK" $@.tmp
 	mv $@.tmp $@
 

@@ -1,30 +1,21 @@
 # Layout of the drawn blocks: one gdstk script a cell, devices from the kit's PCells.
-#   make layout   -> build/layout/ds_power_stage.gds, build/layout/ds_drivers.gds, and the stage's
-#                    own extraction build/extracted/ds_power_stage.spice
+#   make layout   -> build/layout/ds_power_stage.gds, build/layout/ds_drivers.gds
 # $(PYTHON), the project's interpreter (tools/setup.sh), has gdstk and the klayout module
 LAYOUT_CELLS := ds_power_stage ds_drivers
 
 .PHONY: layout
-layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS))) build/extracted/ds_power_stage.spice
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 # Each script gets a temporary folder of its own: the kit's PyCell library writes and deletes
 # fixed file names in it, so two scripts under make -j sharing /tmp remove each other's files.
-build/layout/%.gds: layout/%.py | $(PYTHON)
+build/layout/%.gds: layout/%.py
 	@mkdir -p $(dir $@) build/layout/tmp-$*
 	TMPDIR=$(CURDIR)/build/layout/tmp-$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  $(PYTHON) $< $@
 all: layout
 
-# the stage's extracted netlist that signoff simulates (its `extracted` key): Magic's, through
-# `signoff extract`, with COUT's 768 parallel fingers written as one device a group of one
-# model, size and four nets (tools/merge_fingers.py); generated, never committed
-build/extracted/ds_power_stage.spice: build/layout/ds_power_stage.gds cells/ds_power_stage.spice \
-    tools/merge_fingers.py | $(PYTHON)
-	signoff extract layout/extract.toml ds_power_stage --to build/extracted/magic
-	$(PYTHON) tools/merge_fingers.py build/extracted/magic/ds_power_stage.spice $@
-
 # pictures of the drawn cells for docs/ (committed, made by this target)
 .PHONY: layout-png
-layout-png: layout | $(PYTHON)
+layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/ds_drivers.gds docs/layout_ds_drivers.png 1200 400
 	$(PYTHON) layout/plot.py build/layout/ds_power_stage.gds docs/layout_ds_power_stage.png 900 900

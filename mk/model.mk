@@ -31,8 +31,8 @@ model-sweep: ctrl layout
 	  || { cat build/model_sweep/model_sweep.txt; exit 1; }
 	cat build/model_sweep/model_sweep.txt
 
-plots: | $(PYTHON)
+plots:
 	$(PYTHON) tools/plots.py build/signoff/dasher_step build/eff/run build/model_eff/run docs
 
-plots-third: | $(PYTHON)
+plots-third:
 	$(PYTHON) tools/plots.py third build/signoff/dasher_step build/corners/third docs

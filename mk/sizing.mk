@@ -8,11 +8,11 @@ TABLES := build/tables/gmid.txt build/tables/ron_nmos.txt build/tables/ron_pmos.
 
 tables: $(TABLES)
 
-build/tables/gmid.txt: sizing/gmid.py sizing/kit.py | $(PYTHON)
+build/tables/gmid.txt: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py
 
-build/tables/ron_nmos.txt build/tables/ron_pmos.txt &: sizing/ron.py sizing/kit.py | $(PYTHON)
+build/tables/ron_nmos.txt build/tables/ron_pmos.txt &: sizing/ron.py sizing/kit.py
 	$(PYTHON) sizing/ron.py
 
-build/tables/inv_delay.txt build/tables/cgate.txt &: sizing/delay.py sizing/kit.py | $(PYTHON)
+build/tables/inv_delay.txt build/tables/cgate.txt &: sizing/delay.py sizing/kit.py
 	$(PYTHON) sizing/delay.py

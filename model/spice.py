@@ -29,15 +29,10 @@ def env(name):
     return value
 
 
-def header_text(seed=None, drop=()):
-    """The corner's header; with a seed, its statistical sections and that seed; the words in
-    drop taken out of its .option lines."""
+def header_text(seed=None):
+    """The corner's header; with a seed, its statistical sections and that seed."""
     with open(env("SIGNOFF_HEADER")) as f:
         lines = f.read().splitlines()
-    for word in drop:
-        for i, line in enumerate(lines):
-            if re.match(r"^\.options?\s", line, re.I):
-                lines[i] = " ".join(x for x in line.split() if x.lower() != word)
     if seed is None:
         return "\n".join(lines) + "\n"
     out, swapped, seeded = [], 0, 0
@@ -81,13 +76,12 @@ def body_text(path, params):
     return "\n".join(out) + "\n"
 
 
-def run(name, deck, params, expect, seed=None, drop=()):
-    """Run one deck and return its figures (a dict); raise RunError on any failure. drop: words
-    taken out of the header's .option lines (header_text)."""
+def run(name, deck, params, expect, seed=None):
+    """Run one deck and return its figures (a dict); raise RunError on any failure."""
     folder = os.path.join(env("SIGNOFF_DIR"), "runs", name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "header.spice"), "w") as f:
-        f.write(header_text(seed, drop))
+        f.write(header_text(seed))
     lines = [f"* {name}", ".include header.spice", f".include {env('SIGNOFF_NETLIST')}"]
     lines += [f".param {k}={v}" for k, v in params.items()]
     with open(os.path.join(folder, "run.sp"), "w") as f:

@@ -5,8 +5,8 @@ logic of a battery-less biosensor tag. From a harvested 1.08-1.32 V rail it hold
 1/2, RANGE1 RANGE0 = 00 or 11) or 0.60 V (gain 2/3, 01) within 25 mV at 1-40 uA, 0-85 C, with a
 0.30 V reference and a 10 MHz clock; a third range (gain 1/3, 10) holds 0.30 V at 1-20 uA for
 sub-threshold logic that idles. The power stage is the reconfigurable series-parallel stage of
-nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 856 pF output
-capacitor (cap_cmim over sg13_lv_pmos capacitance) that takes part in every charge
+nine sg13_lv switches, two cap_cmim flying capacitors (14 pF each) and an 805 pF output
+capacitor (cap_cmim over sg13_lv_nmos gate capacitance) that takes part in every charge
 transfer; a clocked comparator and a pulse-skipping controller grant one pump per clock cycle
 when the output is low. The comparator decides in every cycle: a controller that skipped
 decisions cost more in its counting cells than the skipped decisions saved (`docs/rules.md`).
@@ -23,7 +23,7 @@ RNG1,0─┴──────────────┴──── ds_compara
 
 | block | file | what it is |
 |---|---|---|
-| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (pin G9T), CF1, CF2, COUT as 24 MIM units over PMOS capacitance; drawn |
+| ds_power_stage | `cells/ds_power_stage.spice`, `layout/ds_power_stage.py` | S1-S9 (S3, S4, S5 transmission gates), S9B with its bootstrap for gain 1/3 (pin G9T), CF1, CF2, COUT as 24 MIM units over MOS gate capacitance; drawn |
 | ds_drivers | `cells/ds_drivers.spice`, `layout/ds_drivers.py` | RANGE1 RANGE0 decode of the three gains and tapered drivers; ground switches S7/S8 close first; G9T for S9's bootstrap; drawn |
 | ds_nonoverlap | `cells/ds_nonoverlap.spice` | cross-coupled NOR non-overlap generator, parked in phi2 |
 | ds_comparator | `cells/ds_comparator.spice` | PMOS-input StrongARM latch whose tail stops once a side has won, with a NOR SR latch; clocked by CMPCLK |
@@ -120,53 +120,6 @@ sampling the ripple at 20 uA reaches 40.02 mV at fast, 0.45 V, above the 34.81 m
 that the ripple row holds
 (`doc/design_review.rst`, E5). The project's rows at slow and fast are in `docs/corners.md`.
 
-## Commands
-
-On a fresh machine of this kind two commands do everything, set-up included:
-
-    make test       # pytest on the measurement code, the model, the merge script and the bench structure
-    make typical    # every whole-converter bench at the typical corner through signoff, side by side
-
-Each brings up what it lacks: the project's Python environment `.venv/` through
-`tools/setup.sh` (make and g++ from Debian, a venv made from Debian's python3 with pinned
-pytest, numpy, matplotlib, gdstk, the klayout module and psutil), and for `make typical` the
-build (sizing tables, the controller's netlist and co-simulation library, the layouts and the
-stage's merged extraction). The image brings ngspice, Yosys, Verilator, Icarus, OpenROAD,
-KLayout, Magic, Netgen and signoff. Every command runs `.venv/bin/python`, whatever python3
-comes first on PATH, and the controller's OpenROAD run does not depend on the caller's TERM.
-
-- Build everything: `make`
-- The block benches at three corners, for design work: `make blocks`
-- The controller's bench and reset test: `make ctrl-tb`; its OpenROAD run: `make ctrl-flow`
-- The yield in both ranges at every corner, outside CI: `make yield-all`; in the third range:
-  `make yield-third`
-- The third range's rows at slow and fast: `make corners-third` (`benches/third.toml`); its
-  crossings: `make crossings-third` (both outside CI, recorded in `docs/corners.md` and
-  `docs/crossings.md`)
-- The project's rows at slow and fast: `make corners`; the efficiency at 2-40 uA, typical and
-  fast, on transistors: `make eff-curve`; the model's efficiency beside the transistors':
-  `make model-eff` (all outside CI, `benches/corners.toml`)
-- The controller's power cell by cell at typical: `make ctrl-cells`
-- Load sweeps at slow and fast, both ranges, outside CI: the reg deck at ten loads from 1 to
-  40 uA with the RTL controller, `make load-sweep` (40 runs of about 4 minutes; mean, ripple,
-  double pumps and pumps in a row); the model at 1-40 uA in 0.5 uA steps under the post-pump
-  rule, `make model-sweep` (a `sweep.txt` a run). The model alone on a saved parameter table
-  under a rule (postpump, longrun, none): `.venv/bin/python model/bench.py table FILE LOAD_UA RULE`
-- The time of each run of a signoff run folder, summed by bench (`docs/ci.md`):
-  `.venv/bin/python tools/cpu_table.py build/signoff/dasher_step`
-- The third range's input split by block at 10 uA, typical: `make third-split`
-- The datasheet's curves from the last `signoff run`, `make eff-curve` and `make model-eff`:
-  `make plots`
-- The layouts and the stage's merged extraction alone: `make layout`; their pictures for
-  `docs/`: `make layout-png`
-- The crossings, outside CI: `make crossings` (`docs/crossings.md`)
-
-`.ci/run` installs what the project uses (`tools/setup.sh`), builds everything from source (`make`), runs
-`make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and the CPU time of the runs.
-
-CI's time, the CPU of each bench and the cuts that brought it down are in `docs/ci.md`.
-
 ## Sign-off
 
 `signoff` is a tool the project needs: it is installed on this kind of machine (`signoff help`),
@@ -180,7 +133,7 @@ yet, which CI prints.
 | configuration | kind | what it holds |
 |---|---|---|
 | `signoff/dasher_step.toml` | models | the locked rows; the project's rows `comp_offset_vout`, `divider_ratio_045`, `divider_ratio_060`, `nonoverlap` at typical, and the overhead targets `efficiency_fast_target`, `efficiency_typical_target`, `quiescent_target` on the runs of the locked rows; the third range's rows `third_mean_output`, `third_ripple`, `third_undershoot`, `third_recovery`, `third_startup`, `third_s9_stress` and `third_model_agreement` at typical (its efficiency row runs in `make corners-third`); the command benches `model` and `yield` (`model/bench.py`), `ctrl_tb` (`tests/ctrl/run.sh`) and `ctrl_flow` (`flow/ctrl/run.sh`); the faults `divider_mux_gate`, `divider_tap_unit`, `ctrl_pgood_count`, `ctrl_cmpclk_phase` and `ctrl_grant_run` |
-| `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage, which every configuration simulates from its merged extraction (`extracted`: Magic's netlist with COUT's 768 fingers as two devices, `tools/merge_fingers.py`); rows `pump_current` (at least 48 uA at slow in the 0.60 V range), `pump_current_third` (at least 25 uA at slow in the gain 1/3 connection) and `s9_stress` (S9B's peak VGS and VGD at most 1.35 V, every corner; `benches/boot.sp`); the layout fault `boot_on_b1` |
+| `signoff/ds_power_stage.toml` | analog | DRC, LVS and extraction of the drawn stage; rows `pump_current` (at least 48 uA at slow in the 0.60 V range), `pump_current_third` (at least 25 uA at slow in the gain 1/3 connection) and `s9_stress` (S9B's peak VGS and VGD at most 1.35 V, every corner; `benches/boot.sp`); the layout fault `boot_on_b1` |
 | `signoff/ds_drivers.toml` | analog | DRC, LVS and extraction of the drawn drivers; row `ground_lead` (at least 0.25 ns); the layout fault `g8_final_half_width` |
 
 Each drawn block's configuration also lists the other drawn block with its layout, since its
@@ -219,15 +172,104 @@ rows show at every corner. Start-up needs no bias to start: the stage, the drive
 comparator run from VIN as soon as the controller leaves reset, and the row `startup` shows
 the output entering its window from a 1.08 V ramp at 40 uA.
 
+## Set-up and commands
+
+The machine kind's image brings ngspice, Yosys, Verilator, Icarus, OpenROAD, KLayout, Magic,
+Netgen and signoff; `bash tools/setup.sh` installs the rest, as `.ci/run` does: make and g++
+from Debian, and the project's own Python environment `.venv/` (made from Debian's python3)
+with pinned pytest, numpy, matplotlib, gdstk, the klayout module and psutil. Every command of
+the project runs `.venv/bin/python`, whatever python3 comes first on PATH. The controller's
+OpenROAD run sets its own terminal settings and does not depend on the caller's TERM
+(docs/failures.md).
+
+- Build everything (sizing tables, controller, layouts): `make`
+- The tests (pytest on the measurement code, the model and the bench structure): `make test`
+- Every whole-converter bench at the typical corner, side by side: `make typical`
+- The block benches at three corners, for design work: `make blocks`
+- The controller's bench and reset test: `make ctrl-tb`; its OpenROAD run: `make ctrl-flow`
+- The yield in both ranges at every corner, outside CI: `make yield-all`; in the third range:
+  `make yield-third`
+- The third range's rows at slow and fast: `make corners-third` (`benches/third.toml`); its
+  crossings: `make crossings-third` (both outside CI, recorded in `docs/corners.md` and
+  `docs/crossings.md`)
+- The project's rows at slow and fast: `make corners`; the efficiency at 2-40 uA, typical and
+  fast, on transistors: `make eff-curve`; the model's efficiency beside the transistors':
+  `make model-eff` (all outside CI, `benches/corners.toml`)
+- The controller's power cell by cell at typical: `make ctrl-cells`
+- Load sweeps at slow and fast, both ranges, outside CI: the reg deck at ten loads from 1 to
+  40 uA with the RTL controller, `make load-sweep` (40 runs of about 4 minutes; mean, ripple,
+  double pumps and pumps in a row); the model at 1-40 uA in 0.5 uA steps under the post-pump
+  rule, `make model-sweep` (a `sweep.txt` a run). The model alone on a saved parameter table
+  under a rule (postpump, longrun, none): `.venv/bin/python model/bench.py table FILE LOAD_UA RULE`
+- The time of each run of a signoff run folder, summed by bench (the CPU table below):
+  `.venv/bin/python tools/cpu_table.py build/signoff/dasher_step`
+- The datasheet's curves from the last `signoff run`, `make eff-curve` and `make model-eff`:
+  `make plots`
+- The layouts alone: `make layout`; their pictures for `docs/`: `make layout-png`
+- The crossings, outside CI: `make crossings` (`docs/crossings.md`)
+
+`.ci/run` installs what the project uses (`tools/setup.sh`), builds everything from source (`make`), runs
+`make test`, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
+and the CPU time of the runs.
+
+CI time: 2789 s (46 min) for the clean-clone `.ci/run` of d34d0b1 on this machine's 8 cores,
+exit 0, with the machine otherwise idle. CI prints the CPU time of each step: 29 s for `make`,
+18,986 s for `signoff/dasher_step.toml`, 276 s and 228 s for the drawn blocks, 19,519 s in all.
+That is over the 12,000 core-seconds aimed at (about 163 minutes on a 2-core machine, over
+CI's 120), and stands open in `signoff/pending` as `ci_time`. A second clean-clone run, of
+2b51430 (since d34d0b1 only documents, the pending list's text and a plotting mode changed),
+exited 0 with the same table in 2,588 s and 18,201 core-seconds. The third range's runs in CI
+(`reg` at 1 and 20 uA, `step`, `startup` and the model's agreement at 0.30 V, all with the RTL
+controller) take 1,220 s of it; its gate-level efficiency run (946 s in the clean-clone CI of
+e1efb32) runs in `make corners-third` instead. The rest is the two ranges' runs, slower than
+in the CI run of 7dc413a (14,495 s then): `startup` at 0.45 and 0.60 V took 2,201 s against
+1,631 s and `comp` 978 s against 615 s, while the six gate-level reg runs at 20 uA took
+821-1212 s against 933-1365 s. Their netlists grew (the drivers' decode, the divider's third
+gate and its decode, S9's idle bootstrap), and run times of the same deck on this kind of
+machine move by 10-25% between runs; no run here splits the two, so a total read once is no
+more precise than that. The time of each run of the CI run of d34d0b1, from `tools/cpu_table.py` on its
+`build/signoff/dasher_step` (a run's wall time, with at most eight runs at once on eight
+cores; the total reads 0.2% above CI's CPU line for that configuration):
+
+| runs of | runs | seconds | largest run, s | share |
+|---|---|---|---|---|
+| spec/reg | 20 | 9208 | 1212 | 48% |
+| spec/startup | 7 | 2576 | 419 | 14% |
+| spec/model | 7 | 1719 | 287 | 9% |
+| spec/main | 6 | 1544 | 334 | 8% |
+| spec/quiescent | 2 | 1325 | 693 | 7% |
+| spec/step | 7 | 1149 | 192 | 6% |
+| spec/comp | 120 | 978 | 13 | 5% |
+| spec/deadtime | 2 | 221 | 113 | 1% |
+| spec/yield | 1 | 170 | 170 | 1% |
+| spec/ctrl_flow | 1 | 56 | 56 | 0% |
+| faults | 90 | 50 | 9 | 0% |
+| spec/divider | 80 | 25 | 0 | 0% |
+| cells | 4 | 10 | 9 | 0% |
+| spec/ctrl_tb | 1 | 1 | 1 | 0% |
+| all | 348 | 19031 | | |
+
+The eight runs with the gate-level controller (`reg` at 20 uA, `quiescent`) take 7,242 s,
+38%. The runs with the RTL controller (`reg` at 1 and 40 uA and at 0.30 V, `main`, `startup`,
+`step`) take 8,559 s, and the model's converter runs are inside its 1,719 s. At reltol 1e-3 the RTL runs
+took about half as long, but a different one of them stopped with "timestep too small" at
+each try, with the d_cosim bridge's delay at 1 ps (CI run of 2cc595a) and at 10 ps
+(`docs/failures.md`), so every run stays at 1e-4. The gate-level runs are bounded by the
+controller's transistors: per time point they cost about three times an RTL run (43,536 points
+in 1000 s against 40,477 in 311 s, typical, 0.45 V, CI run of 205572e), and a 5 ns step cap in
+place of 1 ns stopped both gate-level runs tried at a CLK edge (fast, 20 uA). A charge tolerance of
+1e-13 in ngspice's truncation-error estimate (its default 1e-14) took 42% off a 2 us copy of a
+gate-level run and 28% off an RTL one, but stopped 5 of the 33 converter runs that had finished
+at the three corners with "timestep too small", and 10 of 44 with a 2 ns step cap as well
+(`docs/failures.md`).
+
 ## Layout of the repository
 
-- `cells/` blocks (hand-written SPICE), `layout/` the gdstk scripts of the drawn blocks and
-  `extract.toml`, the configuration that `signoff extract` reads for the stage's netlist,
-  `tools/merge_fingers.py` the merge of its parallel fingers, `rtl/` the controller, `benches/` ngspice decks (sign-off benches, `blk_*` block benches,
+- `cells/` blocks (hand-written SPICE), `layout/` the gdstk scripts of the drawn blocks,
+  `rtl/` the controller, `benches/` ngspice decks (sign-off benches, `blk_*` block benches,
   the includes they share, and the block and crossing configurations), `sizing/` the
   sizing-table scripts, `tools/dsmeas.py` the waveform measurements (with `tests/`),
   `signoff/` the sign-off configurations, `mk/` make rules, `model/` the model and its command
   bench with its decks, `flow/ctrl/` the controller's OpenROAD run, `tests/ctrl/` the
   controller's benches, `tools/plots.py` the datasheet's curves, `doc/design_review.rst` the
-  review table, `docs/` the datasheet, design notes, failures, crossings, CI's time (`ci.md`)
-  and pictures.
+  review table, `docs/` the datasheet, design notes, failures, crossings and pictures.

@@ -3,10 +3,60 @@
 Dasher-Step is a step-down switched-capacitor converter for IHP SG13G2. It supplies
 near-threshold logic from a harvested 1.08-1.32 V rail and holds 0.45 V (gain 1/2) or 0.60 V
 (gain 2/3) at loads from 1 to 40 uA, from 0 to 85 C. A series-parallel power stage with two
-14 pF flying capacitors and an 856 pF output capacitor pumps one charge packet for each clock
+14 pF flying capacitors and an 805 pF output capacitor pumps one charge packet for each clock
 cycle in which a clocked comparator finds the divided output below a 0.30 V reference. Between
 pumps the stage rests in its second phase, and only the comparator, the divider and the
 controller draw power.
+
+## Sampling
+
+The comparator decides in every clock cycle, and a decision of `below` grants one pump in the
+next CLK-high phase. No cycle is skipped: the cells that would count the skipped cycles cost
+about as much as the decisions they save (`docs/rules.md`), and a sample after skipped cycles
+can find VOUT so far below the trip that two pumps follow each other. Sampled every cycle,
+VOUT is at most one cycle's droop below the trip when a pump is granted, so at fast a pump is
+never followed by a second one from 1 to 40 uA in either range (`docs/load_sweep.md`). At
+slow, from 25-30 uA, the small packets sometimes need two pumps in a row; the ripple there
+stays within 18.6 mV. `reg` prints the pumps that follow a pump in the next cycle
+(`double_pumps`).
+
+## The third range
+
+With RANGE1 RANGE0 = 10 the stage runs at gain 1/3: phi1 puts CF1, CF2 and COUT in series
+across VIN, phi2 puts them in parallel, and the open-circuit output is VIN/3 (0.40 V at
+1.20 V). FB is VOUT itself, so the loop holds VOUT at the comparator's trip at VREF, 0.30 V,
+for 1-20 uA. S9 then joins B1 and T2 at 0.6-1.0 V, where neither half of it has drive, so the
+stage adds S9B, an NMOS whose gate a 0.22 pF capacitor lifts to T2 plus about 0.8 VIN in phi1;
+S9B's VGS and VGD peak at 1.13 V at fast (1.32 V input) on the stage's own bench. The other
+two ranges do not use it.
+
+| parameter | condition | typical | slow | fast | unit | source |
+|---|---|---|---|---|---|---|
+| mean output error | 1 uA / 20 uA | 4.27 / 2.59 | 2.61 / 0.14 | 5.71 / 1.77 | mV | extracted, row `third_mean_output` |
+| output ripple, peak to peak | 20 uA | 18.67 | 14.52 | 22.50 | mV | extracted, row `third_ripple` |
+| efficiency | 10 uA, all input power | 30.09 | 31.25 | 23.49 | % | extracted, row `third_efficiency` (45%, missed) |
+| undershoot | 1 to 20 uA in 10 ns | 10.32 | 17.80 | 12.39 | mV | extracted, row `third_undershoot` |
+| start-up into +/- 25 mV | 1.08 V ramp, 20 uA | 2.61 | 2.51 | 2.75 | us | extracted, row `third_startup` |
+| S9B's peak VGS, VGD | start-up, 20 uA | 0.932 | 0.922 | 0.937 | V | extracted, row `third_s9_stress` |
+| pumping current | VOUT held at 0.275 V, every cycle | 79.0 | 48.2 | 114.4 | uA | extracted stage, `benches/boot.sp` (row `pump_current_third` at slow) |
+| model against transistors, mean output | 10 uA | 0.23 | | | mV | model, row `third_model_agreement` |
+| regulation yield within 25 mV | 2000 draws at 1 and 20 uA | 100 | 100 | 100 | % | model, `make yield-third` |
+
+Typical: the clean-clone CI run of d34d0b1 (efficiency: that of e1efb32, the same netlists;
+`signoff sim` on 77efa8d gave every typical figure the same); slow and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
+`signoff run signoff/ds_power_stage.toml` on 27cbe88. These runs used the controller and
+comparator of 5b1cb2e; at 10 uA that controller drew 2.1 uW and the comparator 1.35 uW of the
+9.97 uW input at typical. The third range was not rerun with the present controller (0.78 uW
+idle) and comparator (0.101 pJ a decision); the range's efficiency target is listed in
+`signoff/pending`.
+
+![The third range: start-up at 20 uA and a 1 to 20 uA step](third_range.png)
+
+The curves: typical from the clean-clone CI run of d34d0b1, slow and fast from `make
+corners-third` on ce2feb6 (the same devices and wiring: af3d791 added two net names to the
+stage's layout; the typical figures of 77efa8d and d34d0b1 agree to every printed digit), drawn
+by `make plots-third`. The dashed lines
+are 0.30 V +/- 25 mV.
 
 All figures below come from the sign-off run named in the table's heading, on the extracted
 power stage and drivers with the other blocks at transistor level, unless the source column
@@ -70,56 +120,6 @@ and fast. Each range is given as 0.45 V / 0.60 V where the two differ. CLK has 0
 | controller power, idle | skipping, slow / typical / fast | 1.29 | 2.67 | uW | `make model-eff` on db082d7, 1.65 at typical |
 | controller setup / hold slack | 10 MHz, 5% derate, slow | 0 / 0.320 | | ns | OpenROAD run (setup: the latches' time borrowing) |
 | controller setup / hold slack | 10 MHz, 5% derate, fast | 0 / 0.103 | | ns | OpenROAD run |
-
-## Sampling
-
-The comparator decides in every clock cycle, and a decision of `below` grants one pump in the
-next CLK-high phase. No cycle is skipped: the cells that would count the skipped cycles cost
-about as much as the decisions they save (`docs/rules.md`), and a sample after skipped cycles
-can find VOUT so far below the trip that two pumps follow each other. Sampled every cycle,
-VOUT is at most one cycle's droop below the trip when a pump is granted, so at fast a pump is
-never followed by a second one from 1 to 40 uA in either range (`docs/load_sweep.md`). At
-slow, from 25-30 uA, the small packets sometimes need two pumps in a row; the ripple there
-stays within 18.6 mV. `reg` prints the pumps that follow a pump in the next cycle
-(`double_pumps`).
-
-## The third range
-
-With RANGE1 RANGE0 = 10 the stage runs at gain 1/3: phi1 puts CF1, CF2 and COUT in series
-across VIN, phi2 puts them in parallel, and the open-circuit output is VIN/3 (0.40 V at
-1.20 V). FB is VOUT itself, so the loop holds VOUT at the comparator's trip at VREF, 0.30 V,
-for 1-20 uA. S9 then joins B1 and T2 at 0.6-1.0 V, where neither half of it has drive, so the
-stage adds S9B, an NMOS whose gate a 0.22 pF capacitor lifts to T2 plus about 0.8 VIN in phi1;
-S9B's VGS and VGD peak at 1.13 V at fast (1.32 V input) on the stage's own bench. The other
-two ranges do not use it.
-
-| parameter | condition | typical | slow | fast | unit | source |
-|---|---|---|---|---|---|---|
-| mean output error | 1 uA / 20 uA | 4.27 / 2.59 | 2.61 / 0.14 | 5.71 / 1.77 | mV | extracted, row `third_mean_output` |
-| output ripple, peak to peak | 20 uA | 18.67 | 14.52 | 22.50 | mV | extracted, row `third_ripple` |
-| efficiency | 10 uA, all input power | 30.09 | 31.25 | 23.49 | % | extracted, row `third_efficiency` (45%, missed) |
-| undershoot | 1 to 20 uA in 10 ns | 10.32 | 17.80 | 12.39 | mV | extracted, row `third_undershoot` |
-| start-up into +/- 25 mV | 1.08 V ramp, 20 uA | 2.61 | 2.51 | 2.75 | us | extracted, row `third_startup` |
-| S9B's peak VGS, VGD | start-up, 20 uA | 0.932 | 0.922 | 0.937 | V | extracted, row `third_s9_stress` |
-| pumping current | VOUT held at 0.275 V, every cycle | 79.0 | 48.2 | 114.4 | uA | extracted stage, `benches/boot.sp` (row `pump_current_third` at slow) |
-| model against transistors, mean output | 10 uA | 0.23 | | | mV | model, row `third_model_agreement` |
-| regulation yield within 25 mV | 2000 draws at 1 and 20 uA | 100 | 100 | 100 | % | model, `make yield-third` |
-
-Typical: the clean-clone CI run of d34d0b1 (efficiency: that of e1efb32, the same netlists;
-`signoff sim` on 77efa8d gave every typical figure the same); slow and fast: `make corners-third` and `make yield-third` (docs/corners.md); pumping current:
-`signoff run signoff/ds_power_stage.toml` on 27cbe88. These runs used the controller and
-comparator of 5b1cb2e; at 10 uA that controller drew 2.1 uW and the comparator 1.35 uW of the
-9.97 uW input at typical. The third range was not rerun with the present controller (0.78 uW
-idle) and comparator (0.101 pJ a decision); the range's efficiency target is listed in
-`signoff/pending`.
-
-![The third range: start-up at 20 uA and a 1 to 20 uA step](third_range.png)
-
-The curves: typical from the clean-clone CI run of d34d0b1, slow and fast from `make
-corners-third` on ce2feb6 (the same devices and wiring: af3d791 added two net names to the
-stage's layout; the typical figures of 77efa8d and d34d0b1 agree to every printed digit), drawn
-by `make plots-third`. The dashed lines
-are 0.30 V +/- 25 mV.
 
 ## Curves
 

@@ -235,21 +235,6 @@ Each design failure met on the way, with its cause and fix, by block.
   from sources shaped as ds_nonoverlap's outputs (benches/phases.inc), and each drawn block's
   configuration lists the other drawn block with its layout.
 
-- **The split's meters made KLU crawl.** model/decks/third_split.sp puts a 0 V source in the
-  VIN pin of the controller, the non-overlap generator, the drivers, the divider and the
-  comparator, and one in each gate line. Under KLU its first 0.1 us took more than 12 minutes
-  of CPU; with the default sparse solver the same 0.1 us took 15 s, and the whole run 22-25
-  minutes on a loaded machine (the reg run it copies: about 19 minutes with KLU). As with the
-  sources in the stage's supply pins, the cause was not found. Fix: model/third_split.py drops `klu` from the
-  header for this run (`spice.run(..., drop=("klu",))`); its efficiency equals the reg run's
-  (36.662% against 36.663%).
-- **The first split read S1's charge as zero.** PSP's `ids` reads the same whichever terminal
-  the netlist names drain, and it was never negative: it is the channel current's magnitude.
-  The extracted stage draws each switch as fingers in both orders, so fingers signed by their
-  drain and source cancelled (S1's charge read 0.000 pC, and the parts left 0.54 uW unsplit). Fix: the magnitudes are summed and signed by the
-  voltage across the group's two nets, since a channel carries current from the higher to the
-  lower.
-
 ## Layout of ds_power_stage and ds_drivers
 
 - **M1.d and M3.d in the first driver gate.** The gate contact pads, a NAND2's lone PMOS drain
@@ -405,24 +390,6 @@ Each design failure met on the way, with its cause and fix, by block.
   about three times as long. An all-PMOS COUT gave too little capacitance (37.3 mV), and a
   thin-oxide depletion filler, extracted one instance a finger, stalled ngspice at slow. Not
   kept: the NMOS array stays, listed as `cout_leakage`.
-- **Thick-oxide devices gave too little capacitance for COUT.** At 0.45 V sg13_hv_pmos in
-  depletion gives 2.2-2.3 fF/um2 and sg13_hv_nmos in inversion 1.2-2.6 (its threshold lies
-  above VOUT), against 4.2-4.6 for sg13_lv_pmos in depletion at 0.67 pA/um2 (ff, 85 C, 0.60 V);
-  sg13_hv_svaricap has 4.5 fF/um2 of gate but 156 um2 of gate a device. Fix: the filler under
-  the MIM units is sg13_lv_pmos in depletion, 70 x 4 um fingers (`benches/blk_cout.sp` on
-  6b8338d, `docs/design-notes.md`).
-- **blk_cout hung at slow with the extracted stage in it.** The bench first also measured the
-  stage's VOUT capacitance with every switch off. B1, B2, T1 and T2 then float between off
-  switches; at ss, 0 C gmin and source stepping failed at every bias and the third operating
-  point ran for more than 9 minutes. Fix: the bench holds the candidates alone, and the design's
-  totals are summed from their figures.
-- **The first drawn COUT units failed DRC.** Metal2 plates of 70 um broke Slt.c.M2 (30 um
-  without a slit); well taps of 0.5 um drew nBuLay 0.98 um wide (NBL.a); the nBuLay that the
-  deck generates 1 um inside a wide n-well ended 0.02 um short of the east tap's own (NBL.b);
-  Metal2 over a tap lay 0.42 um from a 17 um row band (M2.f). Fix: one Metal2 band a row,
-  joined by Metal3 risers; taps joined to the strips on Metal1, 0.52 um wide; every well 74 um
-  wide, so that the generated nBuLay takes in the east tap's. One unit of each kind was clean
-  in DRC and LVS before the rest were drawn.
 - **Synthesis in the OpenROAD flow hung once.** Yosys and its ABC child each waited on the
   other's pipe at 0% CPU in the flow's first ABC call (clean-clone CI of the signed-off
   commit), and signoff's time-out voided the flow's rows. Fix: synthesis is a make step of
@@ -545,30 +512,26 @@ Each design failure met on the way, with its cause and fix, by block.
   as 0 at gain 1/3 without its samples (bf791db); the yield is 100% at every corner
   (docs/corners.md). Status: closed.
 
-## COUT's leakage and CI's budget
+## COUT's leakage and CI's budget (branch i21)
 
 - **CI timed out on a loaded machine.** The clean-clone `.ci/run` of 6ca56bf ran while other
   simulations filled the machine (load average about 20 on its 8 threads). `reg` at typical,
   0.60 V, 20 uA with the gate-level controller had not finished when signoff's time-out of
-  30 minutes of wall time came, and the run ended SIGNOFF FAIL; its CPU line read 38,089 s for
-  `signoff/dasher_step.toml`, about twice an idle run's, since runs that share a core's two
-  threads each take longer. The time-out is signoff's and counts wall time. Fix: none in the
-  design; CI's time is read only from a run on an otherwise idle machine, and the CI run that
-  the README names is one.
-- **The energy meters overflowed on the merged COUT.** With COUT's fingers merged into two
-  devices of m = 512 and 256, the first Newton iterate of the operating point at fast, gain
-  1/3 drove VOUT and the load current to about 1e205 and 1e281, and the meter's product
-  overflowed ("out of range for *" in line beout), which fails the run although gmin
-  stepping then found the operating point. Magic's unmerged netlist took another path and did
-  not overflow. Fix: each factor of both meters is clipped at 10 V and 1 A with min and max,
-  which leaves every product in the circuit's range unchanged.
-- **ngspice read `limit()` in a B source as zero.** The first clip used `limit(x, lo, hi)`:
-  ngspice took it without a message and the meter read 0 (a two-source check gave 0 against
-  0.5). The third range's run at fast with it printed no efficiency. Fix: min(max()), checked
-  on the same two-source deck (0.5).
-- **The gate-level runs stopped at slow with ngspice's default trtol.** reg at 20 uA with the
-  gate-level controller (copies of the decks of the CI run of 6ca56bf, trtol 7 in place of 1):
-  at typical, 0.45 V and fast, 0.60 V every figure held (efficiency 59.057 against 59.044% and
-  46.787 against 46.787%, mean and ripple within 0.005 mV) and typical took 801 s of CPU
-  against 1,197 s, but slow, 0.45 V stopped at 0.607 us with "timestep too small, trouble with
-  node vin". Not kept.
+  30 minutes of wall time came, and the run ended SIGNOFF FAIL; every other row of
+  `signoff/dasher_step.toml` was met or listed, and its faults were caught. Its CPU line read
+  38,089 s, about twice an idle run's, since runs that share a core's two threads each take
+  longer. Fix: none in the design; CI's time is read only from a run on an idle machine.
+- **The PMOS COUT's merged extraction stalled the dead-time bench at 0 C.** Branch i21
+  (commit 1e77ee5) puts COUT on sg13_lv_pmos (0.72 uA of leakage at ff, 85 C, 0.60 V against
+  3.42 uA; more capacitance at 0.45 V at every corner) and simulates the stage from Magic's
+  extraction with its 768 parallel fingers merged into one device a group
+  (`tools/merge_fingers.py`). Its clean-clone CI (idle machine) met every converter row it
+  reached: efficiency at 20 uA 52.30 / 52.30% at fast and 59.41% at typical, 0.45 V;
+  quiescent 2.76 / 2.83 uW at typical; ripple at 40 uA at most 31.66 mV. But `deadtime` at
+  typical, 0 C made no progress after its operating point for more than 17 minutes, where the
+  run at 85 C took 2 minutes and the NMOS design's about 2; on a 15 ns copy of the deck, Magic's
+  unmerged netlist ran through while the merged one stalled. The bench holds VOUT with an ideal
+  source and drives the stage's gates from the drawn drivers. Cause not found. Fix: not yet;
+  main stays on the NMOS COUT, and the branch keeps the PMOS COUT, the merge with its tests,
+  the CI cuts (start-up runs to 7 us, the gate-level runs at trtol 3) and the third range's
+  split (`make third-split`).
