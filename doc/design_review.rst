@@ -730,7 +730,8 @@ budget, which follow this step; their rows say so until then.
        decision sees; ``reg`` prints ``double_pumps``
      - ``make load-sweep`` (``docs/load_sweep.md``); ``make model-sweep`` (the model in
        0.5 uA steps, every corner); rows ``ripple_sweep_worst`` and
-       ``single_pump_sweep_worst`` at fast, both ranges (CI run of c28e8b7)
+       ``single_pump_sweep_worst`` at fast, both ranges (clean-clone CI of 6ca56bf on a loaded
+       machine, which failed by another run's time-out: 34.75 / 25.67 mV, no pump after a pump)
      - closed at fast: single pumps at every load, ripple at most 34.81 mV (0.45 V) and
        25.81 mV (0.60 V); at slow from 25 uA (0.60 V) and 30 uA (0.45 V) up to 28 pumps in a
        10 us window follow a pump, ripple at most 18.6 mV: open (listed
@@ -754,8 +755,9 @@ budget, which follow this step; their rows say so until then.
        comparator clock's buffer (294 transistors, 0.78 uW idle at typical); the comparator's
        tail stopped by a full-swing detector
      - rows ``efficiency_fast_target``, ``efficiency_typical_target``, ``quiescent_target``
-       (CI run of c28e8b7); ``model/decks/ctrl.sp``
-     - the efficiency targets met (CI run of c28e8b7: README); quiescent at 0.60 V (3.98 uW
+       (clean-clone CI of 6ca56bf, failed by another run's time-out); ``model/decks/ctrl.sp``
+     - the efficiency targets met in that run (50.58 / 46.79% at fast, 59.04% at typical, 0.45 V);
+       quiescent at 0.60 V (3.98 uW
        against 3.5) and the controller's idle (0.78 against 0.75 uW) and 20 uA power (1.09
        against 0.6 uW at typical) open (listed)
    * - X4

@@ -42,6 +42,15 @@ a 900 MHz RFID for Biological Sensing" (R. Ahmed, PhD dissertation, Oklahoma Sta
 
 ## Results
 
+**The design as it stands (6ca56bf: the every-cycle controller, the comparator of fdccf67)
+has no green clean-clone CI run yet.** Its `.ci/run` ran on a loaded machine and ended SIGNOFF
+FAIL only because `reg` at typical, 0.60 V, 20 uA met signoff's 30-minute wall-clock time-out
+(`docs/failures.md`); every other row that it ran was met or listed, its faults were caught,
+and its runs read: efficiency at 20 uA 50.58 / 46.79% at fast and 59.04% at typical, 0.45 V;
+quiescent 2.75 / 3.98 uW at typical; ripple at 40 uA at most 34.73 mV and at 38.5 uA, fast,
+34.75 / 25.67 mV with no pump after a pump. The table and the paragraphs below are those of
+the last idle clean-clone run, of d34d0b1, on the earlier controller and comparator.
+
 **Status: not signed off.** The clean-clone `.ci/run` of commit d34d0b1 (2026-12-25, empty
 HOME, an environment of PATH alone, TERM unset) exited 0: SIGNOFF OPEN for
 `signoff/dasher_step.toml` and SIGNOFF PASS for the two drawn blocks. Every locked row is met
