@@ -756,10 +756,9 @@ budget, which follow this step; their rows say so until then.
        tail stopped by a full-swing detector
      - rows ``efficiency_fast_target``, ``efficiency_typical_target``, ``quiescent_target``
        (clean-clone CI of 6ca56bf, failed by another run's time-out); ``model/decks/ctrl.sp``
-     - the efficiency targets met in that run (50.58 / 46.79% at fast, 59.04% at typical, 0.45 V);
-       quiescent at 0.60 V (3.98 uW
-       against 3.5) and the controller's idle (0.78 against 0.75 uW) and 20 uA power (1.09
-       against 0.6 uW at typical) open (listed)
+     - the efficiency targets met in that run (50.58 / 46.79% at fast, 59.04% at typical,
+       0.45 V); quiescent at 0.60 V (3.98 uW against 3.5) and the controller's idle (0.78
+       against 0.75 uW) and 20 uA power (1.09 against 0.6 uW at typical) open (listed)
    * - X4
      - rows of ``signoff/pending`` run to 2,000 characters of history; the README spends a
        page on CI's time
